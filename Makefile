@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder
 
-.PHONY: all deps gmid typical check test signoff offset-300 crossings clean
+.PHONY: all deps gmid layout typical check test signoff offset-300 crossings plots clean
 
 all: gmid
 
@@ -17,20 +17,25 @@ gmid: build/gmid/sg13_hv_nmos_tt.csv
 build/gmid/sg13_hv_nmos_tt.csv: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
+# drawn gain-stage core
+layout: deps build/gds/pga_core.gds
+build/gds/pga_core.gds: layout/pga_core.py
+	$(PYTHON) layout/pga_core.py --out $@
+
 # whole PGA at the typical corner, every bench
-typical: deps gmid
+typical: deps gmid layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim signoff/pga.toml $$bench --corner tt || exit 1; \
 	done
 
 # measurement tests, then the whole sign-off on every configuration
-check: test signoff
+check: test layout signoff
 
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: gmid
+signoff: gmid layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -41,12 +46,15 @@ signoff: gmid
 
 # longer runs, recorded in doc/results.rst
 offset-300:
-	$(SIGNOFF) sim signoff/pga.toml offset --corner tt --samples 300
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "== offset, 300 samples at $$corner"; \
+	  $(SIGNOFF) sim signoff/pga.toml offset --corner $$corner --samples 300 --schematic || exit 1; \
+	done
 
 # each block's shortest bench at the crossings of the specified ranges
 CROSSING_BENCHES := pm_core pm_inverter pm_vmid vmid_drive startup decoder
 CROSSINGS := "ss_cold --at temp=125" "ff_hot --at vdd=3.0" "ff_hot --at vdd=3.0 --at temp=-40"
-crossings:
+crossings: layout
 	@mkdir -p build
 	@for bench in $(CROSSING_BENCHES); do \
 	  for crossing in $(CROSSINGS); do \
@@ -58,6 +66,10 @@ crossings:
 	    $(SIGNOFF) sim crossings/pga_crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/crossings.log
+
+# datasheet plots from named signoff runs
+plots: deps layout
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,70 @@
+* Gain stage loop around the core, 0 dB step
+.param code=0 vinj=0 iinj=0
+
+* supply, bias and mid-supply reference
+vdd vdd 0 {vdd}
+xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+cvmid vmid 0 10p
+
+* gain code
+vg1 g1d 0 dc {vlogic*floor(code/2)}
+vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
+rg1 g1d g1 1k
+rg2 g2d g2 1k
+xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+xcw_s1 s1 0 cparasitic c=10f
+xcw_s2 s2 0 cparasitic c=10f
+xcw_s3 s3 0 cparasitic c=10f
+xcw_s4 s4 0 cparasitic c=10f
+
+* source held quiet while the loop is probed
+vsrc src vmid dc 0 ac 0
+rsrc src in 100
+
+* gain stage with its ladder end opened by the probe
+xcore in fb outp vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
+vprobe fb outp dc 0 ac {vinj}
+iprobe 0 outp dc 0 ac {iinj}
+xinverter outp outn outn vmid ibias_inverter vdd 0 pga_inverter
+
+* output loads
+vmidb midb 0 {vdd/2}
+clp outp 0 2p
+rlp outp midb 10k
+cln outn 0 2p
+rln outn midb 10k
+
+.control
+save v(fb) v(outp) i(vprobe) v(vdd) v(ibias_core)
+
+* check the closed-loop operating point
+op
+let vsg_core = op1.v(vdd) - op1.v(ibias_core)
+echo "core reference VSG $&vsg_core V"
+
+* voltage injection
+alterparam vinj=1
+reset
+ac dec 20 10 3g
+
+* current injection
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 20 10 3g
+
+* return ratio from both injections
+let tv = -ac1.v(outp)/ac1.v(fb)
+let ip = -ac2.i(vprobe)
+let ti = (1-ip)/ip
+let t = (tv*ti-1)/(2+tv+ti)
+
+* a dead bias leaves no loop to judge, so no file is written then
+let vsg_check = op1.vsg_core
+if vsg_check gt 0.5
+  wrdata loop.txt t
+else
+  echo "bias not started: core reference VSG $&vsg_check V"
+end
+.endc
