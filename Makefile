@@ -51,19 +51,21 @@ offset-300:
 	  $(SIGNOFF) sim signoff/pga.toml offset --corner $$corner --samples 300 --schematic || exit 1; \
 	done
 
-# each block's shortest bench at the crossings of the specified ranges
-CROSSING_BENCHES := pm_core pm_inverter pm_vmid vmid_drive startup decoder
+# each block's shortest bench at the crossings of the specified ranges, as config:bench
+CROSSING_BENCHES := pga:gain pga:pm_core pga:pm_inverter pga:pm_vmid pga:vmid_drive pga:startup \
+  pga:decoder pga_core:core_loop
 CROSSINGS := "ss_cold --at temp=125" "ff_hot --at vdd=3.0" "ff_hot --at vdd=3.0 --at temp=-40"
 crossings: layout
 	@mkdir -p build
-	@for bench in $(CROSSING_BENCHES); do \
+	@for entry in $(CROSSING_BENCHES); do \
+	  config=$${entry%%:*}; bench=$${entry#*:}; \
 	  for crossing in $(CROSSINGS); do \
 	    echo "== $$bench at $$crossing"; \
-	    $(SIGNOFF) sim signoff/pga.toml $$bench --corner $$crossing || exit 1; \
+	    $(SIGNOFF) sim signoff/$$config.toml $$bench --corner $$crossing || exit 1; \
 	  done; \
 	  for corner in ss_bcs ff_wcs; do \
 	    echo "== $$bench at $$corner"; \
-	    $(SIGNOFF) sim crossings/pga_crossings.toml $$bench --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim crossings/$${config}_crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/crossings.log
 

@@ -24,6 +24,7 @@ let flat_err_db = abs(gain_high_db-gain_db)
 * The summing node is a virtual ground, so the ladder ratio alone sets this figure.
 let ratio_err_db = db((ac1.v(outp)-ac1.v(xdut.xcore.sum))/(ac1.v(src)-ac1.v(xdut.xcore.sum))) + db(2) - step_db
 print gain_db
+print gain_high_db
 print gain_err_db
 print flat_err_db
 print ratio_err_db

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Every finding below came with a failing case
 worked by hand, and the plan was fixed as shown. No limit of the
-specification was eased. A second reading of the plan added findings 8 and 9.
+specification was eased. A second reading of the plan added findings 8 and 9,
+and a review of the plan for the drawn core and the model added findings 10
+to 14. Findings 10, 12 and 13 concern the Verilog-A model and its bench, which
+are not built yet, so their coverage waits for the model (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +95,48 @@ specification was eased. A second reading of the plan added findings 8 and 9.
        at 125 C is run at 3.0 V.
      - ``make crossings``, which runs each block's shortest bench there,
        recorded in doc/results.rst. Every bench met its row.
+   * - 10
+     - Once pga_core is simulated from its extraction, a planted slip in
+       circuits/pga_core.spice (one ladder unit left out) leaves the GDS
+       and so every figure unchanged, and the fault is not caught.
+     - serious
+     - The circuit fault that must move a figure of the model is planted in
+       a block that stays schematic (one of the inverter's feedback units
+       left out, -1.16 dB on every step).
+     - Waits for the model. Its fault is listed as fault_model_figure in
+       signoff/pending.
+   * - 11
+     - signoff plants a fault in a copy of the project and builds nothing,
+       so a patch to the layout script leaves the old GDS in place and DRC
+       and LVS still pass.
+     - moderate
+     - The layout fault carries ``build = "make layout"``, and the script
+       writes only to the relative build/gds/.
+     - The layout fault LAYOUT_FAULT in signoff/pga_core.toml, caught by lvs.
+   * - 12
+     - A model whose gain and pole are fitted to the whole PGA agrees with
+       it by construction, within 0.01 dB on the 30 dB step, whatever the
+       circuit does.
+     - moderate
+     - The model's parameters come from the blocks simulated apart, and the
+       composed model is compared with a separate run of the whole rx_pga.
+     - Waits for the model: row model_agreement and a test in which a known
+       block-level error (the 100 ohm source left out, 0.78 dB) fails it.
+   * - 13
+     - A command deck that includes circuits/rx_pga.spice before
+       $SIGNOFF_NETLIST simulates the schematic core, since ngspice keeps the
+       first definition of a subcircuit.
+     - moderate
+     - $SIGNOFF_NETLIST is included first in every command deck, and the
+       model bench prints where its core came from.
+     - Waits for the model bench.
+   * - 14
+     - A fixed 10 uA bench current runs the core's tail at 280 uA where the
+       constant-gm bias gives about 450 uA at ff_hot, so the core's loop
+       reads high at the corner where its margin is budgeted.
+     - moderate
+     - The core_loop bench includes pga_bias, pga_vmid, pga_inverter and
+       pga_decoder from circuits/ without listing them as cells, so the bias
+       follows the corner and the core sees its real loads.
+     - Row core_pm_0db in signoff/pga_core.toml at every corner, and the
+       crossings (``make crossings``).

@@ -71,8 +71,87 @@ its final value when the supply crossed 3.0 V.
 Offset with 300 samples
 -----------------------
 
-``make offset-300`` on 2026-12-22 ran the offset bench at tt with 300
-mismatch samples. The input-referred offset at the 30 dB step had a sigma of
-1.34 mV and a mean of 0.18 mV, so 3 sigma about the mean spans -3.85 to
-4.21 mV, within the specification's 9 mV. The samples ranged from -3.64 to
-3.92 mV. CI's 30-sample run gives 3.25 mV.
+``make offset-300`` on 2026-12-22 ran the offset bench with 300 mismatch
+samples at tt, ss_cold and ff_hot on the schematic. The figure is vos_mv, the
+input-referred offset at the 30 dB step without trim. The specification
+allows 9 mV at 3 sigma about the mean, and every corner is well within it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Mean (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+     - Least sample (mV)
+     - Greatest sample (mV)
+   * - tt
+     - 1.34
+     - 0.18
+     - -3.85
+     - 4.21
+     - -3.64
+     - 3.92
+   * - ss_cold
+     - 1.20
+     - 0.14
+     - -3.46
+     - 3.75
+     - -3.19
+     - 3.39
+   * - ff_hot
+     - 1.59
+     - 0.25
+     - -4.53
+     - 5.03
+     - -4.38
+     - 4.81
+
+CI's own offset_30db row draws 30 samples at tt only. The same day,
+``signoff sim signoff/pga.toml offset --corner tt --schematic`` gave 3.25 mV
+at 3 sigma about the mean from those 30 samples.
+
+Gain steps at ss_cold
+---------------------
+
+The gain at both band edges and the ladder's ratio error were taken at
+ss_cold for every step with
+``signoff sim signoff/pga.toml gain --corner ss_cold --schematic`` on
+2026-12-22. These are schematic figures. The columns for the extracted core
+will be added beside them once the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Step (dB)
+     - Gain at 138 kHz (dB)
+     - Gain at 1.104 MHz (dB)
+     - ratio_err_db (dB)
+   * - 0
+     - 0
+     - -0.021
+     - -0.025
+     - -0.014
+   * - 1
+     - 10
+     - 10.090
+     - 10.081
+     - 0.099
+   * - 2
+     - 20
+     - 19.927
+     - 19.868
+     - -0.056
+   * - 3
+     - 30
+     - 30.027
+     - 29.498
+     - 0.077
+
+The gain bench prints the gain at 138 kHz as gain_db and the gain at
+1.104 MHz as gain_high_db. ratio_err_db is taken from the summing node, so it
+holds the ladder's ratio against its design value and leaves out the
+op-amp's finite loop gain. At the 30 dB step the gain falls by 0.53 dB at
+1.104 MHz, which meets the 1 dB limit of the flatness_30db stretch row.

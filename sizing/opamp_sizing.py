@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Sizing of pga_opamp from the gm/ID tables, with an optional check in ngspice
 import argparse
-import csv
 import math
 import os
 import pathlib
@@ -9,8 +8,9 @@ import re
 import subprocess
 import tempfile
 
+from tables import at_density, load
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TABLES = ROOT / "build" / "gmid"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
 if not PDK_ROOT.rstrip("/").endswith("ihp-sg13g2"):
     PDK_ROOT = os.path.join(PDK_ROOT, "ihp-sg13g2")
@@ -39,36 +39,6 @@ DEVICES = {
     "source": ("pmos", 1000, 1.0, 100),
 }
 MILLER_SIDE_UM = 47
-
-
-def load(device, corner):
-    rows = {}
-    with open(TABLES / f"sg13_hv_{device}_{corner}.csv") as handle:
-        for row in csv.DictReader(handle):
-            rows.setdefault(float(row["l_um"]), []).append({k: float(v) for k, v in row.items()})
-    return rows
-
-
-def at_density(rows, length, density):
-    # interpolate in log current density along VGS, then linearly between lengths
-    lengths = sorted(rows)
-    below = max([x for x in lengths if x <= length], default=lengths[0])
-    above = min([x for x in lengths if x >= length], default=lengths[-1])
-
-    def pick(table_length):
-        table = rows[table_length]
-        for first, second in zip(table, table[1:]):
-            if first["id_per_um"] <= density <= second["id_per_um"]:
-                share = (math.log(density) - math.log(first["id_per_um"])) / (
-                    math.log(second["id_per_um"]) - math.log(first["id_per_um"]))
-                return {k: first[k] + share * (second[k] - first[k]) for k in first}
-        raise ValueError(f"density {density:.3g} A/um outside the table at L={table_length}")
-
-    low, high = pick(below), pick(above)
-    if above == below:
-        return low
-    share = (length - below) / (above - below)
-    return {k: low[k] + share * (high[k] - low[k]) for k in low}
 
 
 def size(corner):
