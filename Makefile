@@ -17,10 +17,9 @@ gmid: build/gmid/sg13_hv_nmos_tt.csv
 build/gmid/sg13_hv_nmos_tt.csv: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
-# drawn gain-stage core
-layout: deps build/gds/pga_core.gds
-build/gds/pga_core.gds: layout/pga_core.py
-	$(PYTHON) layout/pga_core.py --out $@
+# drawn gain-stage core, redrawn every time so a patched script never leaves an old GDS
+layout: deps
+	$(PYTHON) layout/pga_core.py --out build/gds/pga_core.gds
 
 # whole PGA at the typical corner, every bench
 typical: deps gmid layout
@@ -72,6 +71,7 @@ crossings: layout
 # datasheet plots from named signoff runs
 plots: deps layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_png.py --gds build/gds/pga_core.gds --out doc/pga_core_layout.png
 
 clean:
 	rm -rf build spec

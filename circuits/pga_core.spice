@@ -58,13 +58,4 @@ xs2 SUM S2 T2 VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ 340 ohm at ss_cold
 xs3 SUM S3 T3 VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ 340 ohm at ss_cold
 xs4 SUM S4 T4 VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ 340 ohm at ss_cold
 
-* estimated wire loads
-xcw_sum SUM VSS cparasitic c=20f
-xcw_out OUT VSS cparasitic c=20f
-xcw_fb FB VSS cparasitic c=20f
-xcw_in IN VSS cparasitic c=20f
-xcw_t1 T1 VSS cparasitic c=10f
-xcw_t2 T2 VSS cparasitic c=10f
-xcw_t3 T3 VSS cparasitic c=10f
-xcw_t4 T4 VSS cparasitic c=10f
 .ends pga_core

@@ -112,7 +112,8 @@ are not built yet, so their coverage waits for the model (signoff/pending).
      - moderate
      - The layout fault carries ``build = "make layout"``, and the script
        writes only to the relative build/gds/.
-     - The layout fault LAYOUT_FAULT in signoff/pga_core.toml, caught by lvs.
+     - The layout fault layout_sum_via_missing in signoff/pga_core.toml,
+       caught by lvs.
    * - 12
      - A model whose gain and pole are fitted to the whole PGA agrees with
        it by construction, within 0.01 dB on the 30 dB step, whatever the

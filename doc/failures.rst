@@ -74,3 +74,25 @@ Checks on a vector of another plot
    A bias check that read a vector of the operating-point plot after the AC
    or linearized plot had become current voided its run. The checks now name
    the plot (``op1.``) or run before the plot changes.
+
+Layout
+------
+
+pSD gaps at the corners of the tap rings
+   The first DRC run of the drawn core found eight pSD.b hits (minimum pSD
+   space 0.31 um), one at each corner of the two substrate-tap rings. The
+   ptap1 strips of a ring end 0.3 um apart, so that their contacts keep their
+   spacing, and each PCell's pSD reaches only 0.03 um past its active area,
+   which left gaps of 0.24 um. A pSD rectangle along each horizontal strip,
+   across the corners, closes them.
+
+Gate area counted as wiring capacitance
+   The extraction gives the mirror node n1 and the second-stage gate x
+   64 to 67 fF each to VSS, and IBIAS 200 fF to VDD. About half of it is no
+   wire: Magic's IHP extraction rules count the poly of every transistor
+   gate as poly over substrate or well (0.087 fF/um2), so the mirror's
+   400 um2 of gate adds 35 fF to n1 and m6's 360 um2 adds 31 fF to x, on top
+   of the model's own gate capacitance. The rest is mostly the Metal2 straps
+   across the fingers. It all counts in pga_core.wiring_fF. Shortening the x
+   wire and the mirror's drain straps saved 8 fF. The extracted core keeps
+   73 degrees of phase margin at ff_hot, so nothing more was changed.

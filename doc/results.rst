@@ -116,42 +116,124 @@ Gain steps at ss_cold
 ---------------------
 
 The gain at both band edges and the ladder's ratio error were taken at
-ss_cold for every step with
-``signoff sim signoff/pga.toml gain --corner ss_cold --schematic`` on
-2026-12-22. These are schematic figures. The columns for the extracted core
-will be added beside them once the core is drawn.
+ss_cold for every step on 2026-12-22. The schematic columns come from
+``signoff sim signoff/pga.toml gain --corner ss_cold --schematic``, run while
+pga_core still carried its estimated wire loads. The extracted columns come
+from ``signoff sim signoff/pga.toml gain --corner ss_cold`` with the drawn
+core, whose Magic extraction replaces the schematic of pga_core. Every figure
+is in dB.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Step (dB)
-     - Gain at 138 kHz (dB)
-     - Gain at 1.104 MHz (dB)
-     - ratio_err_db (dB)
+     - Step
+     - 138 kHz, schematic
+     - 138 kHz, extracted
+     - 1.104 MHz, schematic
+     - 1.104 MHz, extracted
+     - ratio_err_db, schematic
+     - ratio_err_db, extracted
    * - 0
      - 0
      - -0.021
+     - -0.021
      - -0.025
+     - -0.026
+     - -0.014
      - -0.014
    * - 1
      - 10
      - 10.090
+     - 10.090
      - 10.081
+     - 10.080
+     - 0.099
      - 0.099
    * - 2
      - 20
      - 19.927
+     - 19.927
      - 19.868
+     - 19.863
+     - -0.056
      - -0.056
    * - 3
      - 30
      - 30.027
+     - 30.027
      - 29.498
+     - 29.478
+     - 0.077
      - 0.077
 
 The gain bench prints the gain at 138 kHz as gain_db and the gain at
 1.104 MHz as gain_high_db. ratio_err_db is taken from the summing node, so it
 holds the ladder's ratio against its design value and leaves out the
-op-amp's finite loop gain. At the 30 dB step the gain falls by 0.53 dB at
-1.104 MHz, which meets the 1 dB limit of the flatness_30db stretch row.
+op-amp's finite loop gain. The extraction moves no figure at 138 kHz by more
+than 0.001 dB. At 1.104 MHz the 30 dB step falls 0.02 dB further, to 0.549 dB
+below its 138 kHz value, which still meets the 1 dB limit of the
+flatness_30db stretch row.
+
+Drawn core against the schematic
+--------------------------------
+
+Each corner was run on 2026-12-22 twice with the same commands, once with
+``--schematic`` on the schematic that still carried the estimated wire loads
+of pga_core, and once with the drawn core extracted:
+``signoff sim signoff/pga.toml gain --corner C`` for the gain rows and
+``signoff sim signoff/pga_core.toml core_loop --corner C`` for the phase
+margin at the 0 dB step. The gain error is the worst step's at 138 kHz and
+the flatness the worst of the 0, 10 and 20 dB steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - ss_cold, schematic
+     - ss_cold, extracted
+     - ff_hot, schematic
+     - ff_hot, extracted
+   * - Gain error at 138 kHz (dB)
+     - 0.095
+     - 0.095
+     - 0.090
+     - 0.090
+     - 0.121
+     - 0.121
+   * - Flatness, 0 to 20 dB steps (dB)
+     - 0.041
+     - 0.045
+     - 0.059
+     - 0.063
+     - 0.027
+     - 0.030
+   * - Flatness, 30 dB step (dB)
+     - 0.386
+     - 0.402
+     - 0.529
+     - 0.549
+     - 0.273
+     - 0.287
+   * - Phase margin, 0 dB step (deg)
+     - 75.5
+     - 78.3
+     - 78.9
+     - 81.7
+     - 70.4
+     - 73.3
+
+No gain or flatness figure moves by more than 0.02 dB. The phase margin
+rises by 2.8 to 2.9 degrees at every corner, which is more than the
+estimated wire loads alone explain (the bare schematic without them reads
+77.3, 80.9 and 72.0 degrees). To split the move, the extracted netlist of
+the tt run was simulated again with its capacitors removed, and it read
+83.1 degrees. The extracted devices, one device a finger with the junction
+areas that Magic measured, therefore carry about 6 degrees more margin than
+the schematic's multi-finger devices with the junction areas that the kit
+computes from w and ng. The extracted capacitance (34 fF on SUM and 123 fF
+on the second-stage gate, 870 fF in all) takes 4.8 degrees of it back. The
+device difference was not traced further. Every row that involves pga_core
+is judged on the extraction, so the higher margin is the one signed off.

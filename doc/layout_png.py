@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# Render a GDS to a small PNG with the kit's layer colours
+# Run: python3 doc/layout_png.py [--gds build/gds/pga_core.gds] [--out doc/pga_core_layout.png]
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+parser = argparse.ArgumentParser(description="Render a GDS to a PNG")
+parser.add_argument("--gds", default="build/gds/pga_core.gds")
+parser.add_argument("--out", default="doc/pga_core_layout.png")
+parser.add_argument("--size", type=int, default=900, help="width and height in pixels")
+parser.add_argument("--window", help="x0,y0,x1,y1 in um: draw only this part")
+args = parser.parse_args()
+
+gds = Path(args.gds)
+if not gds.is_file():
+    sys.exit(f"layout_png: no {gds}; run 'make layout' first")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(str(gds), True)
+layer_file = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+if layer_file.is_file():
+    view.load_layer_props(str(layer_file))
+view.max_hier()
+if args.window:
+    view.zoom_box(db.DBox(*map(float, args.window.split(","))))
+else:
+    view.zoom_fit()
+out = Path(args.out)
+out.parent.mkdir(parents=True, exist_ok=True)
+view.save_image(str(out), args.size, args.size)
+top = view.active_cellview().cell
+bbox = top.dbbox()
+print(f"layout_png: read {gds} (cell {top.name}, {bbox.width():.1f} x {bbox.height():.1f} um), "
+      f"wrote {out} ({out.stat().st_size // 1024} kB)")

@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+# PGA gain-stage core layout
+import argparse
+import os
+import sys
+from pathlib import Path
+
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    sys.exit("pga_core: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+KIT_PYTHON = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+# GDS layers (layer, datatype)
+GATPOLY, CONT, PSD, NWELL, TGO = (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}  # 6 is TopMetal1
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}  # via n joins metal n and n+1; 5 is TopVia1
+LABEL = {n: (number, 25) for n, (number, _) in METAL.items()}  # the text purpose that Magic reads as a net label
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("pga_core")
+pcells = {}
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*layer)).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+
+def label(metal, text, x, y):
+    top.shapes(layout.layer(*LABEL[metal])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+def pcell(name, **params):
+    # one kit PCell variant, made once and placed as often as needed
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            sys.exit(f"pga_core: the kit has no PCell {name}")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def place(cell, x, y, rotate=0, mirror=False):
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotate, mirror, um(x), um(y))))
+
+
+def via(n, x, y):
+    # Pads are at least 0.4 um on Metal2 to Metal5 for their minimum area. TopVia1 takes
+    # 0.1 um of Metal5 and 0.42 um of TopMetal1 around it.
+    size = 0.42 if n == 5 else 0.19
+    rect(VIA[n], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for metal in (n, n + 1):
+        half = size / 2 + (0.42 if metal == 6 else 0.1 if n == 5 else 0.05)
+        half = max(half, 0.2 if metal > 1 else 0.15)
+        rect(METAL[metal], x - half, y - half, x + half, y + half)
+
+
+def stack(x, y, low, high):
+    for n in range(low, high):
+        via(n, x, y)
+
+
+def hwire(metal, x0, x1, y, width=0.3):
+    rect(METAL[metal], x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(metal, x, y0, y1, width=0.3):
+    rect(METAL[metal], x - width / 2, y0, x + width / 2, y1)
+
+
+def tap_strip(kind, x0, y0, length, horizontal):
+    # 1 um wide, because ntap1 also draws the n-buried layer (NBL.a)
+    cell = pcell(kind, w="1u", l=f"{length:g}u")
+    if horizontal:
+        place(cell, x0 + length, y0, rotate=1)
+    else:
+        place(cell, x0, y0)
+    return (x0, y0, x0 + length, y0 + 1) if horizontal else (x0, y0, x0 + 1, y0 + length)
+
+
+def tap_ring(x0, y0, x1, y1):
+    # Metal1 and pSD close the corners, where the strips' own pSD leaves a gap
+    tap_strip("ptap1", x0, y0, y1 - y0, horizontal=False)
+    tap_strip("ptap1", x1 - 1, y0, y1 - y0, horizontal=False)
+    for y in (y0, y1 - 1):
+        tap_strip("ptap1", x0 + 1.3, y, x1 - x0 - 2.6, horizontal=True)
+        rect(METAL[1], x0 + 0.08, y + 0.23, x1 - 0.08, y + 0.77)
+        rect(PSD, x0 - 0.03, y - 0.03, x1 + 0.03, y + 1.03)
+
+
+# The kit's MOS PCell leaves its fingers apart. A gate bar joins them on one side (the top,
+# or the bottom when flipped), and Metal2 bands across the fingers strap sources and drains.
+# x, y is the lower left corner of the active area.
+class Mos:
+
+    def __init__(self, kind, x, y, finger_w, l, ng, flip=False):
+        self.x, self.y, self.w, self.l, self.ng, self.flip = x, y, finger_w, l, ng, flip
+        self.pitch = l + 0.38
+        cell = pcell(kind, w=f"{finger_w * ng:g}u", l=f"{l:g}u", ng=ng)
+        if flip:
+            place(cell, x, y + finger_w, rotate=0, mirror=True)
+        else:
+            place(cell, x, y)
+        self.right = x + ng * self.pitch + 0.3
+        self.top = y + finger_w
+        # gate bar: poly, contact row and Metal1, just beyond the fingers' ends
+        edge, sign = (y, -1) if flip else (self.top, 1)
+        self.poly = sorted((edge + sign * 0.14, edge + sign * 0.64))
+        self.m1 = sorted((edge + sign * 0.24, edge + sign * 0.64))
+        self.bar_y = edge + sign * 0.44
+
+    def stripe(self, k):
+        return self.x + 0.15 + k * self.pitch
+
+    def gate(self, f):
+        return self.x + 0.34 + f * self.pitch, self.x + 0.34 + f * self.pitch + self.l
+
+    def gates(self, first, last):
+        # poly bar across the fingers, a contact each, Metal1 over it
+        x0, x1 = self.gate(first)[0], self.gate(last)[1]
+        rect(GATPOLY, x0, self.poly[0], x1, self.poly[1])
+        centres = [sum(self.gate(f)) / 2 for f in range(first, last + 1)]
+        for cx in centres:
+            rect(CONT, cx - 0.08, self.bar_y - 0.08, cx + 0.08, self.bar_y + 0.08)
+        rect(METAL[1], centres[0] - 0.13, self.m1[0], centres[-1] + 0.13, self.m1[1])
+        return centres
+
+    def dummy_gate(self, f, stripe):
+        # gate tied to the outer stripe, so LVS drops the finger as a shorted dummy
+        g0, g1 = self.gate(f)
+        rect(GATPOLY, g0, self.poly[0], g1, self.poly[1])
+        cx = g0 + 0.15 if stripe < f + 0.5 else g1 - 0.15
+        rect(CONT, cx - 0.08, self.bar_y - 0.08, cx + 0.08, self.bar_y + 0.08)
+        sx = self.stripe(stripe)
+        rect(METAL[1], min(sx - 0.08, cx - 0.13), self.m1[0], max(sx + 0.08, cx + 0.13), self.m1[1])
+        self.stripe_to_bar(stripe)
+
+    def stripe_to_bar(self, k):
+        sx = self.stripe(k)
+        edge = self.y if self.flip else self.top
+        rect(METAL[1], sx - 0.08, edge, sx + 0.08, self.m1[1] if not self.flip else self.m1[0])
+
+    def strap(self, stripes, y0, y1, x0=None, x1=None):
+        # Metal2 band from y0 to y1 above the fingers' lower end, Via1 columns on the stripes
+        b0, b1 = self.y + y0, self.y + y1
+        xs = [self.stripe(k) for k in stripes]
+        for sx in xs:
+            rect(METAL[1], sx - 0.145, b0 + 0.1, sx + 0.145, b1 - 0.1)
+            y = b0 + 0.15
+            while y + 0.19 <= b1 - 0.15:
+                rect(VIA[1], sx - 0.095, y, sx + 0.095, y + 0.19)
+                y += 0.41
+        left = min(xs) - 0.3 if x0 is None else x0
+        right = max(xs) + 0.3 if x1 is None else x1
+        rect(METAL[2], left, b0, right, b1)
+        return (b0 + b1) / 2
+
+
+def land(x, y, low, high):
+    # two vias on one pad per metal, where a vertical wire lands on a band
+    for n in range(low, high):
+        for dy in (-0.205, 0.205):
+            rect(VIA[n], x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
+    for metal in range(low, high + 1):
+        rect(METAL[metal], x - 0.2, y - 0.41, x + 0.2, y + 0.41)
+
+
+parser = argparse.ArgumentParser(description="Draw the pga_core layout")
+parser.add_argument("--out", required=True, help="GDS file to write")
+args = parser.parse_args()
+
+# Feedback ladder: 35 units in one row of slots 1..35, dummies in slots 0 and 36.
+# The order puts every segment's centroid on the array's centre (slot 18).
+# Each unit's two ends: the schematic's nets, in the order of circuits/pga_core.spice.
+UNIT = {"r1": ("IN", "a1")}
+UNIT.update({f"r{n}": ("a1", "T4") for n in range(2, 6)})
+UNIT.update({"r6": ("T4", "b1"), "r7": ("b1", "b2"), "r8": ("b2", "T3"), "r9": ("b2", "T3")})
+UNIT.update({f"r{10 + n}": pair for n, pair in enumerate(zip(["T3", "c1", "c2", "c3", "c4"], ["c1", "c2", "c3", "c4", "T2"]))})
+UNIT.update({f"r{15 + n}": pair for n, pair in enumerate(zip(["T2", "d1", "d2", "d3", "d4", "d5"], ["d1", "d2", "d3", "d4", "d5", "d6"]))})
+UNIT.update({"r21": ("d6", "T1"), "r22": ("d6", "T1")})
+UNIT.update({f"r{23 + n}": pair for n, pair in enumerate(zip(["T1", "e1", "e2", "e3", "e4", "e5", "e6"], ["e1", "e2", "e3", "e4", "e5", "e6", "e7"]))})
+UNIT.update({f"r{n}": ("e7", "e8") for n in (30, 31, 32)})
+UNIT.update({f"r{n}": ("e8", "FB") for n in (33, 34, 35)})
+SLOTS = ("r1 r35 r33 r34 r10 r23 r21 r22 r3 r20 r8 r24 r25 r9 r7 r19 r11 r12 r26 r27 r18 "
+         "r13 r4 r17 r16 r30 r5 r14 r28 r2 r29 r6 r15 r32 r31").split()
+# Along the chain IN, a1, T4, ... FB the nets alternate between the channel above (top)
+# and the one below (bottom), so every unit has one end in each channel.
+# Track 0 is next to the units.
+TRACK = {"IN": ("top", 0), "FB": ("top", 1), "T4": ("top", 2), "T2": ("top", 3),
+         "c1": ("top", 0), "c3": ("top", 0), "d2": ("top", 0), "e7": ("top", 0),
+         "e1": ("top", 1), "e3": ("top", 1), "e5": ("top", 1),
+         "d6": ("top", 4), "b2": ("top", 4), "d4": ("top", 4),
+         "T1": ("bottom", 0), "d5": ("bottom", 0), "c2": ("bottom", 0), "e4": ("bottom", 0), "d3": ("bottom", 0), "d1": ("bottom", 0),
+         "T3": ("bottom", 1), "b1": ("bottom", 1), "a1": ("bottom", 2), "e8": ("bottom", 3),
+         "e2": ("bottom", 4), "c4": ("bottom", 4), "e6": ("bottom", 4)}
+
+XL, YL, UNIT_PITCH = 10.0, 5.0, 3.0  # slot 0's lower left corner and the slot pitch
+X_LEFT = 2.5  # left end of the port and tap tracks
+unit_cell = pcell("rppd", w="2u", l="6.3u", b=0)
+
+
+def track_y(side, n):
+    return YL + 6.3 + 1.4 + 0.8 * n if side == "top" else YL - 1.0 - 0.8 * n
+
+
+def head(slot, side):
+    # centre of a unit's Metal1 head; the top one spans 6.43 to 6.73 um above the body
+    return XL + slot * UNIT_PITCH + 1.0, YL + (6.58 if side == "top" else -0.28)
+
+
+ends = {}  # net: x of every connection on its track
+for slot in range(37):
+    place(unit_cell, XL + slot * UNIT_PITCH, YL)
+for slot, name in enumerate(SLOTS, start=1):
+    for net in UNIT[name]:
+        side, n = TRACK[net]
+        hx, hy = head(slot, side)
+        ty = track_y(side, n)
+        vwire(1, hx, min(hy, ty - 0.15), max(hy, ty + 0.15))
+        via(1, hx, ty)
+        ends.setdefault(net, []).append(hx)
+# port and tap nets also reach the left end, where the taps come down from the switches
+for net in ("IN", "FB", "T1", "T2", "T3", "T4"):
+    ends[net].append(X_LEFT + 0.3)
+for net, xs in ends.items():
+    hwire(2, min(xs) - 0.3, max(xs) + 0.3, track_y(*TRACK[net]))
+label(2, "IN", X_LEFT + 0.2, track_y(*TRACK["IN"]))
+label(2, "FB", X_LEFT + 0.2, track_y(*TRACK["FB"]))
+
+# substrate taps at both ends of the ladder; each dummy unit has both heads tied to them (VSS)
+LADDER_RIGHT = XL + 36 * UNIT_PITCH + 2.0
+ladder_taps = []
+for tap_x, slot in ((XL - 2.2, 0), (LADDER_RIGHT + 1.2, 36)):
+    ladder_taps.append(tap_strip("ptap1", tap_x, YL - 0.85, 8.0, horizontal=False))
+    for side in ("top", "bottom"):
+        hx, hy = head(slot, side)
+        rect(METAL[1], min(tap_x + 0.08, hx - 0.98), hy - 0.15, max(tap_x + 0.92, hx + 0.98), hy + 0.15)
+
+# NMOS row: mirror m3/m4 and second stage m6, fingers 10 um
+YN = 19.1  # lower end of the NMOS fingers
+XM, X6 = 12.7, 68.4
+XP, YP = 16.0, YN + 15.5  # lower left corner of the input pair, above the mirror
+mirror = Mos("nmosHV", XM, YN, 10.0, 2.0, 22)  # fingers 1..20 are m3 and m4, 0 and 21 dummies
+m6 = Mos("nmosHV", X6, YN, 10.0, 1.0, 36)
+
+# The mirror's drains (even stripes 2..20) alternate between m3 (n1) and m4 (x) as ABBAABBAAB,
+# each drain stripe serving the two fingers beside it.
+PATTERN = "ABBAABBAAB"
+n1_stripes = [2 + 2 * k for k, c in enumerate(PATTERN) if c == "A"]
+x_stripes = [2 + 2 * k for k, c in enumerate(PATTERN) if c == "B"]
+RING_L, RING_R = 10.5, 119.6  # x of the ring's vertical substrate tap strips
+mirror.strap([0, *range(1, 22, 2), 22], 0.3, 3.1, x0=RING_L + 0.1)  # VSS, with the dummies' outer stripes
+mirror.strap(n1_stripes, 3.6, 6.4)
+mirror.strap(x_stripes, 6.9, 9.7, x0=XP + 2.0)  # reaches the pair's x drop on the left
+mirror.gates(1, 20)
+mirror.dummy_gate(0, 0)
+mirror.dummy_gate(21, 22)
+
+m6.strap(range(0, 37, 2), 0.3, 4.6, x1=RING_R + 0.9)  # VSS
+m6.strap(range(1, 36, 2), 5.4, 9.7)  # OUT
+m6_gates = m6.gates(0, 35)
+label(2, "OUT", m6.stripe(1), YN + 7.5)
+
+# substrate tap ring around the NMOS row; sources reach it through Via1 on its strips
+ring_bottom, ring_top = 16.6, YN + 12.3
+tap_ring(RING_L, ring_bottom, RING_R + 1, ring_top + 1)
+for x in (RING_L, RING_R):
+    for y in (YN + 0.6, YN + 1.4, YN + 2.2):
+        via(1, x + 0.5, y)
+label(1, "VSS", RING_L + 0.5, ring_bottom + 0.5)
+# the dummy ladder units' taps join the ring in Metal1
+for (x0, y0, x1, y1), corner in zip(ladder_taps, (RING_L, RING_R)):
+    rect(METAL[1], x0 + 0.08, y1 - 0.2, x1 - 0.08, ring_bottom + 0.77)
+    rect(METAL[1], min(x0, corner) + 0.08, ring_bottom + 0.23, max(x1, corner + 1) - 0.08, ring_bottom + 0.77)
+
+# x: a Metal2 line above the NMOS row from the pair's drains to m6's gates and Rz
+X_LINE = YN + 11.5
+hwire(2, XP + 1.9, m6_gates[8] + 0.2, X_LINE, 0.4)
+for cx in m6_gates[2:9:6]:  # the gate bar's Metal1 carries x along m6
+    via(1, cx, m6.bar_y)
+    vwire(2, cx, m6.bar_y - 0.2, X_LINE, 0.4)
+
+# Input pair: two rows of 14 fingers, 15 um each, l = 0.7 um, in an n-well on the tail.
+# Fingers 1..6 and 7..12 are halves of m1 (A) and m2 (B): the lower row reads B A and the
+# upper row A B, so the two devices share one centroid. Fingers 0 and 13 are dummies.
+# Sources (tail) are the odd stripes and the outer ones; the drains are stripes 2, 4, 6 and 8, 10, 12.
+YU = YP + 18.0
+lower = Mos("pmosHV", XP, YP, 15.0, 0.7, 14)
+upper = Mos("pmosHV", XP, YU, 15.0, 0.7, 14, flip=True)
+TAIL = [0, *range(1, 14, 2), 14]
+TAP_L, TAP_R = XP - 2.0, XP + 16.42
+for row, tail_band, drain_band in ((lower, (0.3, 6.9), (8.1, 14.7)), (upper, (8.1, 14.7), (0.3, 6.9))):
+    row.strap(TAIL, *tail_band, x0=TAP_L, x1=TAP_R + 1.0)
+    row.strap([2, 4, 6], *drain_band)
+    row.strap([8, 10, 12], *drain_band)
+    row.dummy_gate(0, 0)
+    row.dummy_gate(13, 14)
+lower_b, lower_a = lower.gates(1, 6), lower.gates(7, 12)
+upper_a, upper_b = upper.gates(1, 6), upper.gates(7, 12)
+for x in (TAP_L, TAP_R):  # n-well taps on the tail, joined to both rows' tail bands
+    tap_strip("ntap1", x, YP, 33.0, horizontal=False)
+    for y in (YP + 3.6, YU + 11.4):
+        for dy in (-0.41, 0, 0.41):
+            via(1, x + 0.5, y + dy)
+TAIL_WELL = (TAP_L - 0.62, YP - 0.62, TAP_R + 1.62, YU + 15.62)
+rect(NWELL, *TAIL_WELL)
+rect(TGO, *TAIL_WELL)
+
+# summing node: a Metal2 line in the gap between the rows, from the switches to the A gates
+GAP_Y = YP + 16.5
+x6, x7 = upper_a[-1], lower_a[0]
+via(1, x6, upper.bar_y)
+vwire(2, x6, GAP_Y, upper.bar_y + 0.2, 0.4)
+via(1, x7, lower.bar_y)
+vwire(2, x7, lower.bar_y - 0.2, GAP_Y, 0.4)
+# VMID (INP): the B gates, crossed over in Metal3 and brought out in Metal4
+stack(upper_b[0], upper.bar_y, 1, 3)
+stack(lower_b[-1], lower.bar_y, 1, 3)
+vwire(3, upper_b[0], GAP_Y - 0.15, upper.bar_y)
+hwire(3, lower_b[-1] - 0.15, upper_b[0] + 0.15, GAP_Y)
+vwire(3, lower_b[-1], lower.bar_y, GAP_Y + 0.15)
+via(3, upper_b[0], GAP_Y)
+hwire(4, upper_b[0], TAIL_WELL[2] + 2.0, GAP_Y, 0.4)
+label(4, "VMID", TAIL_WELL[2] + 1.8, GAP_Y)
+
+# drains down to the mirror: n1 (A drains) and x (B drains), one Metal3 line from each row
+for x, row, net in ((lower.stripe(2), lower, "x"), (lower.stripe(4), upper, "n1"),
+                    (lower.stripe(10), upper, "x"), (lower.stripe(12), lower, "n1")):
+    band = row.y + (11.4 if row is lower else 3.6)
+    vwire(3, x, mirror.y + (8.3 if net == "x" else 5.0) - 0.4, band + 0.4)
+    land(x, band, 2, 3)
+    if net == "x":
+        land(x, mirror.y + 8.3, 2, 3)
+        land(x, X_LINE, 2, 3)
+    else:
+        land(x, mirror.y + 5.0, 2, 3)
+        stack(x, mirror.bar_y, 1, 3)  # the mirror's gates are on n1
+
+# Tap switches: one nmosHV of 8 fingers, 6 um each, l = 0.45 um, beside the pair.
+# Stripes 0, 2, 4, 6, 8 are the summing node; 1, 3, 5, 7 are T4, T3, T2, T1; fingers
+# 2k and 2k+1 are the switch on stripe 2k+1.
+XS, YS = 2.2, YP + 13.3
+switch = Mos("nmosHV", XS, YS, 6.0, 0.45, 8)
+switch.strap([0, 2, 4, 6, 8], 3.0, 5.7)
+hwire(2, XS - 0.3, x7 + 0.2, GAP_Y, 0.4)
+label(2, "SUM", XS + 1.0, GAP_Y)
+for k, (net, gate) in enumerate((("T4", "S4"), ("T3", "S3"), ("T2", "S2"), ("T1", "S1"))):
+    stripe = 2 * k + 1
+    sx = switch.stripe(stripe)
+    switch.strap([stripe], 0.3, 2.5, x0=sx - 0.2, x1=sx + 0.2)
+    land(sx, YS + 1.4, 2, 3)
+    ty = track_y(*TRACK[net])
+    vwire(3, sx, ty - 0.15, YS + 1.8)
+    stack(sx, ty, 2, 3)
+    cx = sum(switch.gates(2 * k, 2 * k + 1)) / 2
+    via(1, cx, switch.bar_y)
+    vwire(2, cx, switch.bar_y - 0.2, YS + 9.8, 0.4)
+    label(2, gate, cx, YS + 9.6)
+# substrate tap ring around the switches, joined to the NMOS ring
+sw_ring = (XS - 2.2, YS - 2.2, switch.right + 1.2, YS + 7.6)  # outer left, bottom; inner right, top
+tap_ring(sw_ring[0], sw_ring[1], sw_ring[2] + 1, sw_ring[3] + 1)
+rect(METAL[1], sw_ring[2] + 0.08, ring_top + 0.23, sw_ring[2] + 0.92, sw_ring[1] + 0.77)
+rect(METAL[1], sw_ring[2] + 0.08, ring_top + 0.23, RING_L + 0.92, ring_top + 0.77)
+rect(TGO, sw_ring[0] - 0.3, sw_ring[1] - 0.3, sw_ring[2] + 1.3, sw_ring[3] + 1.3)
+rect(TGO, RING_L - 0.3, ring_bottom - 0.3, RING_R + 1.3, ring_top + 1.3)
+
+# Miller capacitor above m6 (Metal5 bottom plate on OUT, TopMetal1 top plate on z) and Rz to its left
+XC, YC = 70.0, YN + 17.0
+place(pcell("cmim", w="47u", l="47u"), XC, YC)
+for y0, y1 in ((YC - 2.6, YC - 0.6), (YC + 47.6, YC + 49.6)):  # Metal5 tabs where OUT arrives
+    rect(METAL[5], XC - 0.6, y0, XC + 47.6, y1)
+OUT_X = [m6.stripe(k) for k in range(3, 36, 5)]
+for x in OUT_X:
+    vwire(3, x, YN + 7.5 - 0.4, YC - 1.6)
+    land(x, YN + 7.5, 2, 3)
+    stack(x, YC - 1.6, 3, 5)
+
+XR, YR = 60.0, YC + 3.0 - 2.78  # Rz's upper head level with the top plate's feed
+place(pcell("rppd", w="1u", l="2.5u", b=0), XR, YR)
+via(1, XR + 0.5, YR - 0.28)
+vwire(2, XR + 0.5, X_LINE, YR - 0.28, 0.4)
+stack(XR + 0.5, YR + 2.78, 1, 6)
+rect(METAL[6], XR - 0.5, YC + 2.0, XC + 2.0, YC + 4.0)  # enters the top plate across the MIM edge
+
+# PMOS in the VDD well. Row A: m5 (two halves of 14 fingers) with mref between them, then
+# half of m7 (50 fingers); row B: the other half of m7. Gate bars face each other (IBIAS).
+YA = YN + 70.5
+YB = YA + 13.0
+m5a = Mos("pmosHV", 2.0, YA, 10.0, 1.0, 14)
+mref = Mos("pmosHV", m5a.right + 2.0, YA, 10.0, 1.0, 1)
+m5b = Mos("pmosHV", mref.right + 2.0, YA, 10.0, 1.0, 14)
+m7a = Mos("pmosHV", m5b.right + 3.0, YA, 10.0, 1.0, 50)
+m7b = Mos("pmosHV", m7a.x, YB, 10.0, 1.0, 50, flip=True)
+for dev in (m5a, m5b, m7a):
+    dev.strap(range(0, dev.ng + 1, 2), 0.3, 4.6, x0=1.0, x1=m7a.right + 1.0)  # VDD
+for dev in (m5a, m5b):
+    dev.strap(range(1, dev.ng + 1, 2), 5.4, 9.7, x0=m5a.x - 0.2, x1=m5b.right + 0.2)  # tail
+mref.strap([0], 0.3, 4.6)  # its drain, stripe 1, passes under the tail band without a via
+m7a.strap(range(1, 50, 2), 5.4, 9.7)  # OUT
+m7b.strap(range(1, 50, 2), 0.3, 4.6)  # OUT
+m7b.strap(range(0, 51, 2), 5.4, 9.7, x1=m7a.right + 1.0)  # VDD
+for dev in (m5a, mref, m5b, m7a, m7b):
+    dev.gates(0, dev.ng - 1)
+mref.stripe_to_bar(1)  # mref is a diode: drain to gate
+rect(METAL[1], m5a.x, m5a.m1[0], m7a.right, m5a.m1[1])  # one IBIAS bar along row A
+for x in range(int(m7a.x) + 5, int(m7a.right), 12):
+    rect(METAL[1], x, m7a.m1[0], x + 0.4, m7b.m1[1])
+label(1, "IBIAS", mref.stripe(0), mref.bar_y)
+
+# n-well taps under row A and above row B, tied to the VDD bands by Metal2 at the ends
+vdd_bottom = tap_strip("ntap1", 2.0, YA - 2.4, m7a.right - 2.0, horizontal=True)
+vdd_top = tap_strip("ntap1", m7b.x, YB + 11.4, m7a.right - m7b.x, horizontal=True)
+for (x0, y0, x1, y1) in (vdd_bottom, vdd_top):
+    hwire(2, x0 - 1.0, x1 + 1.0, (y0 + y1) / 2, 0.6)
+    x = x0 + 1.0
+    while x < x1 - 1.0:
+        via(1, x, (y0 + y1) / 2)
+        x += 4.0
+rect(METAL[2], 1.0, YA - 2.2, 1.4, YA + 4.6)
+rect(METAL[2], m7a.right + 0.4, YA - 2.2, m7a.right + 0.8, YB + 12.2)
+label(2, "VDD", 1.2, YA + 2.0)
+VDD_WELL = [(1.38, YA - 3.02, m7a.right + 1.62, YA + 13.0 - 1.5), (m7b.x - 0.62, YA, m7a.right + 1.62, YB + 13.02)]
+for box in VDD_WELL:
+    rect(NWELL, *box)
+    rect(TGO, *box)
+
+# tail: m5's drains down to both rows of the pair
+for x in (XP + 0.15, lower.stripe(14)):
+    vwire(3, x, lower.y + 3.6 - 0.4, YA + 7.55 + 0.4)
+    land(x, YA + 7.55, 2, 3)
+    land(x, upper.y + 11.4, 2, 3)
+    land(x, lower.y + 3.6, 2, 3)
+
+# OUT: m7's drains down to the capacitor's upper tab
+for x in [m7a.stripe(k) for k in range(1, 50, 6)]:
+    if XC < x < XC + 47.0:  # above the tab
+        vwire(3, x, YC + 48.6, YB + 2.45 + 0.4)
+        land(x, YB + 2.45, 2, 3)
+        land(x, YA + 7.55, 2, 3)
+        stack(x, YC + 48.6, 3, 5)
+
+out = Path(args.out)
+out.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(out))
+print(f"pga_core: wrote {out}")
