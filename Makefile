@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder
+BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive
 
 .PHONY: all deps gmid layout typical check test signoff offset-300 crossings plots clean
 
@@ -27,6 +27,7 @@ typical: deps gmid layout
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim signoff/pga.toml $$bench --corner tt || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/pga_core.toml core_loop --corner tt
 
 # measurement tests, then the whole sign-off on every configuration
 check: test layout signoff

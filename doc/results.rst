@@ -2,9 +2,10 @@ Results of runs outside CI
 ==========================
 
 These runs take longer than CI allows or are run once before the corners are
-closed. Each section names the command that made its figures. All figures
-come from the schematic with estimated wire loads, since no block is drawn
-yet.
+closed. Each section names the command that made its figures and says
+whether pga_core was simulated from its schematic or from the extraction of
+its layout. The inverter, the VMID buffer, the bias and the decoder are
+always schematic.
 
 Crossings
 ---------
@@ -67,6 +68,87 @@ level instead of half the peak-to-peak swing.
 
 A start-up figure of 0 means that the bias current was already within 1% of
 its final value when the supply crossed 3.0 V.
+
+The table above was made on the schematic of every block, with the
+estimated wire loads of pga_core. ``make crossings`` was run again on
+2026-12-22 once pga_core was drawn, so every bench below simulates the
+extracted core beside the schematic inverter, VMID buffer, bias and decoder.
+It now also runs the gain bench (gain_138k and flatness) and the drawn
+core's own loop bench (core_pm_0db in signoff/pga_core.toml), with
+crossings/pga_core_crossings.toml for the two corners of passives against
+transistors. core_loop gave the same figures as pm_core, since both open the
+same loop around the same extraction. Every figure met its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gain_138k (dB)
+     - flatness, 0 to 20 dB (dB)
+     - flatness_30db, stretch (dB)
+     - pm_gain_stage and core_pm_0db (deg)
+     - pm_inverter (deg)
+     - pm_vmid_buffer (deg)
+     - vmid_drive_50ua (mV)
+     - startup (us)
+     - decoder_onehot
+   * - ss, 125 C, 3.0 V, wcs passives
+     - 0.091
+     - 0.077
+     - 0.676
+     - 81.3
+     - 82.8
+     - 80.3
+     - 3.55
+     - 0
+     - 4
+   * - ff, 125 C, 3.0 V, bcs passives
+     - 0.122
+     - 0.031
+     - 0.297
+     - 72.9
+     - 76.1
+     - 76.6
+     - 2.00
+     - 0
+     - 4
+   * - ff, -40 C, 3.0 V, bcs passives
+     - 0.124
+     - 0.025
+     - 0.239
+     - 73.1
+     - 75.9
+     - 76.5
+     - 1.66
+     - 0
+     - 4
+   * - ss, -40 C, 3.0 V, bcs passives
+     - 0.124
+     - 0.027
+     - 0.252
+     - 74.0
+     - 77.2
+     - 76.4
+     - 1.70
+     - 0
+     - 4
+   * - ff, 125 C, 3.6 V, wcs passives
+     - 0.091
+     - 0.071
+     - 0.620
+     - 81.1
+     - 82.1
+     - 80.6
+     - 3.33
+     - 0.55
+     - 4
+
+The gain stage's margin is 2.7 to 3.1 degrees higher than on the schematic
+at every crossing, as at the three corners (see the section on the drawn
+core below). The other blocks are still schematic and their figures are
+unchanged. The 30 dB step droops most with wcs passives at 125 C
+(0.676 dB). GBW follows 1/(R Cc) of the bias resistor and the Miller
+capacitor, and both are largest there.
 
 Offset with 300 samples
 -----------------------

@@ -22,33 +22,40 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since no block is drawn yet, and is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). They were made by `signoff run signoff/pga.toml` inside `bash .ci/run` on a clean clone on 2026-12-22. The rows marked (extracted core) are still judged on the schematic, and the model row waits for the Verilog-A model (see signoff/pending).
+The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C), from `signoff run signoff/pga.toml` and `signoff run signoff/pga_core.toml` inside `bash .ci/run`, run on a clean clone with an empty HOME on 2026-12-22. In that run every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on the two stretch rows still read "met on the schematic", although their figures are the extracted core's (0.549 dB is the extracted figure, the schematic gives 0.529 dB).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain error at 138 kHz, every step (extracted core) | at most 0.5 dB | 0.121 dB | ff_hot, 20 dB |
-| Flatness at 1.104 MHz, 0, 10 and 20 dB steps (extracted core) | at most 1 dB | 0.059 dB | ss_cold, 20 dB |
-| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.529 dB | ss_cold |
-| Phase margin, gain stage at 0 dB | at least 55 deg | 70.4 deg | ff_hot |
-| Phase margin, unity inverter | at least 55 deg | 76.2 deg | ff_hot |
-| Phase margin, VMID buffer | at least 55 deg | 76.6 deg | ff_hot |
-| Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 3.25 mV | tt |
-| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.8 nV/rtHz | ff_hot |
-| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -89.8 dBc | ss_cold |
-| Idle supply power | at most 17 mW | 9.01 mW | tt only |
-| Bias settling after VDD crosses 3.0 V | at most 20 us | 0.57 us | ff_hot |
-| Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot |
-| Codes that close exactly their own switch | 4 of 4 | 4 | every corner |
-| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 3.06 mV | ss_cold |
-| Model gain against the transistors | at most 0.2 dB | not built | |
+| Row | Limit | Worst | Where | Core |
+|---|---|---|---|---|
+| Gain error at 138 kHz, every step | at most 0.5 dB | 0.121 dB | ff_hot, 20 dB | extracted |
+| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.063 dB | ss_cold, 20 dB | extracted |
+| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.549 dB | ss_cold | extracted |
+| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 73.3 deg | ff_hot | extracted |
+| Phase margin, drawn core alone (signoff/pga_core.toml) | at least 55 deg | 73.3 deg | ff_hot | extracted |
+| Phase margin, unity inverter | at least 55 deg | 76.1 deg | ff_hot | extracted, inverter schematic |
+| Phase margin, VMID buffer | at least 55 deg | 76.7 deg | ff_hot | extracted, buffer schematic |
+| Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 2.55 mV | tt | extracted |
+| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.6 nV/rtHz | ff_hot | extracted |
+| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -95.1 dBc | ss_cold | extracted |
+| Idle supply power | at most 17 mW | 9.01 mW | tt only | extracted |
+| Bias settling after VDD crosses 3.0 V | at most 20 us | 0.57 us | ff_hot | extracted, bias schematic |
+| Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot | extracted |
+| Codes that close exactly their own switch | 4 of 4 | 4 | every corner | extracted, decoder schematic |
+| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 3.06 mV | ss_cold | extracted, buffer schematic |
+| Model gain against the transistors | at most 0.2 dB | not built | | |
+
+The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (49 devices and 11 ports). Its figures from the same run are pga_core.area_um2 = 14093 um2 and pga_core.wiring_fF = 870 fF. The planted faults were caught in that run: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot, and layout_sum_via_missing by LVS.
+
+The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
+
+![Layout of pga_core](doc/pga_core_layout.png)
 
 ![Gain against frequency at tt](doc/gain_tt.png)
 
 ![The four codes in one transient at tt](doc/function_tt.png)
 
-The two plots are made by `python3 doc/plots.py` (an AC sweep of its own at tt, and the function bench's waveform from `signoff sim signoff/pga.toml function --corner tt`).
+`make plots` makes the three pictures. The gain plot comes from `signoff sim doc/plots.toml gain_sweep --corner tt --at code=N` and the transient from `signoff sim signoff/pga.toml function --corner tt`, both on the extracted core, and each names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
 
-Runs outside CI, the crossings of the specified ranges and the 300-sample offset run, are recorded in doc/results.rst. The plan's review is in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
+Runs outside CI are recorded in doc/results.rst: the crossings of the specified ranges (schematic, and again with the extracted core), the 300-sample offset runs at every corner, the gain steps at ss_cold and the extracted figures set beside the schematic ones. The reviews of the plan are in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
 ## Pins
 
@@ -69,33 +76,36 @@ Runs outside CI, the crossings of the specified ranges and the 300-sample offset
 
 ## Set-up and use
 
-You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the `signoff` command. `signoff` is the project's sign-off and a tool that the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
+You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs on the drawn core), Python 3 and the `signoff` command. The layout script takes the kit's PCells through the klayout Python package of requirements.txt. `signoff` is the project's sign-off and a tool that the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
 
 On a fresh machine, two commands do all the set-up and the work:
 
 ```
 make typical    # the whole PGA at the typical corner, every bench
-make check      # the measurement tests, then signoff run on every configuration
+make check      # the measurement tests, the layout, then signoff run on every configuration
 ```
 
-Both first install the Python packages of requirements.txt. `make check` is the test command that `.ci/run` calls. It runs the measurement tests under tests/, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. `.ci/run` also installs the Debian packages it uses.
+Both first install the Python packages of requirements.txt. `make check` is the test command that `.ci/run` calls. It runs the measurement tests under tests/, draws the core, then runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending. `.ci/run` also installs the Debian packages it uses.
 
 | Target | What it does |
 |---|---|
 | `make gmid` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos under build/gmid/ |
+| `make layout` | the layout of pga_core, build/gds/pga_core.gds |
 | `make typical` | every bench at the typical corner |
-| `make check` | tests and the whole sign-off |
-| `make offset-300` | the offset bench with 300 mismatch samples |
-| `make crossings` | each block's shortest bench at the crossings of the specified ranges |
+| `make check` | tests, the layout and the whole sign-off |
+| `make offset-300` | the offset bench with 300 mismatch samples at every corner, on the schematic |
+| `make crossings` | each block's shortest bench, the gain bench and the core's loop at the crossings of the specified ranges |
+| `make plots` | the gain, transient and layout pictures under doc/ |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE, and the top level rx_pga |
+| layout/ | the layout script of pga_core, which places the kit's PCells and draws their wiring |
 | benches/ | plain ngspice decks, one a row, and measure.py for the figures taken from waveforms |
 | sizing/ | gm/ID extraction and the sizing scripts of each block |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole PGA, and the drawn core of kind analog), their locked limits and the pending list |
 | crossings/ | two extra corners for the crossings of passives against transistors, run outside CI |
 | tests/ | tests of the measurements, their inputs under tests/cases/, and the planted faults under tests/faults/ |
 | doc/ | design review, design failures, results of runs outside CI |
