@@ -3,7 +3,11 @@
 import argparse
 import os
 import sys
+import tempfile
+from math import pi
 from pathlib import Path
+
+import gdstk
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
 if not PDK_ROOT:
@@ -20,37 +24,54 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}  # via n joins metal n and n+1; 5 is TopVia1
 LABEL = {n: (number, 25) for n, (number, _) in METAL.items()}  # the text purpose that Magic reads as a net label
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pga_core")
+# The kit's PCells only run in KLayout, so the device bodies are made there and handed to
+# gdstk as a GDS of their own when the top cell is written.
+library = gdstk.Library("pga_core", unit=1e-6, precision=1e-9)
+top = library.new_cell("pga_core")
+kit = db.Layout()
+kit.dbu = 0.001
 pcells = {}
-
-
-def um(value):
-    return int(round(value * 1000))
+placements = []
 
 
 def rect(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*layer)).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
 
 
 def label(metal, text, x, y):
-    top.shapes(layout.layer(*LABEL[metal])).insert(db.Text(text, db.Trans(um(x), um(y))))
+    top.add(gdstk.Label(text, (x, y), layer=LABEL[metal][0], texttype=LABEL[metal][1]))
 
 
 def pcell(name, **params):
     # one kit PCell variant, made once and placed as often as needed
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
+        variant = kit.create_cell(name, "SG13_dev", params)
+        if variant is None:
             sys.exit(f"pga_core: the kit has no PCell {name}")
+        cell = kit.cell(kit.convert_cell_to_static(variant.cell_index()))
+        cell.name = f"{name}_{len(pcells)}"
         pcells[key] = cell
     return pcells[key]
 
 
 def place(cell, x, y, rotate=0, mirror=False):
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotate, mirror, um(x), um(y))))
+    placements.append((cell.name, x, y, rotate, mirror))
+
+
+def write(path):
+    # bring the device bodies over, then place them as KLayout's db.Trans(rotate, mirror) would
+    with tempfile.TemporaryDirectory() as folder:
+        bodies = Path(folder) / "bodies.gds"
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        kit.write(str(bodies), options)
+        cells = {cell.name: cell for cell in gdstk.read_gds(str(bodies), unit=1e-6).cells}
+    for cell in cells.values():
+        library.add(cell)
+    for name, x, y, rotate, mirror in placements:
+        top.add(gdstk.Reference(cells[name], (x, y), rotation=rotate * pi / 2, x_reflection=mirror))
+    library.write_gds(str(path))
 
 
 def via(n, x, y):
@@ -450,5 +471,5 @@ for x in [m7a.stripe(k) for k in range(1, 50, 6)]:
 
 out = Path(args.out)
 out.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(out))
+write(out)
 print(f"pga_core: wrote {out}")

@@ -76,7 +76,7 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 
 ## Set-up and use
 
-You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs on the drawn core), Python 3 and the `signoff` command. The layout script takes the kit's PCells through the klayout Python package of requirements.txt. `signoff` is the project's sign-off and a tool that the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
+You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs on the drawn core), Python 3 and the `signoff` command. The layout script takes the kit's PCells through the klayout Python package of requirements.txt and writes the GDS with gdstk. `signoff` is the project's sign-off and a tool that the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
 
 On a fresh machine, two commands do all the set-up and the work:
 
