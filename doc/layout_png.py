@@ -26,9 +26,12 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.load_layout(str(gds), True)
-layer_file = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-if layer_file.is_file():
-    view.load_layer_props(str(layer_file))
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout_png: PDK_ROOT is not set; the kit's layer colours come from it")
+layer_file = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+if not layer_file.is_file():
+    sys.exit(f"layout_png: no {layer_file}")
+view.load_layer_props(str(layer_file))
 view.max_hier()
 if args.window:
     view.zoom_box(db.DBox(*map(float, args.window.split(","))))
