@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive
+BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive model
 
-.PHONY: all deps gmid layout typical check test signoff offset-300 crossings plots clean
+.PHONY: all deps gmid layout model typical check test signoff offset-300 crossings plots clean
 
 all: gmid
 
@@ -21,8 +21,14 @@ build/gmid/sg13_hv_nmos_tt.csv: sizing/gmid.py
 layout: deps
 	$(PYTHON) layout/pga_core.py --out build/gds/pga_core.gds
 
+# Verilog-A model of rx_pga, loaded by every simulation of signoff/pga.toml
+model: build/rx_pga.osdi
+build/rx_pga.osdi: model/rx_pga.va
+	@mkdir -p build
+	openvaf model/rx_pga.va -o $@
+
 # whole PGA at the typical corner, every bench
-typical: deps gmid layout
+typical: deps gmid layout model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  $(SIGNOFF) sim signoff/pga.toml $$bench --corner tt || exit 1; \
@@ -35,7 +41,7 @@ check: test layout signoff
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: gmid layout
+signoff: gmid layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -45,7 +51,7 @@ signoff: gmid layout
 	exit $$status
 
 # longer runs, recorded in doc/results.rst
-offset-300:
+offset-300: model
 	@for corner in tt ss_cold ff_hot; do \
 	  echo "== offset, 300 samples at $$corner"; \
 	  $(SIGNOFF) sim signoff/pga.toml offset --corner $$corner --samples 300 --schematic || exit 1; \
@@ -55,7 +61,7 @@ offset-300:
 CROSSING_BENCHES := pga:gain pga:pm_core pga:pm_inverter pga:pm_vmid pga:vmid_drive pga:startup \
   pga:decoder pga_core:core_loop
 CROSSINGS := "ss_cold --at temp=125" "ff_hot --at vdd=3.0" "ff_hot --at vdd=3.0 --at temp=-40"
-crossings: layout
+crossings: layout model
 	@mkdir -p build
 	@for entry in $(CROSSING_BENCHES); do \
 	  config=$${entry%%:*}; bench=$${entry#*:}; \
@@ -70,7 +76,7 @@ crossings: layout
 	done 2>&1 | tee build/crossings.log
 
 # datasheet plots from named signoff runs
-plots: deps layout
+plots: deps layout model
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/layout_png.py --gds build/gds/pga_core.gds --out doc/pga_core_layout.png
 

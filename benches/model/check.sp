@@ -1,0 +1,46 @@
+* Fitted model of rx_pga, one code
+.include @MODELCARD@
+.param vdd=@VDD@ vlogic=@VLOGIC@ code=@CODE@ amplitude=@AMPLITUDE@
+.temp @TEMP@
+
+vdd vdd 0 dc {vdd}
+vg1 g1d 0 dc {vlogic*floor(code/2)}
+vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
+rg1 g1d g1 1k
+rg2 g2d g2 1k
+vsrc src vmid dc 0 ac 1 sin(0 {amplitude} 200k)
+rsrc src in 100
+cvmid vmid 0 10p
+ndut vdd 0 in vmid outp outn g1 g2 rx_pga_fitted
+
+* receive filter input on each output
+vmidb midb 0 {vdd/2}
+cloadp outp 0 2p
+rloadp outp midb 10k
+cloadn outn 0 2p
+rloadn outn midb 10k
+
+.control
+* input-referred noise at 500 kHz, ahead of the save list
+noise v(outp,outn) vsrc lin 1 500k 500k
+setplot noise1
+let noise_nv = inoise_spectrum*1e9
+echo "model_noise_500k_nv = $&noise_nv"
+
+save v(src) v(vmid) v(outp) v(outn)
+
+* gain at the band edges
+ac lin 1 138e3 138e3
+ac lin 1 1.104e6 1.104e6
+let gain_138k_db = db((ac1.v(outp)-ac1.v(outn))/(ac1.v(src)-ac1.v(vmid)))
+let gain_1104k_db = db((ac2.v(outp)-ac2.v(outn))/(ac2.v(src)-ac2.v(vmid)))
+echo "model_gain_138k_db = $&gain_138k_db"
+echo "model_gain_1104k_db = $&gain_1104k_db"
+
+* distortion at 200 kHz, five whole periods after two of settling
+tran 5n 35u 10u 5n
+linearize v(outp) v(outn)
+let vdiff = v(outp) - v(outn)
+wrdata model_tran.txt vdiff
+.endc
+.end

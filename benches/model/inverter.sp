@@ -1,0 +1,51 @@
+* Unity inverter apart
+.include @HEADER@
+.include @NETLIST@
+
+* supply, bias and mid-supply reference
+vdd vdd 0 {vdd}
+xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+cvmid vmid 0 10p
+vsink_core vdd ibias_core dc 0
+
+* driven about VMID as the gain stage's low-impedance output drives it
+vin in vmid dc 0 ac 1
+xinverter in out out vmid ibias_inverter vdd 0 pga_inverter
+vmidb midb 0 {vdd/2}
+cload out 0 2p
+rload out midb 10k
+
+.nodeset v(vmid)={vdd/2} v(in)={vdd/2} v(out)={vdd/2}
+
+.control
+* output noise with the input held
+* Run .noise ahead of the save list, which would leave it nothing to keep.
+noise v(out,vmid) vin dec 10 1k 10meg
+setplot noise1
+wrdata inverter_noise.txt onoise_spectrum
+
+save i(vdd) v(in) v(vmid) v(out) v(vdd) v(ibias_inverter)
+
+* operating point and bias check
+op
+let vsg_inverter = v(vdd) - v(ibias_inverter)
+if vsg_inverter < 0.5
+  echo "model inverter: bias not started, reference VSG $&vsg_inverter V"
+  quit 1
+end
+let offset = v(out) - v(vmid)
+let idd = -i(vdd)
+echo "idd = $&idd"
+echo "inverter_offset = $&offset"
+
+* gain across the band
+ac dec 10 10k 10meg
+let vin_re = real(v(in) - v(vmid))
+let vin_im = imag(v(in) - v(vmid))
+let vout_re = real(v(out) - v(vmid))
+let vout_im = imag(v(out) - v(vmid))
+wrdata inverter_ac.txt vin_re vin_im vout_re vout_im
+
+.endc
+.end

@@ -1,0 +1,83 @@
+* Gain stage apart, one code
+.include @HEADER@
+.include @NETLIST@
+.param code=@CODE@ amplitude=@AMPLITUDE@
+
+* supply, bias and mid-supply reference
+vdd vdd 0 {vdd}
+xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+cvmid vmid 0 10p
+vsink_inverter vdd ibias_inverter dc 0
+
+* gain code
+vg1 g1d 0 dc {vlogic*floor(code/2)}
+vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
+rg1 g1d g1 1k
+rg2 g2d g2 1k
+xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+xcw_s1 s1 0 cparasitic c=10f
+xcw_s2 s2 0 cparasitic c=10f
+xcw_s3 s3 0 cparasitic c=10f
+xcw_s4 s4 0 cparasitic c=10f
+
+* The source resistor is noiseless, so .noise gives the stage's own input noise.
+vsrc src vmid dc 0 ac 1 sin(0 {amplitude} 200k)
+rsrc src in 100 noisy=0
+
+* gain stage, loaded by its outputs and the inverter's 10 kohm input
+xcore in out out vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
+vmidb midb 0 {vdd/2}
+cload out 0 2p
+rload out midb 10k
+rinverter out vmid 10k noisy=0
+
+.nodeset v(vmid)={vdd/2} v(in)={vdd/2} v(out)={vdd/2}
+.options maxord=2
+
+.control
+* input-referred noise against the source
+* Run .noise ahead of the save list, which would leave it nothing to keep.
+noise v(out,vmid) vsrc dec 10 1k 10meg
+setplot noise1
+wrdata stage_noise.txt inoise_spectrum
+
+save i(vdd) v(src) v(vmid) v(out) i(vsrc) v(vdd) v(ibias_core)
+
+* operating point and bias check
+op
+let vsg_core = v(vdd) - v(ibias_core)
+if vsg_core < 0.5
+  echo "model stage: bias not started, core reference VSG $&vsg_core V"
+  quit 1
+end
+let offset = v(out) - v(vmid)
+let idd = -i(vdd)
+echo "idd = $&idd"
+echo "stage_offset = $&offset"
+
+* gain and input current across the band
+ac dec 10 10k 10meg
+let vsrc_re = real(v(src) - v(vmid))
+let vsrc_im = imag(v(src) - v(vmid))
+let vout_re = real(v(out) - v(vmid))
+let vout_im = imag(v(out) - v(vmid))
+let iin_re = real(-i(vsrc))
+let iin_im = imag(-i(vsrc))
+wrdata stage_ac.txt vsrc_re vsrc_im vout_re vout_im iin_re iin_im
+
+
+* output swing, driven well past both rails
+dc vsrc -@SWEEP@ @SWEEP@ @SWEEPSTEP@
+let swing_high = maximum(v(out))
+let swing_low = minimum(v(out))
+echo "swing_high = $&swing_high"
+echo "swing_low = $&swing_low"
+
+* distortion at 200 kHz, five whole periods after two of settling
+tran 5n 35u 10u 5n
+linearize v(out) v(vmid)
+let vstage = v(out) - v(vmid)
+wrdata stage_tran.txt vstage
+.endc
+.end
