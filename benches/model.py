@@ -12,8 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, read_columns, thd_db  # noqa: E402
-from modelfit import (FitError, agreement, compose_step, model_card, model_gain_db,  # noqa: E402
-                      polynomial_terms, read_complex, read_vectors, step_errors)
+from modelfit import (BAND_HZ, DISTORTION_HZ, FitError, agreement, compose_step,  # noqa: E402
+                      model_card, model_gain_db, polynomial_terms, read_complex, read_vectors,
+                      step_errors)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -91,11 +92,13 @@ def simulate_stage(code, fields, folder):
     frequency, (source, output, current) = read_complex(run / "stage_ac.txt", 3)
     noise_frequency, (noise_density,) = read_vectors(run / "stage_noise.txt", 1)
     time, (signal,) = read_vectors(run / "stage_tran.txt", 1)
-    b2, b3 = polynomial_terms(time, signal, 200e3)
+    b2, b3 = polynomial_terms(time, signal, DISTORTION_HZ)
+    time, (signal,) = read_vectors(run / "stage_tran_edge.txt", 1)
+    b2_edge, b3_edge = polynomial_terms(time, signal, BAND_HZ)
     return {
         "frequency": frequency, "source": source, "output": output, "current": current,
         "offset": printed(log, "stage_offset", run), "noise_frequency": noise_frequency,
-        "noise_density": noise_density, "b2": b2, "b3": b3,
+        "noise_density": noise_density, "b2": b2, "b3": b3, "b2_edge": b2_edge, "b3_edge": b3_edge,
         "swing_high": printed(log, "swing_high", run), "swing_low": printed(log, "swing_low", run),
         "idd": printed(log, "idd", run),
     }
@@ -105,15 +108,20 @@ def simulate_inverter(fields, folder):
     run, log = simulate("inverter", "inverter.sp", fields, folder)
     frequency, (source, output) = read_complex(run / "inverter_ac.txt", 2)
     noise_frequency, (noise_density,) = read_vectors(run / "inverter_noise.txt", 1)
+    time, (signal,) = read_vectors(run / "inverter_tran.txt", 1)
+    b2, b3 = polynomial_terms(time, signal, DISTORTION_HZ)
+    time, (signal,) = read_vectors(run / "inverter_tran_edge.txt", 1)
+    b2_edge, b3_edge = polynomial_terms(time, signal, BAND_HZ)
     return {
         "frequency": frequency, "gain": output / source, "offset": printed(log, "inverter_offset", run),
-        "noise_frequency": noise_frequency, "noise_density": noise_density, "idd": printed(log, "idd", run),
+        "noise_frequency": noise_frequency, "noise_density": noise_density,
+        "b2": b2, "b3": b3, "b2_edge": b2_edge, "b3_edge": b3_edge,
     }
 
 
 def simulate_vmid(fields, folder):
     run, log = simulate("vmid", "vmid.sp", fields, folder)
-    return {name: printed(log, name, run) for name in ("vmid_ratio", "vmid_zout", "idd")}
+    return {name: printed(log, name, run) for name in ("vmid_ratio", "vmid_zout")}
 
 
 def compose(stages, inverter, vmid, vdd):
@@ -123,7 +131,8 @@ def compose(stages, inverter, vmid, vdd):
         parameters.update({
             f"gain{code}": step["gain"], f"pole{code}": step["pole"], f"rin{code}": step["rin"],
             f"vos{code}": step["vos"], f"white{code}": step["white"], f"flicker{code}": step["flicker"],
-            f"k2_{code}": step["k2"], f"k3_{code}": step["k3"],
+            f"k2_{code}": step["k2"], f"k3_{code}": step["k3"], f"d2_{code}": step["d2"],
+            f"d3_{code}": step["d3"],
         })
 
     # swing of the stage output at its tightest code
@@ -132,8 +141,8 @@ def compose(stages, inverter, vmid, vdd):
     parameters["vmid_ratio"] = vmid["vmid_ratio"]
     parameters["rvmid"] = vmid["vmid_zout"]
 
-    # The stage and inverter runs each carry the bias and VMID, which the VMID run holds alone.
-    parameters["iq"] = stages[0]["idd"] + inverter["idd"] - vmid["idd"]
+    # The stage run holds every block of the PGA, the inverter as its load.
+    parameters["iq"] = stages[0]["idd"]
     if parameters["iq"] <= 0:
         raise BenchError(f"supply current composed to {parameters['iq']:g} A")
     return parameters
@@ -182,7 +191,9 @@ def main():
                 model_noise = printed(log, "model_noise_500k_nv", run)
             if code == THD_CODE:
                 data = read_columns(run / "model_tran.txt", 2)
-                model_thd = thd_db(data[:, 0], data[:, 1], 200e3)
+                model_thd = thd_db(data[:, 0], data[:, 1], DISTORTION_HZ)
+                data = read_columns(run / "model_tran_edge.txt", 2)
+                model_thd_edge = thd_db(data[:, 0], data[:, 1], BAND_HZ)
 
         # figures
         agree, agree_code = agreement(model_138k, circuit_138k)
@@ -194,6 +205,7 @@ def main():
             print(f"model_gain_1104k_code{code}_db = {model_1104k[code]:.6g}")
         print(f"model_noise_500k_nv = {model_noise:.6g}")
         print(f"model_thd_20db_db = {model_thd:.6g}")
+        print(f"model_thd_20db_1104k_db = {model_thd_edge:.6g}")
         print(f"agree_code = {agree_code}")
         print(f"worst_step_code = {error_code}")
         print(f"gain_err_db = {gain_error:.6g}")

@@ -7,6 +7,7 @@ from measure import MeasureError, read_columns
 
 SOURCE_OHM = 100.0
 BAND_HZ = 1.104e6
+DISTORTION_HZ = 200e3
 STEPS_DB = (0.0, 10.0, 20.0, 30.0)
 
 
@@ -76,6 +77,17 @@ def polynomial_terms(time, signal, frequency):
     return 2 * second_level / amplitude ** 2, 4 * third_level / amplitude ** 3
 
 
+def split_terms(low, high, low_hz, high_hz, reference_hz=BAND_HZ):
+    # A term fitted at two frequencies as k - d (f/reference)^2: the model's memoryless
+    # term k and its term d on du/dt, which grows as the loop gain falls.
+    low_share = (low_hz / reference_hz) ** 2
+    high_share = (high_hz / reference_hz) ** 2
+    if high_share <= low_share:
+        raise FitError("the second distortion run must be at the higher frequency")
+    dynamic = (low - high) / (high_share - low_share)
+    return low + dynamic * low_share, dynamic
+
+
 def fit_noise(frequency, density, low=1e3, high=1e6):
     # en^2 = white + flicker/f, each point weighted by its own level
     frequency = np.asarray(frequency, dtype=float)
@@ -96,8 +108,9 @@ def compose_step(stage, inverter, source_ohm=SOURCE_OHM):
 
     stage: frequency, source, output and input current (complex, from the stage run with
     its series source resistor), offset, noise frequency and source-referred density,
-    b2 and b3 of its output. inverter: frequency, gain (complex), offset, noise frequency and
-    output density.
+    b2 and b3 of its output at 200 kHz and at the band edge. inverter: frequency, gain
+    (complex), offset, noise frequency, output density, and b2 and b3 of its output at the
+    same two frequencies.
     """
     frequency = np.asarray(stage["frequency"], dtype=float)
     if not np.allclose(frequency, inverter["frequency"], rtol=1e-6):
@@ -130,7 +143,13 @@ def compose_step(stage, inverter, source_ohm=SOURCE_OHM):
     pin_share = float(abs(pin[0] / stage["source"][0]))
     white, flicker = fit_noise(stage["noise_frequency"], source_density * pin_share)
 
-    # distortion of the stage output, carried to OUTP minus OUTN
+    # The inverter's own even-order terms, on its inverted output, take away from the stage's
+    # in OUTP minus OUTN, and its odd-order terms add.
+    stage_k2, stage_d2 = split_terms(stage["b2"], stage["b2_edge"], DISTORTION_HZ, BAND_HZ)
+    stage_k3, stage_d3 = split_terms(stage["b3"], stage["b3_edge"], DISTORTION_HZ, BAND_HZ)
+    mirror_k2, mirror_d2 = split_terms(inverter["b2"], inverter["b2_edge"], DISTORTION_HZ, BAND_HZ)
+    mirror_k3, mirror_d3 = split_terms(inverter["b3"], inverter["b3_edge"], DISTORTION_HZ, BAND_HZ)
+    m = mirror_dc
     return {
         "gain": -gain,
         "pole": pole,
@@ -138,8 +157,10 @@ def compose_step(stage, inverter, source_ohm=SOURCE_OHM):
         "vos": float(offset),
         "white": white,
         "flicker": flicker,
-        "k2": stage["b2"] / mirror_dc,
-        "k3": stage["b3"] / mirror_dc ** 2,
+        "k2": (m * stage_k2 - mirror_k2) / m ** 2,
+        "k3": (m * stage_k3 + mirror_k3) / m ** 3,
+        "d2": (m * stage_d2 - mirror_d2) / m ** 2,
+        "d3": (m * stage_d3 + mirror_d3) / m ** 3,
     }
 
 

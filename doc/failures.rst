@@ -96,3 +96,38 @@ Gate area counted as wiring capacitance
    across the fingers. It all counts in pga_core.wiring_fF. Shortening the x
    wire and the mirror's drain straps saved 8 fF. The extracted core keeps
    73 degrees of phase margin at ff_hot, so nothing more was changed.
+
+Model
+-----
+
+A model with the wrong sign
+   The first cut of model/rx_pga.va gave OUTP minus OUTN in phase with the
+   source, while the gain stage inverts. The model bench compares gains in
+   dB, so it agreed within 0.02 dB and could not see the sign. The model now
+   inverts, and tests/test_model_va.py checks that the real part of its gain
+   is negative.
+
+.noise with nothing to keep
+   In the stage and inverter decks of the model bench, .noise ran after a
+   ``save`` list that named node voltages only and stopped with "no data
+   saved for Noise analysis". .noise now runs ahead of the save list.
+
+The operating point renamed by .noise
+   With .noise run first, the later operating point is no longer op1, and
+   the bias checks on ``op1.v(...)`` failed. They read the current plot
+   right after ``op`` instead.
+
+An ideal load on the stage into VMID
+   The model bench first loaded the gain stage with an ideal 10 kohm to VMID
+   in place of the inverter. The stage then showed HD2 of -93.4 dBc at
+   200 kHz on the 20 dB step, where the same stage inside the whole PGA shows
+   -99.0 dBc, and the model read 8 dB more THD than the transistors. With the
+   real inverter as its load the stage gives -99.0 dBc, and the model's THD
+   comes within 1.6 dB of the whole PGA's.
+
+Distortion fitted at one frequency
+   Second- and third-order terms fitted at 200 kHz alone kept the model's
+   THD flat across the band, while the transistors' THD on the 20 dB step
+   rises from -100 dBc at 200 kHz to -69 dBc at 1.104 MHz. The stage and the
+   inverter are now also run at 1.104 MHz, and the model carries a second
+   pair of terms on the rate of change of its output, which grows as f^2.

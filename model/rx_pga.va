@@ -47,6 +47,17 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real k3_2 = 0.0;
     parameter real k3_3 = 0.0;
 
+    // The same terms on rate = du/dt / (2 pi distortion_frequency) grow as f^2, as the loop gain falls.
+    parameter real d2_0 = 0.0;
+    parameter real d2_1 = 0.0;
+    parameter real d2_2 = 0.0;
+    parameter real d2_3 = 0.0;
+    parameter real d3_0 = 0.0;
+    parameter real d3_1 = 0.0;
+    parameter real d3_2 = 0.0;
+    parameter real d3_3 = 0.0;
+    parameter real distortion_frequency = 1.104e6 from (0:inf);
+
     // output swing: closest approach of each output to its rail (V)
     parameter real headroom_high = 0.3 from [0:inf);
     parameter real headroom_low = 0.3 from [0:inf);
@@ -63,8 +74,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real vlogic_width = 0.05 from (0:inf);
 
     real b1, b2, w0, w1, w2, w3;
-    real gain, pole, gin, vos, white, flicker, k2, k3;
-    real u, vd, vmid_target, vhigh, vlow, vp, vn, ip, in_, im;
+    real gain, pole, gin, vos, white, flicker, k2, k3, d2, d3;
+    real u, rate, vd, vmid_target, vhigh, vlow, vp, vn, ip, in_, im;
 
     // positive part with a rounded corner
     analog function real softplus;
@@ -104,6 +115,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         flicker = w0 * flicker0 + w1 * flicker1 + w2 * flicker2 + w3 * flicker3;
         k2 = w0 * k2_0 + w1 * k2_1 + w2 * k2_2 + w3 * k2_3;
         k3 = w0 * k3_0 + w1 * k3_1 + w2 * k3_2 + w3 * k3_3;
+        d2 = w0 * d2_0 + w1 * d2_1 + w2 * d2_2 + w3 * d2_3;
+        d3 = w0 * d3_0 + w1 * d3_1 + w2 * d3_2 + w3 * d3_3;
 
         // input resistance to VMID
         I(IN, VMID) <+ gin * V(IN, VMID);
@@ -119,7 +132,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
 
         // differential output, inverted as by the gain stage, with its offset and distortion
         u = -gain * V(xf);
-        vd = vos + u + k2 * u * u + k3 * u * u * u;
+        rate = -gain * ddt(V(xf)) / (`M_TWO_PI * distortion_frequency);
+        vd = vos + u + k2 * u * u + k3 * u * u * u + d2 * rate * rate + d3 * rate * rate * u;
 
         // each output half the swing about VMID, clipped short of the rails
         vhigh = V(VDD) - headroom_high;

@@ -13,7 +13,7 @@ CARD = """.model pga rx_pga
 + pole0=22e6 pole1=15e6 pole2=8e6 pole3=2.9e6
 + rin0=13e3 rin1=7.4e3 rin2=3.2e3 rin3=1.07e3
 + vos3=2e-3 white3=1e-16 flicker3=1e-11
-+ k2_2=-1e-3 k3_2=4e-3
++ k2_2=-1e-3 k3_2=4e-3 d2_1=8e-3
 + headroom_high=0.1 headroom_low=0.05 vmid_ratio=0.5 rvmid=10 iq=2.7e-3
 """
 
@@ -122,3 +122,23 @@ def test_clips_short_of_the_rails(osdi):
 def test_supply_current(osdi):
     log = run(osdi, 0, 0, "op\nlet i = -i(vdd)\necho \"idd = $&i\"")
     assert value(log, "idd") == pytest.approx(2.7e-3, rel=0.01)
+
+
+def test_second_order_term_on_the_rate_grows_with_frequency(osdi):
+    # On the 10 dB step only d2 is set, so HD2 = d2 A (f/1.104 MHz)^2 / 2.
+    import numpy as np
+    levels = []
+    for frequency in (276e3, 1.104e6):
+        amplitude = 0.5 / (3.2 * 7400 / 7500)
+        run(osdi, 0, 3.3, f"tran 1n {6 / frequency} 0 1n\nlinearize v(outp) v(outn)\nlet d = v(outp)-v(outn)\n"
+            "wrdata wave.txt d", source=f"dc 0 sin(0 {amplitude} {frequency})")
+        data = np.loadtxt(osdi / "wave.txt")
+        keep = data[:, 0] >= 1 / frequency
+        time, signal = data[keep, 0], data[keep, 1]
+        columns = [np.ones_like(time)]
+        for k in (1, 2):
+            columns += [np.cos(2 * math.pi * k * frequency * time), np.sin(2 * math.pi * k * frequency * time)]
+        c, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+        levels.append(math.hypot(c[3], c[4]) / math.hypot(c[1], c[2]))
+    assert levels[1] == pytest.approx(8e-3 * 0.5 / 2, rel=0.05)
+    assert levels[0] == pytest.approx(8e-3 * 0.5 / 2 / 16, rel=0.05)

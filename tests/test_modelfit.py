@@ -66,6 +66,28 @@ def test_terms_of_a_clean_sine_are_nil():
     assert abs(b2) < 1e-9 and abs(b3) < 1e-9
 
 
+def dynamic_wave(k2, k3, d2, d3, frequency, amplitude=0.25, phase=0.3):
+    time = np.arange(0, 5 / frequency, 1 / frequency / 400)
+    theta = 2 * math.pi * frequency * time + phase
+    linear = amplitude * np.cos(theta)
+    rate = -amplitude * frequency / 1.104e6 * np.sin(theta)
+    return time, linear + k2 * linear ** 2 + k3 * linear ** 3 + d2 * rate ** 2 + d3 * rate ** 2 * linear
+
+
+def test_terms_on_the_rate_recovered_from_two_frequencies():
+    low = modelfit.polynomial_terms(*dynamic_wave(-1e-3, 2e-3, 6e-3, -8e-3, 200e3), 200e3)
+    high = modelfit.polynomial_terms(*dynamic_wave(-1e-3, 2e-3, 6e-3, -8e-3, 1.104e6), 1.104e6)
+    k2, d2 = modelfit.split_terms(low[0], high[0], 200e3, 1.104e6)
+    k3, d3 = modelfit.split_terms(low[1], high[1], 200e3, 1.104e6)
+    assert (k2, d2) == (pytest.approx(-1e-3, rel=0.02), pytest.approx(6e-3, rel=0.02))
+    assert (k3, d3) == (pytest.approx(2e-3, rel=0.02), pytest.approx(-8e-3, rel=0.02))
+
+
+def test_split_refuses_frequencies_out_of_order():
+    with pytest.raises(modelfit.FitError):
+        modelfit.split_terms(1e-3, 2e-3, 1.104e6, 200e3)
+
+
 # noise fit
 
 def test_white_and_flicker_recovered():
@@ -105,9 +127,11 @@ def blocks(pin_gain, input_ohm, source_ohm=100.0):
     noise_frequency = np.logspace(3, 7, 41)
     stage = {"frequency": FREQUENCY, "source": source, "output": output, "current": current,
              "offset": 1e-3, "noise_frequency": noise_frequency,
-             "noise_density": np.full_like(noise_frequency, 10e-9), "b2": 0.0, "b3": 0.0}
+             "noise_density": np.full_like(noise_frequency, 10e-9), "b2": 0.0, "b3": 0.0,
+             "b2_edge": 0.0, "b3_edge": 0.0}
     inverter = {"frequency": FREQUENCY, "gain": single_pole(-1.0, 40e6), "offset": 0.0,
-                "noise_frequency": noise_frequency, "noise_density": np.zeros_like(noise_frequency)}
+                "noise_frequency": noise_frequency, "noise_density": np.zeros_like(noise_frequency),
+                "b2": 0.0, "b3": 0.0, "b2_edge": 0.0, "b3_edge": 0.0}
     return stage, inverter
 
 
@@ -138,6 +162,26 @@ def test_stage_run_without_its_source_fails_agreement():
     assert worst == pytest.approx(0.78, abs=0.03)
     assert code == 3
     assert worst > 0.2
+
+
+def test_stage_distortion_carried_to_the_difference():
+    stage, inverter = blocks(-5.1, 3190.0)
+    stage.update(b2=-4e-3, b2_edge=-4e-3, b3=6e-3, b3_edge=6e-3)
+    step = modelfit.compose_step(stage, inverter)
+    assert step["k2"] == pytest.approx(-2e-3, rel=0.01)
+    assert step["k3"] == pytest.approx(1.5e-3, rel=0.01)
+    assert step["d2"] == pytest.approx(0, abs=1e-9)
+
+
+def test_inverter_even_order_cancels_and_odd_order_adds():
+    # The inverter's output is the stage's inverted, so a second-order term of its own at
+    # twice the stage's cancels b2 in OUTP minus OUTN, and a third-order one doubles b3.
+    stage, inverter = blocks(-5.1, 3190.0)
+    stage.update(b2=-4e-3, b2_edge=-4e-3, b3=6e-3, b3_edge=6e-3)
+    inverter.update(b2=-8e-3, b2_edge=-8e-3, b3=12e-3, b3_edge=12e-3)
+    step = modelfit.compose_step(stage, inverter)
+    assert step["k2"] == pytest.approx(0, abs=1e-6)
+    assert step["k3"] == pytest.approx(3e-3, rel=0.01)
 
 
 def test_composition_refuses_a_non_inverting_stage():

@@ -1,6 +1,6 @@
 * Fitted model of rx_pga, one code
 .include @MODELCARD@
-.param vdd=@VDD@ vlogic=@VLOGIC@ code=@CODE@ amplitude=@AMPLITUDE@
+.param vdd=@VDD@ vlogic=@VLOGIC@ code=@CODE@ amplitude=@AMPLITUDE@ tone=200k
 .temp @TEMP@
 
 vdd vdd 0 dc {vdd}
@@ -8,7 +8,7 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
-vsrc src vmid dc 0 ac 1 sin(0 {amplitude} 200k)
+vsrc src vmid dc 0 ac 1 sin(0 {amplitude} {tone})
 rsrc src in 100
 cvmid vmid 0 10p
 ndut vdd 0 in vmid outp outn g1 g2 rx_pga_fitted
@@ -37,10 +37,18 @@ let gain_1104k_db = db((ac2.v(outp)-ac2.v(outn))/(ac2.v(src)-ac2.v(vmid)))
 echo "model_gain_138k_db = $&gain_138k_db"
 echo "model_gain_1104k_db = $&gain_1104k_db"
 
-* distortion at 200 kHz, five whole periods after two of settling
-tran 5n 35u 10u 5n
+* distortion at 200 kHz, three whole periods after one of settling
+tran 5n 20u 5u 5n
 linearize v(outp) v(outn)
 let vdiff = v(outp) - v(outn)
 wrdata model_tran.txt vdiff
+
+* distortion at the band edge
+alterparam tone=1.104meg
+reset
+tran 2n 7.5290u 3u 2n
+linearize v(outp) v(outn)
+let vdiff = v(outp) - v(outn)
+wrdata model_tran_edge.txt vdiff
 .endc
 .end

@@ -9,14 +9,16 @@ xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
 cvmid vmid 0 10p
 vsink_core vdd ibias_core dc 0
 
-* driven about VMID as the gain stage's low-impedance output drives it
-vin in vmid dc 0 ac 1
+* driven about VMID as the gain stage's low-impedance output drives it, 0.25 V peak
+.param tone=200k
+vin in vmid dc 0 ac 1 sin(0 0.25 {tone})
 xinverter in out out vmid ibias_inverter vdd 0 pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p
 rload out midb 10k
 
 .nodeset v(vmid)={vdd/2} v(in)={vdd/2} v(out)={vdd/2}
+.options maxord=2
 
 .control
 * output noise with the input held
@@ -25,7 +27,7 @@ noise v(out,vmid) vin dec 10 1k 10meg
 setplot noise1
 wrdata inverter_noise.txt onoise_spectrum
 
-save i(vdd) v(in) v(vmid) v(out) v(vdd) v(ibias_inverter)
+save v(in) v(vmid) v(out) v(vdd) v(ibias_inverter)
 
 * operating point and bias check
 op
@@ -35,8 +37,6 @@ if vsg_inverter < 0.5
   quit 1
 end
 let offset = v(out) - v(vmid)
-let idd = -i(vdd)
-echo "idd = $&idd"
 echo "inverter_offset = $&offset"
 
 * gain across the band
@@ -46,6 +46,20 @@ let vin_im = imag(v(in) - v(vmid))
 let vout_re = real(v(out) - v(vmid))
 let vout_im = imag(v(out) - v(vmid))
 wrdata inverter_ac.txt vin_re vin_im vout_re vout_im
+
+* distortion at 200 kHz, three whole periods after one of settling
+tran 5n 20u 5u 5n
+linearize v(out) v(vmid)
+let vinverter = v(out) - v(vmid)
+wrdata inverter_tran.txt vinverter
+
+* distortion at the band edge, five whole periods after three microseconds
+alterparam tone=1.104meg
+reset
+tran 2n 7.5290u 3u 2n
+linearize v(out) v(vmid)
+let vinverter = v(out) - v(vmid)
+wrdata inverter_tran_edge.txt vinverter
 
 .endc
 .end

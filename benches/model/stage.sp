@@ -1,14 +1,13 @@
 * Gain stage apart, one code
 .include @HEADER@
 .include @NETLIST@
-.param code=@CODE@ amplitude=@AMPLITUDE@
+.param code=@CODE@ amplitude=@AMPLITUDE@ tone=200k
 
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
 xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
 xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
 cvmid vmid 0 10p
-vsink_inverter vdd ibias_inverter dc 0
 
 * gain code
 vg1 g1d 0 dc {vlogic*floor(code/2)}
@@ -22,15 +21,19 @@ xcw_s3 s3 0 cparasitic c=10f
 xcw_s4 s4 0 cparasitic c=10f
 
 * The source resistor is noiseless, so .noise gives the stage's own input noise.
-vsrc src vmid dc 0 ac 1 sin(0 {amplitude} 200k)
+vsrc src vmid dc 0 ac 1 sin(0 {amplitude} {tone})
 rsrc src in 100 noisy=0
 
-* gain stage, loaded by its outputs and the inverter's 10 kohm input
+* gain stage, loaded by its output load and the inverter
+* The inverter stays as the load because an ideal 10 kohm into VMID in its place
+* put 6 dB more second harmonic on the stage's output.
 xcore in out out vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
+xinverter out outn outn vmid ibias_inverter vdd 0 pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p
 rload out midb 10k
-rinverter out vmid 10k noisy=0
+cloadn outn 0 2p
+rloadn outn midb 10k
 
 .nodeset v(vmid)={vdd/2} v(in)={vdd/2} v(out)={vdd/2}
 .options maxord=2
@@ -74,10 +77,18 @@ let swing_low = minimum(v(out))
 echo "swing_high = $&swing_high"
 echo "swing_low = $&swing_low"
 
-* distortion at 200 kHz, five whole periods after two of settling
-tran 5n 35u 10u 5n
+* distortion at 200 kHz, three whole periods after one of settling
+tran 5n 20u 5u 5n
 linearize v(out) v(vmid)
 let vstage = v(out) - v(vmid)
 wrdata stage_tran.txt vstage
+
+* distortion at the band edge, five whole periods after three microseconds
+alterparam tone=1.104meg
+reset
+tran 2n 7.5290u 3u 2n
+linearize v(out) v(vmid)
+let vstage = v(out) - v(vmid)
+wrdata stage_tran_edge.txt vstage
 .endc
 .end

@@ -15,7 +15,7 @@ iprobe 0 vmid dc 0 ac 1
 .nodeset v(vmid)={vdd/2}
 
 .control
-save i(vdd) v(vmid) v(vdd) v(ibias_vmid)
+save v(vmid) v(vdd) v(ibias_vmid)
 
 * operating point and bias check
 op
@@ -25,8 +25,6 @@ if vsg_vmid < 0.5
   quit 1
 end
 let ratio = v(vmid) / v(vdd)
-let idd = -i(vdd)
-echo "idd = $&idd"
 echo "vmid_ratio = $&ratio"
 
 * output impedance in the band
