@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive model
 
-.PHONY: all deps gmid layout model typical check test signoff offset-300 crossings plots clean
+.PHONY: all deps gmid layout model typical check test signoff offset-300 crossings plots spectra datasheet clean
 
 all: gmid
 
@@ -79,6 +79,15 @@ crossings: layout model
 plots: deps layout model
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/layout_png.py --gds build/gds/pga_core.gds --out doc/pga_core_layout.png
+
+# multitone, THD and level sweeps on the Verilog-A model, fitted at every corner
+spectra: deps layout model
+	$(PYTHON) model/spectra.py
+
+# datasheet table from a whole signoff run of the PGA, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='signoff run signoff/pga.toml on DATE'"; exit 1; }
+	$(PYTHON) doc/datasheet_table.py build/signoff/pga/spec/values.csv --run "$(RUN)" --output doc/datasheet_table.rst
 
 clean:
 	rm -rf build spec

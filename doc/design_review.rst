@@ -6,8 +6,7 @@ specification and the plan. Every finding below came with a failing case
 worked by hand, and the plan was fixed as shown. No limit of the
 specification was eased. A second reading of the plan added findings 8 and 9,
 and a review of the plan for the drawn core and the model added findings 10
-to 14. Findings 10, 12 and 13 concern the Verilog-A model and its bench, which
-are not built yet, so their coverage waits for the model (signoff/pending).
+to 14. Findings 15 and 16 were met while the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +102,10 @@ are not built yet, so their coverage waits for the model (signoff/pending).
      - The circuit fault that must move a figure of the model is planted in
        a block that stays schematic (one of the inverter's feedback units
        left out, -1.16 dB on every step).
-     - Waits for the model. Its fault is listed as fault_model_figure in
-       signoff/pending.
+     - Fault inverter_feedback_unit_missing in signoff/pga.toml, caught by
+       row model_gain_error at every corner. Run by hand at tt on a patched
+       copy, it put the model's gain error at 1.25 dB while model_agreement
+       stayed at 0.013 dB.
    * - 11
      - signoff plants a fault in a copy of the project and builds nothing,
        so a patch to the layout script leaves the old GDS in place and DRC
@@ -121,8 +122,11 @@ are not built yet, so their coverage waits for the model (signoff/pending).
      - moderate
      - The model's parameters come from the blocks simulated apart, and the
        composed model is compared with a separate run of the whole rx_pga.
-     - Waits for the model: row model_agreement and a test in which a known
-       block-level error (the 100 ohm source left out, 0.78 dB) fails it.
+     - Row model_agreement at every corner (0.012 to 0.018 dB from
+       ``signoff sim signoff/pga.toml model`` at each corner), and
+       test_stage_run_without_its_source_fails_agreement in
+       tests/test_modelfit.py, where the stage run without its 100 ohm source
+       puts the 30 dB step 0.78 dB off and the agreement fails.
    * - 13
      - A command deck that includes circuits/rx_pga.spice before
        $SIGNOFF_NETLIST simulates the schematic core, since ngspice keeps the
@@ -130,7 +134,9 @@ are not built yet, so their coverage waits for the model (signoff/pending).
      - moderate
      - $SIGNOFF_NETLIST is included first in every command deck, and the
        model bench prints where its core came from.
-     - Waits for the model bench.
+     - The model bench's log (command.log of each corner) begins with
+       "model: core netlist pga_core, extracted by Magic". The decks in
+       benches/model/ include the netlist before circuits/rx_pga.spice.
    * - 14
      - A fixed 10 uA bench current runs the core's tail at 280 uA where the
        constant-gm bias gives about 450 uA at ff_hot, so the core's loop
@@ -141,3 +147,27 @@ are not built yet, so their coverage waits for the model (signoff/pending).
        follows the corner and the core sees its real loads.
      - Row core_pm_0db in signoff/pga_core.toml at every corner, and the
        crossings (``make crossings``).
+   * - 15
+     - The model bench compares gains in dB, so a model whose output is in
+       phase with the source, where the gain stage inverts, agrees within
+       0.02 dB. A system simulation built on it would carry the wrong sign.
+     - moderate
+     - The model inverts. Its compiled form is tested for the sign of its
+       gain.
+     - test_output_inverts in tests/test_model_va.py.
+   * - 16
+     - Second- and third-order terms fitted from the stage at 200 kHz and
+       applied without memory keep the model's THD flat across the band,
+       while the transistors' THD on the 20 dB step rises from -100 dBc at
+       200 kHz to -69 dBc at 1.104 MHz. Spectra on the model would read the
+       distortion near the band edge 30 dB too low.
+     - serious
+     - The stage and the inverter are also run at 1.104 MHz, and the model
+       carries a second pair of terms on the rate of change of its output,
+       which grow as f^2. The stage is loaded by the real inverter in its
+       block run, since an ideal load into VMID added 6 dB of HD2.
+     - test_terms_on_the_rate_recovered_from_two_frequencies in
+       tests/test_modelfit.py and
+       test_second_order_term_on_the_rate_grows_with_frequency in
+       tests/test_model_va.py. The model bench prints the model's THD at
+       200 kHz and 1.104 MHz beside the transistors' in doc/results.rst.

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # Datasheet plots from signoff runs
+import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -15,6 +17,18 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER = "tt"
 CODES = range(4)
+CORNERS = ("tt", "ss_cold", "ff_hot")
+THD_FREQUENCIES = (34.5e3, 69e3, 138e3, 276e3, 552e3, 1.104e6)
+OUTPUT_PEAK = 0.5
+NOISE_LIMIT = (500e3, 30e-9)
+JOBS = 3
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+
+class PlotError(Exception):
+    pass
 
 
 def fail(message):
@@ -117,10 +131,262 @@ def plot_function(path):
     print(f"plots: wrote {path}", flush=True)
 
 
+# named sweeps, extracted core only
+
+def sweep(bench, data_name, corners, at=()):
+    # one signoff command for every corner and parameter, in a folder of its own
+    out = f"build/plots/{bench}"
+    command = ["signoff", "sim", "doc/plots.toml", bench, "--corner", ",".join(corners)]
+    for name, values in at:
+        command += ["--at", f"{name}=" + ",".join(number_text(value) for value in values)]
+    command += ["-j", str(JOBS), "--out", out]
+    print(f"plots: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise PlotError(f"'{' '.join(command)}' exited with {result.returncode}\n{output[-2000:]}")
+    folder = re.search(r"runs in (\S+)\s*$", output, re.M)
+    if not folder:
+        raise PlotError(f"'{' '.join(command)}' named no folder for its runs\n{output[-2000:]}")
+    runs = collect_runs(ROOT / folder.group(1) / bench, data_name, corners, [name for name, _ in at])
+    expected = len(corners)
+    for _, values in at:
+        expected *= len(values)
+    if len(runs) != expected:
+        raise PlotError(f"'{' '.join(command)}' left {len(runs)} runs, expected {expected}")
+    netlist = core_netlist(output, [data.parent for data in runs.values()])
+    return " ".join(command), runs, netlist
+
+
+def number_text(value):
+    # whole numbers in full, so 1.104 MHz reads 1104000 on the command line
+    return str(int(value)) if float(value).is_integer() else f"{value:g}"
+
+
+def run_parameters(deck):
+    # the last numeric .param of each name is the one the run used
+    values = {}
+    for line in deck.read_text().splitlines():
+        if not line.startswith(".param "):
+            continue
+        for name, value in re.findall(r"(\w+)=(\S+)", line):
+            # skip expressions and suffixed numbers such as 200k, which signoff's own lines follow
+            try:
+                values[name] = float(value)
+            except ValueError:
+                continue
+    return values
+
+
+def corner_of(folder_name, corners):
+    matches = [corner for corner in corners if folder_name == corner or folder_name.startswith(corner + "_")]
+    if not matches:
+        raise PlotError(f"run folder {folder_name} belongs to none of the corners {', '.join(corners)}")
+    return max(matches, key=len)
+
+
+def collect_runs(bench_folder, data_name, corners, names):
+    # key each run by its corner and the swept parameters, and require its data
+    runs = {}
+    folders = sorted(path.parent for path in bench_folder.glob("*/run.sp"))
+    if not folders:
+        raise PlotError(f"{bench_folder} holds no runs")
+    for folder in folders:
+        parameters = run_parameters(folder / "run.sp")
+        missing = [name for name in names if name not in parameters]
+        if missing:
+            raise PlotError(f"{folder / 'run.sp'} sets no {', '.join(missing)}")
+        key = (corner_of(folder.name, corners), *(parameters[name] for name in names))
+        data = folder / data_name
+        if not data.is_file() or data.stat().st_size == 0:
+            log = folder / "run.log"
+            tail = log.read_text()[-1500:] if log.is_file() else "no run.log"
+            raise PlotError(f"run {folder} wrote no {data_name}\n{tail}")
+        runs[key] = data
+    return runs
+
+
+def core_netlist(output, folders):
+    # the new plots are drawn from the extracted core or not at all
+    schematic = re.search(r"Schematic of ([^;]*);", output)
+    if schematic and "pga_core" in [name.strip() for name in schematic.group(1).split(",")]:
+        raise PlotError("signoff simulated the schematic of pga_core; run make layout first")
+    for folder in folders:
+        cells = folder / "cells.spice"
+        if not cells.is_file():
+            raise PlotError(f"{cells} is missing, so the core's netlist is not known")
+        if "* pga_core, extracted by Magic" not in cells.read_text().splitlines():
+            raise PlotError(f"{cells} does not hold the extracted pga_core")
+    return "extracted pga_core"
+
+
+def read_vectors(path, count):
+    # wrdata writes the scale before every vector, and the scales must agree
+    try:
+        data = measure.read_columns(path, 2 * count)
+    except measure.MeasureError as error:
+        raise PlotError(str(error))
+    scale = data[:, 0]
+    for index in range(1, count):
+        if not np.allclose(data[:, 2 * index], scale, rtol=1e-9, atol=0):
+            raise PlotError(f"{path}: vector {index + 1} has a scale of its own")
+    return scale, [data[:, 2 * index + 1] for index in range(count)]
+
+
+def corner_conditions(data):
+    # process, supply and temperature from the title of the run's deck
+    return ", ".join(conditions(data).split(", ")[:3])
+
+
+def footer(figure, command, netlist, where):
+    lines = textwrap.wrap(command, 118) + [f"{netlist}, other blocks from their schematics. {where}"]
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="dimgrey", va="bottom")
+    return 0.025 * len(lines) + 0.01
+
+
+def corner_list(runs):
+    seen = {}
+    for (corner, *_), data in runs.items():
+        seen.setdefault(corner, corner_conditions(data))
+    order = [corner for corner in CORNERS if corner in seen]
+    return "; ".join(f"{corner}: {seen[corner]}" for corner in order) + "."
+
+
+def save(figure, path, bottom):
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"plots: wrote {path} ({path.stat().st_size // 1024} kB)", flush=True)
+
+
+def plot_gain_corners(path):
+    command, runs, netlist = sweep("gain_sweep", "gain_sweep.txt", CORNERS, [("code", CODES)])
+    figure, axis = plt.subplots(figsize=(6, 4.2), dpi=100)
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+    for (corner, code), data in sorted(runs.items(), key=lambda item: (item[0][1], CORNERS.index(item[0][0]))):
+        frequency, (gain,) = read_vectors(data, 1)
+        label = f"code {int(code):02b}, {corner}"
+        axis.semilogx(frequency, gain, styles[corner], color=f"C{int(code)}", linewidth=0.9, label=label)
+    for edge in (138e3, 1.104e6):
+        axis.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("OUTP - OUTN over source (dB)")
+    axis.set_title(f"Gain at three corners, {netlist}")
+    axis.set_ylim(-20, 40)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, ncol=4, loc="lower left")
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
+def thd_of(time, signal, frequency):
+    # check the window and the 1 Vpp differential level before taking THD
+    periods = (time[-1] - time[0]) * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 2:
+        raise PlotError(f"window of {periods:.4g} periods, not a whole number of two or more")
+    peak = measure.tone_fit(time, signal, frequency)[0]
+    if abs(peak / OUTPUT_PEAK - 1) > 0.1:
+        raise PlotError(f"fundamental of {peak:.4g} V peak, not {OUTPUT_PEAK} V")
+    return measure.thd_db(time, signal, frequency)
+
+
+def thd_point(data, frequency):
+    time, (signal,) = read_vectors(data, 1)
+    try:
+        return thd_of(time, signal, frequency)
+    except (PlotError, measure.MeasureError) as error:
+        raise PlotError(f"{data}: {error}")
+
+
+def plot_thd(path):
+    command, runs, netlist = sweep("plot_thd_sweep", "plot_thd_sweep.txt", ("tt",),
+                                   [("code", CODES), ("frequency", THD_FREQUENCIES)])
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for code in CODES:
+        points = sorted((frequency, data) for (_, run_code, frequency), data in runs.items() if run_code == code)
+        frequencies = [frequency for frequency, _ in points]
+        values = [thd_point(data, frequency) for frequency, data in points]
+        print(f"plots: THD code {code:02b}: " + ", ".join(f"{value:.1f}" for value in values) + " dBc", flush=True)
+        axis.semilogx(frequencies, values, "o-", markersize=3.5, linewidth=1, label=f"code {code:02b} ({10 * code} dB)")
+    axis.axhline(-60, color="grey", linewidth=0.8, linestyle=":")
+    axis.text(THD_FREQUENCIES[0], -59, "limit at 200 kHz and 20 dB", fontsize=7, color="dimgrey")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("THD, harmonics 2 to 7 (dBc)")
+    axis.set_title(f"THD at 1 Vpp differential output, {netlist}, tt")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
+def density_at(frequency, density, target):
+    # interpolate a noise density in log frequency and log density
+    if np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise PlotError("noise sweep is not rising in frequency with positive densities")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise PlotError(f"{target:g} Hz lies outside the sweep")
+    return 10 ** np.interp(math.log10(target), np.log10(frequency), np.log10(density))
+
+
+def plot_noise(path):
+    command, runs, netlist = sweep("plot_noise_sweep", "plot_noise_sweep.txt", CORNERS, [("code", (3,))])
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    spot, limit = NOISE_LIMIT
+    for corner in CORNERS:
+        frequency, (density,) = read_vectors(runs[(corner, 3)], 1)
+        at_spot = density_at(frequency, density, spot)
+        print(f"plots: noise at 500 kHz, {corner}: {at_spot * 1e9:.2f} nV/rtHz", flush=True)
+        axis.loglog(frequency, density * 1e9, linewidth=1, label=f"{corner}, {at_spot * 1e9:.1f} nV/rtHz at 500 kHz")
+    axis.plot([spot], [limit * 1e9], "v", color="black", markersize=6, label="limit, 30 nV/rtHz at 500 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.set_title(f"Noise at the 30 dB step, {netlist}")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
+def plot_startup(path):
+    command, runs, netlist = sweep("plot_startup_wave", "plot_startup_wave.txt", CORNERS)
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        time, (vdd, bias, outp, outn) = read_vectors(runs[(corner,)], 4)
+        settle, final, reason = measure.settle_time(time, vdd, bias)
+        if reason:
+            raise PlotError(f"{corner}: bias not settled: {reason}")
+        print(f"plots: start-up {corner}: bias within 1 % of {final * 1e6:.2f} uA "
+              f"{settle * 1e6:.2f} us after VDD crosses 3.0 V", flush=True)
+        colour = f"C{index}"
+        axes[0].plot(time * 1e6, vdd, color=colour, linewidth=1, label=corner)
+        axes[1].plot(time * 1e6, bias * 1e6, color=colour, linewidth=1,
+                     label=f"{corner}, settled {settle * 1e6:.2f} us after 3.0 V")
+        axes[2].plot(time * 1e6, outp, color=colour, linewidth=1)
+        axes[2].plot(time * 1e6, outn, color=colour, linewidth=1, linestyle="--")
+    axes[0].set_ylabel("VDD (V)")
+    axes[0].legend(fontsize=7, loc="lower right")
+    axes[1].set_ylabel("core bias (uA)")
+    axes[1].legend(fontsize=7, loc="lower right")
+    axes[2].plot([], [], color="black", linewidth=1, label="OUTP")
+    axes[2].plot([], [], color="black", linewidth=1, linestyle="--", label="OUTN")
+    axes[2].legend(fontsize=7, loc="lower right")
+    axes[2].set_ylabel("outputs (V)")
+    axes[2].set_xlabel("time (us)")
+    axes[2].set_xlim(0, 16)
+    axes[0].set_title(f"Start-up on a 10 us supply ramp, code 00, {netlist}")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
 def main():
     check_tools()
     plot_gain(*sweep_gains(), ROOT / "doc/gain_tt.png")
     plot_function(ROOT / "doc/function_tt.png")
+    try:
+        plot_gain_corners(ROOT / "doc/gain_corners.png")
+        plot_noise(ROOT / "doc/noise_30db.png")
+        plot_startup(ROOT / "doc/startup.png")
+        plot_thd(ROOT / "doc/thd_frequency.png")
+    except (PlotError, measure.MeasureError) as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

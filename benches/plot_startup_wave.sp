@@ -1,0 +1,52 @@
+* Start-up waveform on a supply ramp
+.include ../circuits/pga_core.spice
+.include ../circuits/pga_inverter.spice
+.include ../circuits/pga_vmid.spice
+.include ../circuits/pga_bias.spice
+.include ../circuits/pga_decoder.spice
+
+.param code=0
+
+* supply ramps from zero, so the operating point at t = 0 is all zero
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* blocks of rx_pga, an ammeter in the core's bias line
+xbias ibias_sink ibias_inverter ibias_vmid vdd 0 pga_bias
+vmeas ibias_core ibias_sink dc 0
+xcore in outp outp vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
+xinverter outp outn outn vmid ibias_inverter vdd 0 pga_inverter
+xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+xcw_s1 s1 0 cparasitic c=10f
+xcw_s2 s2 0 cparasitic c=10f
+xcw_s3 s3 0 cparasitic c=10f
+xcw_s4 s4 0 cparasitic c=10f
+
+* source and VMID pin
+vsrc src vmid dc 0
+rsrc src in 100
+cvmid vmid 0 10p
+
+* output loads
+vmidb midb 0 {vdd/2}
+clp outp 0 2p
+rlp outp midb 10k
+cln outn 0 2p
+rln outn midb 10k
+
+* gain code
+vg1 g1d 0 dc {vlogic*floor(code/2)}
+rg1 g1d g1 1k
+vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
+rg2 g2d g2 1k
+
+.control
+save vdd i(vmeas) v(outp) v(outn)
+tran 20n 40u 0 20n
+
+* core bias current, positive while the bias sinks it
+let ibias = i(vmeas)
+meas tran ibias_end find ibias at=40u
+wrdata plot_startup_wave.txt v(vdd) ibias v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,7 @@
+* The cells of bench decoder
+* pga_core, extracted by Magic
+.subckt pga_core IN FB OUT VMID S1 S2 S3 S4 IBIAS VDD VSS
+.ends pga_core
+* pga_decoder
+.subckt pga_decoder G1 G2 S1 S2 S3 S4 VDD VSS
+.ends pga_decoder
