@@ -65,7 +65,7 @@ LINES = [
          block="pga_decoder", unit="codes"),
     Line("vmid_drive_50ua", "sourcing and sinking 50 uA at 200 kHz", "VMID deviation", block="pga_vmid"),
     Line("model_agreement", "138 kHz, worst step", "Model gain against the transistors", model=True),
-    Line("model_gain_error", "", model=True),
+    Line("model_gain_error", "138 kHz, worst step", "Model gain error from nominal", model=True),
 ]
 
 # rows that the table leaves out, each shown another way

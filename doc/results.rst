@@ -319,3 +319,139 @@ computes from w and ng. The extracted capacitance (34 fF on SUM and 123 fF
 on the second-stage gate, 870 fF in all) takes 4.8 degrees of it back. The
 device difference was not traced further. Every row that involves pga_core
 is judged on the extraction, so the higher margin is the one signed off.
+
+
+Model against the transistors
+-----------------------------
+
+The model bench fits the Verilog-A model at each corner from the blocks
+simulated apart and compares it with a separate run of the whole rx_pga.
+The figures below are from ``signoff run signoff/pga.toml`` on commit
+6c44f80 on 2026-12-23, with the extracted core. The rows
+model_agreement and model_gain_error are locked and owned limits; the other
+comparisons are recorded here and gate nothing. The transistor noise and
+THD figures are those of the noise and thd benches of the same run.
+
+Gain at 138 kHz (dB), whole PGA against the model:
+
+========  ==============  ==============  ==============  ==============  =========
+Corner    0 dB            10 dB           20 dB           30 dB           agree_db
+========  ==============  ==============  ==============  ==============  =========
+tt        -0.026 / -0.026 10.081 / 10.082 19.905 / 19.907 29.966 / 29.974  0.0077
+ss_cold   -0.021 / -0.020 10.090 / 10.092 19.927 / 19.930 30.027 / 30.037  0.0100
+ff_hot    -0.033 / -0.033 10.069 / 10.070 19.879 / 19.881 29.896 / 29.902  0.0062
+========  ==============  ==============  ==============  ==============  =========
+
+Gain at 1.104 MHz (dB), whole PGA against the model. The model's one pole
+is fitted over the band, so it reads the 30 dB step's band edge 0.13 to
+0.18 dB low:
+
+========  ==============  ==============  ==============  ==============
+Corner    0 dB            10 dB           20 dB           30 dB
+========  ==============  ==============  ==============  ==============
+tt        -0.029 / -0.036 10.074 / 10.061 19.860 / 19.827 29.564 / 29.411
+ss_cold   -0.026 / -0.033 10.080 / 10.064 19.863 / 19.823 29.478 / 29.294
+ff_hot    -0.035 / -0.040 10.065 / 10.055 19.849 / 19.822 29.609 / 29.483
+========  ==============  ==============  ==============  ==============
+
+Input-referred noise at 500 kHz on the 30 dB step and THD at 1 Vpp
+differential output on the 20 dB step, transistors against the model:
+
+========  ===================  ===================  =====================
+Corner    Noise (nV/rtHz)      THD 200 kHz (dBc)    THD 1.104 MHz (dBc)
+========  ===================  ===================  =====================
+tt        9.25 / 9.06          -100.3 / -101.8      -68.8 / -68.2
+ss_cold   8.33 / 8.15          -95.1 / -95.4        not run / -64.5
+ff_hot    10.55 / 10.32        -105.5 / -105.0      not run / -72.8
+========  ===================  ===================  =====================
+
+The transistor THD at 1.104 MHz comes from ``make plots``
+(``signoff sim doc/plots.toml plot_thd_sweep --corner tt``), which runs at tt
+only. The model's noise is 2% low because its white and flicker terms are
+fitted from 1 kHz to 1 MHz. Its THD is within 1.5 dB of the transistors' at
+200 kHz and 1.104 MHz, because its distortion is fitted from the stage and
+the inverter at both frequencies.
+
+With the planted fault inverter_feedback_unit_missing applied to a copy,
+``signoff sim signoff/pga.toml model --corner tt`` gave gain_err_db =
+1.25 dB (row model_gain_error fails) and agree_db = 0.013 dB. The model
+follows the circuit into the fault, and its own gain error shows it.
+
+Long spectra on the model
+-------------------------
+
+``make spectra`` (model/spectra.py) fits the model at every corner with
+``signoff sim signoff/pga.toml model --corner C --out build/spectra/model_C``
+and runs it in ngspice on the bench harness: the 100 ohm source referenced
+to VMID, and 2 pF with 10 kohm on each output. The figures below are from
+one run of ``make spectra`` on commit 6c44f80 on 2026-12-23, which took
+503 s on two workers. Every figure is printed as ``name = value`` and kept
+in build/spectra/figures.txt.
+
+The multitone holds 244 tones on the 4.3125 kHz grid from 34.5 kHz (bin 8)
+to 1.104 MHz (bin 256), with random phases from seed 4312. Bins 16, 64, 128,
+192 and 240 are left empty for the missing-tone power ratio (MTPR), which is
+the mean power of an empty bin's two loaded neighbours over the power in the
+bin. The tones are set through the inverse of the model's linear response,
+so the output tones are equal and the differential output peaks at 1 Vpp.
+The record is two DMT symbols of 8192 samples at 35.328 MHz after 1024
+samples of settling, read at the PWL points and transformed with a
+rectangular window. The model's input noise is added by a second PWL source
+in series with the source, drawn from seed 1104 plus the code, with the
+density white plus flicker over f of the fit. These runs use reltol=1e-6,
+because harmonics 90 dB down are lost in the solver's error at the benches'
+reltol=1e-4.
+
+The worst corner of the model's parameters is the one with the highest THD
+at 1 Vpp and 1.104 MHz on the 20 dB step, in closed form from its terms:
+-67.95 dBc at tt, -64.33 dBc at ss_cold and -72.57 dBc at ff_hot. The
+spectra are run at tt and ss_cold.
+
+Worst MTPR of each step with noise (dB), and the noise floor in a bin
+relative to a tone (dBc):
+
+========  =======  =======  =======  =======  ===========================
+Corner    0 dB     10 dB    20 dB    30 dB    Noise floor, 30 dB step
+========  =======  =======  =======  =======  ===========================
+tt        66.5     63.6     58.4     50.3     -53.9
+ss_cold   67.5     64.6     59.1     51.1     -54.9
+========  =======  =======  =======  =======  ===========================
+
+The MTPR is set by the noise on every step. With the noise source left out,
+the worst empty bin lies 74.9 dB (tt) and 71.6 dB (ss_cold) below the tones,
+both on the 30 dB step, where the model's distortion near the band edge
+fills it. Each empty bin holds one draw of the noise, so a single bin can
+sit a few dB off the floor.
+
+THD at 1 Vpp differential output on the model against frequency, tt (dBc):
+
+======  ========  =========  =========  =========  =========  ==========
+Step    34.5 kHz  103.5 kHz  207 kHz    414 kHz    552 kHz    1.104 MHz
+======  ========  =========  =========  =========  =========  ==========
+0 dB    -102.2    -101.1     -98.2      -91.3      -87.3      -76.3
+10 dB   -131.2    -125.1     -111.1     -98.5      -93.5      -81.3
+20 dB   -105.6    -112.1     -100.8     -85.7      -80.3      -67.9
+30 dB   -99.3     -106.6     -90.2      -76.2      -70.9      -58.6
+======  ========  =========  =========  =========  =========  ==========
+
+At ss_cold the 30 dB step reaches -55.4 dBc at 1.104 MHz. The transistors'
+THD against frequency at tt is in doc/thd_frequency.png (-59.2 dBc at
+1.104 MHz on the 30 dB step, -68.8 dBc on the 20 dB step). At the band edge
+the model reads the 0 dB step 10 dB worse than the transistors (-76.3
+against -86.7 dBc) and the 10 dB step 2 dB worse (-81.3 against -83.1 dBc).
+The fits of those steps rest on harmonics near -100 dBc at 200 kHz, close
+to what the benches' tolerance resolves. This was not traced further.
+
+A 200 kHz tone swept from 2% to 140% of the clipping level on each step
+clips at 6.33 Vpp differential at tt and 5.75 Vpp at ss_cold, and THD
+crosses -40 dBc at 6.56 and 5.96 Vpp on every step. The crossing lies above
+the clipping level because the fundamental keeps growing while the peaks
+are cut.
+
+On the same multitone record at tt on the 20 dB step, 20 us of the
+transistor PGA (extracted core) took 15.7 s of CPU, 787 ms a simulated
+microsecond, and the model took 7.1 ms a microsecond on the same window and
+4.4 ms on the whole 492.8 us record, 111 and 180 times faster. Over 5 to
+20 us the transistors' output against the model's has a slope of 1.00 and
+a remainder 53.5 dB down.
+

@@ -1,0 +1,432 @@
+rx_pga receive PGA
+==================
+
+rx_pga is a receive programmable-gain amplifier, delivered as hard IP on IHP
+SG13G2. It takes a single-ended line signal, referenced to its own VMID pin
+and driven through 100 ohm, and delivers it as a differential pair with 0,
+10, 20 or 30 dB of gain set by a two-bit code. The gain is flat to 1.104 MHz
+on a 3.0 to 3.6 V supply over -40 to 125 C.
+
+Design
+------
+
+One two-stage Miller op-amp is used twice. The first instance is an
+inverting gain stage. Its feedback ladder runs from IN to OUTP and is tapped
+at four points (T1 to T4), and the gain code closes exactly one of the
+switches S1 to S4, which connect the taps to the op-amp's inverting input
+(SUM). The second instance is a unity inverter that mirrors OUTP about VMID
+into OUTN, so the differential gain is the stage gain plus 6.02 dB. VMID
+comes from an rppd divider and its own buffer. A constant-gm bias sends
+10 uA to each amplifier, and a static decoder turns G1 and G2 into the four
+switch gates. Every transistor is a thick-oxide sg13_hv device, every
+resistor is rppd and every capacitor is cmim.
+
+::
+
+              source, 100 ohm, referenced to VMID
+    IN   o----+
+              |                 pga_core
+              +--[ladder: IN - T4 - T3 - T2 - T1 - FB]---+
+                    |    |    |    |                     |
+                   S4   S3   S2   S1   one closed        |
+                    +----+----+----+-- SUM --(-)\        |
+                                               amp >--OUT+----------o OUTP
+    VMID o--+--------------------------------(+)/        |
+            |                                            |
+        pga_vmid                     pga_inverter: Ri = Rf = 10 kohm, (+) = VMID
+    (rppd divider, buffer)                          amp >---------------o OUTN
+    G1, G2 o--> pga_decoder --> S1..S4         pga_bias --> 10 uA to each amplifier
+
+The gain-stage core (pga_core: the op-amp, its ladder and the four switches)
+is drawn, and its layout comes from layout/pga_core.py. The inverter, the
+VMID buffer, the bias and the decoder are not drawn. They are simulated from
+their schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - supply
+     - ground
+   * - IN
+     - analog input
+     - the source, driven through 100 ohm and referenced to VMID
+   * - VMID
+     - analog output
+     - VDD/2, the return of the source, loaded by 10 pF of pin and wiring
+   * - OUTP
+     - analog output
+     - gain-stage output, inverted with respect to IN, loaded by 2 pF and
+       10 kohm to a mid-supply
+   * - OUTN
+     - analog output
+     - inverter output, in phase with IN, loaded by 2 pF and 10 kohm to a
+       mid-supply
+   * - G1
+     - digital input
+     - high bit of the gain code, 3.3 V CMOS
+   * - G2
+     - digital input
+     - low bit of the gain code, 3.3 V CMOS
+
+Gain codes
+----------
+
+The gain is the differential output (OUTP minus OUTN) over the source
+voltage. The ladder is built from one rppd unit of 2 by 6.3 um (about
+850 ohm), and its five sections hold 1.25, 2.5, 5, 6.5 and 7.67 units from
+IN to FB. The 100 ohm source adds about 0.12 unit to the input section of
+every step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - G1
+     - G2
+     - Closed switch
+     - Input section (units)
+     - Feedback section (units)
+     - Stage gain
+     - Differential gain
+   * - 0
+     - 0
+     - S1 (tap T1)
+     - 15.25
+     - 7.67
+     - -6 dB
+     - 0 dB
+   * - 0
+     - 1
+     - S2 (tap T2)
+     - 8.75
+     - 14.17
+     - 4 dB
+     - 10 dB
+   * - 1
+     - 0
+     - S3 (tap T3)
+     - 3.75
+     - 19.17
+     - 14 dB
+     - 20 dB
+   * - 1
+     - 1
+     - S4 (tap T4)
+     - 1.25
+     - 21.67
+     - 24 dB
+     - 30 dB
+
+Operation
+---------
+
+Supply and start-up
+   Connect VDD and VSS to a 3.0 to 3.6 V supply. The IP has no enable input
+   and draws its idle power whenever VDD is present. The bias starts by
+   itself. Its start-up circuit lifts the beta multiplier out of its
+   zero-current state while VDD ramps. The start-up line of the table gives
+   the time from VDD crossing 3.0 V on a 10 us ramp until the core's bias
+   current stays within 1% of its final value. No line of the table covers
+   the signal path during the ramp itself.
+
+Source and VMID
+   Drive IN through 100 ohm and return the source to VMID. The 100 ohm is
+   part of the ladder's input section, so another source resistance changes
+   every step. The 30 dB step moves most, because its input section is only
+   1.25 units (about 1.06 kohm). VMID is an output at VDD/2, taken from a
+   divider of 16 matched rppd units, filtered by 2 pF and buffered. The
+   source's return current flows into VMID, up to 37 uA peak at the 0 dB
+   step with 1 Vpp differential output. The VMID deviation line of the table
+   gives the buffer's excursion while it sources and sinks 50 uA. The buffer
+   was designed and simulated with 10 pF on VMID, which stands for the pin
+   and its wiring. Do not drive VMID from outside, and keep other loads off
+   it, because no other load was simulated.
+
+Outputs
+   OUTP and OUTN each drive 2 pF and 10 kohm to a mid-supply, which is the
+   input of the receive filter. Both outputs rest at VMID. The distortion
+   and transient lines of the table are taken at 1 Vpp differential output.
+
+Gain switching
+   G1 and G2 come from a 3.3 V CMOS domain of their own. The corners cross
+   its level against VDD (3.6 V logic with VDD at 3.0 V, and 3.0 V logic
+   with VDD at 3.6 V). The inputs switch at about 1.2 to 1.3 V and have no
+   pull resistor, so you must drive them at all times. You can change the
+   code while a signal is present. Each switch gate is driven by a NAND and
+   a driver that close a switch fast and open one slowly, so the new switch
+   closes before the old one opens and the summing node is never left
+   floating. The transient gain error line steps through the four codes in
+   one run and measures each code's gain from 20 us after its change.
+
+Electrical characteristics
+--------------------------
+
+The table below is generated by doc/datasheet_table.py from the values.csv
+that one ``signoff run signoff/pga.toml`` writes, and its first paragraph
+names that run. Every bench of the run places rx_pga in the same harness
+(benches/harness.spice): the source through 100 ohm referenced to VMID,
+10 pF on VMID, 2 pF and 10 kohm from each output to VDD/2, and G1 and G2
+driven through 1 kohm. The corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Resistors and capacitors
+     - VDD
+     - Temperature
+     - G1 and G2 high level
+   * - tt
+     - tt
+     - typical
+     - 3.3 V
+     - 27 C
+     - 3.3 V
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - -40 C
+     - 3.6 V
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 125 C
+     - 3.0 V
+
+Typ is the tt corner, and min and max are the least and greatest of the
+three corners. Gain error and flatness have one line for each step. Where
+one figure covers several steps (the transient gain error and the model
+lines), each corner contributes its worst step. The offset line gives the
+mean minus and plus 3 sigma of its mismatch samples, so it has no typ. A
+line that the specification states at tt only has a typ alone.
+
+The source column names the netlists that the run simulated. "extracted
+core" is Magic's extraction of the drawn pga_core with the other four blocks
+from their schematics. Where a line measures one of those blocks, the block
+comes first (for example "schematic inverter, extracted core"). "model" is
+the Verilog-A model compared with the transistors. The script reads the
+core's origin from each run's netlist, not from the configuration. The
+limits come from signoff/pga.toml and the specification's limits file that it
+includes, and a stretch limit gates nothing.
+
+.. include:: datasheet_table.rst
+
+To make the table again from a new run, pass its values.csv and name the
+run::
+
+   python3 doc/datasheet_table.py build/signoff/pga/spec/values.csv \
+       --run "signoff run signoff/pga.toml on DATE" --output doc/datasheet_table.rst
+
+The script fails, and writes nothing, when a row, a corner or a step is
+missing from the run.
+
+Plots
+-----
+
+``make plots`` makes the pictures below, each from a signoff run that it
+names except the layout, which is drawn from build/gds/pga_core.gds.
+
+.. figure:: gain_corners.png
+
+   Gain against frequency on every step at tt, ss_cold and ff_hot, extracted
+   core.
+
+.. figure:: thd_frequency.png
+
+   THD against frequency on every step, transistors.
+
+.. figure:: noise_30db.png
+
+   Input-referred noise density at the 30 dB step.
+
+.. figure:: startup.png
+
+   Start-up of the bias on a supply ramp.
+
+.. figure:: pga_core_layout.png
+
+   Layout of pga_core.
+
+Behavioural model
+-----------------
+
+model/rx_pga.va is a Verilog-A model of rx_pga with the same pins, compiled
+with OpenVAF by ``make model``. Use it for system simulation and for long
+runs, such as multitone spectra, that would take too long on transistors.
+For each step it holds the gain, one pole, the input resistance, the output
+offset, white and flicker input noise, and second- and third-order terms.
+A second pair of terms acts on the rate of change of the output, so the
+distortion grows with frequency as the transistors' does. The model also
+holds the outputs' clipping short of the rails, the VMID divider and its
+output resistance, and the quiescent current, and its output current is
+drawn from VDD. The code is read from G1 and G2 with smooth functions. Like
+the circuit, the model inverts: OUTP minus OUTN is in antiphase with the
+source.
+
+The model bench (model in signoff/pga.toml) simulates the blocks apart at
+each corner: the gain stage on each code with the 100 ohm source and the
+inverter as its load, the inverter, and the VMID buffer. It fits the model's
+parameters from those runs and writes them as a model card
+(rx_pga_model.spice) and as model_params.json into its run folder. It then
+compares the model with a separate run of the whole rx_pga at 138 kHz, and
+the model lines of the table come from this bench. To use the fitted model,
+load build/rx_pga.osdi in ngspice and instance it as
+``ndut VDD VSS IN VMID OUTP OUTN G1 G2 rx_pga_fitted`` with the card
+included. The model does not replace the transistors for any other line of
+the table. ``make spectra`` runs the long multitone records on it, and
+doc/results.rst gives their figures.
+
+Changes from the original design
+--------------------------------
+
+rx_pga keeps the technique of the Rx-PGA in "Design of a 3 V CMOS
+Programmable Gain Amplifier for the Information Signal Processing System"
+(Je-Ho Song and Hwan-Yong Kim, in Korean), section 3.1. One basic op-amp
+(section 2.2) is used twice: a gain stage whose resistors are selected by
+four switches, and a second amplifier that inverts the first one's output
+about Vmid. The original was simulated in HSPICE with 0.35 um CMOS
+parameters at 3 V and 27 C. It set 0, 10, 20 and 30 dB within 1 dB, and its
+basic op-amp reached 75 dB of gain and 60 degrees of phase margin. The table
+lists what changed and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 34 30
+
+   * - Item
+     - Original
+     - rx_pga
+     - Reason
+   * - Process
+     - 0.35 um CMOS parameters in HSPICE
+     - IHP SG13G2. Every transistor is a thick-oxide sg13_hv_nmos or
+       sg13_hv_pmos, every resistor rppd and every capacitor cmim, simulated
+       in ngspice with the kit's models.
+     - The IP sits in a 3.3 V supply domain, which the kit serves with its
+       thick-oxide devices. The kit's own passives bring their corner and
+       mismatch models into every run.
+   * - Supply and temperature
+     - 3 V at 27 C
+     - 3.0 to 3.6 V over -40 to 125 C, judged at tt, ss_cold and ff_hot
+     - The IP is for an industrial wired-modem chip. Currents and gm move
+       widely over the range, so every block was sized at both ends.
+   * - Gain accuracy
+     - Within 1 dB on every step (section 3.1)
+     - Within 0.5 dB of nominal at 138 kHz on every step, and the 1.104 MHz
+       gain within 1 dB of the 138 kHz gain, at every corner
+     - These are the specification's limits. The receive band ends at
+       1.104 MHz, so the gain is held flat up to there.
+   * - Op-amp
+     - Two stages, 16 devices all 1.2 um long (table 1). 75 dB of gain and
+       60 degrees of phase margin at 3 V and 27 C (section 2.2).
+     - Two-stage Miller op-amp of eight transistors, its tail and second
+       stage 28 and 100 times the 10 uA reference. At least 55 degrees of
+       phase margin for each amplifier in its own loop at every corner.
+     - The margin is budgeted at ff_hot, where GBW is highest. The
+       open-loop gain is no row of its own, and its effect is held by the
+       gain error.
+   * - Input pair
+     - The matched pair m1 and m2 of table 1 is n-channel.
+     - p-channel, 180/0.7 um a device (126 um2), bodies tied to the tail
+     - A p-channel pair has lower flicker noise, which counts at the 30 dB
+       step, and the large gate area keeps the untrimmed offset low. An
+       n-channel pair was estimated to sit on the noise budget at 500 kHz
+       and 125 C.
+   * - Bias
+     - Not described in the text
+     - Constant-gm beta multiplier (K = 4, 8.8 kohm rppd degeneration) with
+       a start-up circuit, one 10 uA sink for each amplifier
+     - gm is set by a resistor rather than by mobility, so GBW follows
+       1/(R Cc) of two passives and tracks temperature. A beta multiplier
+       can rest at zero current, so the start-up circuit lifts it out while
+       VDD ramps.
+   * - Gain ladder
+     - Resistor values chosen for the four gains, not given in the text
+     - One tapped ladder of 35 identical rppd units in series and parallel
+       groups, drawn in one row with a dummy unit at each end and every
+       section's centroid at the centre of the row. The 100 ohm source is
+       part of the input section.
+     - Ratios of one unit hold over the sheet-resistance corners, and the
+       parallel groups give fractional sections that put every step within
+       0.1 dB of its ratio. A uniform string tapped at unit boundaries
+       missed the 20 dB step.
+   * - Compensation
+     - Not described in the text
+     - 3.3 pF Miller capacitor with a 720 ohm nulling resistor in series,
+       its left-half-plane zero near 100 MHz
+     - The mirror and summing-node poles cost most of the phase margin at
+       ff_hot. The nulling resistor is set well above 1/gm of the second
+       stage, so its zero gives that phase back.
+   * - Switches
+     - Switching transistors S1 to S4, set by the gain-control table
+       (figure 5), which holds one of the four lines at 0 and the other
+       three at 1 for each code
+     - Four NMOS switches of 12/0.45 um, each between a tap and the
+       op-amp's inverting input, exactly one closed for each code
+     - No signal current flows into the inverting input, so a switch's
+       on-resistance stays out of the gain and adds only to the summing
+       node's pole.
+   * - Decoder and gain inputs
+     - A gain-control circuit driven by digital logic and the main
+       controller (abstract, section 3.1)
+     - Static decoder of sg13_hv gates. Each switch gate comes from a NAND
+       and a driver with long turn-off devices (0.3/8 um), so a switch
+       closes fast and opens slowly. Each input is read by a long NMOS
+       against a stack of two long PMOS.
+     - The new switch closes before the old one opens, so the summing node
+       never floats while the code changes. G1 and G2 come from a logic
+       supply of their own, so a high input can sit 0.6 V below VDD, and
+       the stack keeps the current that then flows small.
+   * - Unity inverter
+     - Second basic op-amp, giving the output 180 degrees apart
+       (section 3.1)
+     - The same op-amp with Ri = Rf = 10 kohm, each four 2.5 kohm rppd
+       units in series
+     - Equal units set the gain by count. The 10 kohm value is part of the
+       phase-margin budget at ff_hot.
+   * - VMID
+     - Vmid terminal as the middle voltage of the two outputs
+       (section 3.1), its source not described
+     - Divider of 16 matched 25 kohm rppd units, filtered by 2 pF, and a
+       buffer that sources and sinks 50 uA into 10 pF
+     - The source returns its current through VMID, up to 37 uA peak at
+       the 0 dB step with 1 Vpp differential output.
+   * - Source and loads
+     - A 1.1 MHz continuous-time low-pass filter follows the PGA (abstract)
+     - Source through 100 ohm referenced to VMID. Each output drives 2 pF
+       and 10 kohm to a mid-supply.
+     - These are the specification's conditions, and every bench applies
+       them.
+   * - Verification
+     - Gain from AC and transient runs at one condition (section 3.1)
+     - Gain, flatness, phase margin of each amplifier, offset with 30
+       mismatch samples, noise, THD, power, start-up, a transient through
+       the four codes, the decoder and the VMID drive, at three corners
+     - A production block must meet every figure at the ends of its
+       ranges and with mismatch.
+   * - Layout
+     - Simulation only
+     - pga_core is drawn from the kit's PCells, checked for DRC and LVS by
+       signoff, and simulated from its Magic extraction in every bench. The
+       other four blocks are schematics with estimated wire loads.
+     - The summing node and the second-stage gate set the phase margin and
+       the flatness, so their parasitics are extracted rather than
+       estimated.
+   * - Model
+     - None
+     - Verilog-A model of rx_pga, fitted at each corner from block runs and
+       compared with the whole PGA
+     - Long spectra and system simulation are too slow on transistors.

@@ -22,7 +22,9 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C), from `signoff run signoff/pga.toml` and `signoff run signoff/pga_core.toml` inside `bash .ci/run`, run on a clean clone with an empty HOME on 2026-12-22. In that run every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on the two stretch rows still read "met on the schematic", although their figures are the extracted core's (0.549 dB is the extracted figure, the schematic gives 0.529 dB).
+The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The whole-PGA rows come from `signoff run signoff/pga.toml` on commit 6c44f80 on 2026-12-23 (SIGNOFF PASS, 16 of 16 rows and 3 of 3 faults), and the rows of the drawn core alone from `signoff run signoff/pga_core.toml` inside `bash .ci/run` on a clean clone with an empty HOME on 2026-12-22 (the core has not changed since). In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on the two stretch rows and on the model rows still read "met on the schematic", although their figures are the extracted core's and the model's (0.549 dB is the extracted figure, the schematic gives 0.529 dB).
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
 | Row | Limit | Worst | Where | Core |
 |---|---|---|---|---|
@@ -41,9 +43,10 @@ The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches
 | Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot | extracted |
 | Codes that close exactly their own switch | 4 of 4 | 4 | every corner | extracted, decoder schematic |
 | VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 3.06 mV | ss_cold | extracted, buffer schematic |
-| Model gain against the transistors | at most 0.2 dB | not built | | |
+| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.010 dB | ss_cold, 30 dB | model, fitted on the extracted core |
+| Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.119 dB | ff_hot, 20 dB | model |
 
-The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (49 devices and 11 ports). Its figures from the same run are pga_core.area_um2 = 14093 um2 and pga_core.wiring_fF = 870 fF. The planted faults were caught in that run: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot, and layout_sum_via_missing by LVS.
+The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (49 devices and 11 ports). Its figures from the CI run are pga_core.area_um2 = 14093 um2 and pga_core.wiring_fF = 870 fF. The planted faults were caught: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot and inverter_feedback_unit_missing by row model_gain_error in the run of signoff/pga.toml, and layout_sum_via_missing by LVS in the CI run.
 
 The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
 
@@ -53,9 +56,11 @@ The offset row is the specification's schematic mismatch figure. In CI its 30 sa
 
 ![The four codes in one transient at tt](doc/function_tt.png)
 
-`make plots` makes the three pictures. The gain plot comes from `signoff sim doc/plots.toml gain_sweep --corner tt --at code=N` and the transient from `signoff sim signoff/pga.toml function --corner tt`, both on the extracted core, and each names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
+`make plots` makes these pictures and the datasheet's (gain at three corners, THD against frequency, noise density and start-up). Each comes from `signoff sim` on the extracted core and names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
 
-Runs outside CI are recorded in doc/results.rst: the crossings of the specified ranges (schematic, and again with the extracted core), the 300-sample offset runs at every corner, the gain steps at ss_cold and the extracted figures set beside the schematic ones. The reviews of the plan are in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
+The Verilog-A model, model/rx_pga.va, holds for each step the gain, one pole, the input resistance, the output offset, white and flicker input noise, and second- and third-order terms, with a second pair on the output's rate so that its distortion rises with frequency as the circuit's does. The model bench, `model` in signoff/pga.toml, fits it at each corner from the gain stage, the inverter and the VMID buffer simulated apart, and compares it with a separate run of the whole rx_pga. `make spectra` runs the long multitone records on it.
+
+Runs outside CI are recorded in doc/results.rst: the crossings of the specified ranges (schematic, and again with the extracted core), the 300-sample offset runs at every corner, the gain steps at ss_cold, the extracted figures set beside the schematic ones, the model against the transistors on noise, THD and the band-edge gain, and the long spectra on the model. The reviews of the plan are in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
 ## Pins
 
@@ -76,7 +81,7 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 
 ## Set-up and use
 
-You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (which signoff runs on the drawn core), Python 3 and the `signoff` command. The layout script takes the kit's PCells through the klayout Python package of requirements.txt and writes the GDS with gdstk. `signoff` is the project's sign-off and a tool that the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
+You need the tools of the chip machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF (which compiles the model), Magic, Netgen and KLayout (which signoff runs on the drawn core), Python 3 and the `signoff` command. The layout script takes the kit's PCells through the klayout Python package of requirements.txt and writes the GDS with gdstk. `signoff` is the project's sign-off and a tool that the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending.
 
 On a fresh machine, two commands do all the set-up and the work:
 
@@ -85,7 +90,7 @@ make typical    # the whole PGA at the typical corner, every bench
 make check      # the measurement tests, the layout, then signoff run on every configuration
 ```
 
-Both first install the Python packages of requirements.txt. `make check` is the test command that `.ci/run` calls. It runs the measurement tests under tests/, draws the core, then runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending. `.ci/run` also installs the Debian packages it uses.
+Both first install the Python packages of requirements.txt. `make check` is the test command that `.ci/run` calls. It runs the tests under tests/, draws the core, compiles the model, then runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending. `.ci/run` also installs the Debian packages it uses.
 
 | Target | What it does |
 |---|---|
@@ -95,7 +100,10 @@ Both first install the Python packages of requirements.txt. `make check` is the 
 | `make check` | tests, the layout and the whole sign-off |
 | `make offset-300` | the offset bench with 300 mismatch samples at every corner, on the schematic |
 | `make crossings` | each block's shortest bench, the gain bench and the core's loop at the crossings of the specified ranges |
-| `make plots` | the gain, transient and layout pictures under doc/ |
+| `make model` | the Verilog-A model compiled by OpenVAF, build/rx_pga.osdi |
+| `make plots` | the README's and the datasheet's pictures under doc/ |
+| `make spectra` | multitone, THD and level records on the model, fitted at every corner |
+| `make datasheet RUN="..."` | doc/datasheet_table.rst from build/signoff/pga/spec/values.csv of a whole `signoff run signoff/pga.toml`, naming that run |
 
 ## Layout of the project
 
@@ -103,9 +111,10 @@ Both first install the Python packages of requirements.txt. `make check` is the 
 |---|---|
 | circuits/ | one block a file, hand-written SPICE, and the top level rx_pga |
 | layout/ | the layout script of pga_core, which places the kit's PCells and draws their wiring |
-| benches/ | plain ngspice decks, one a row, and measure.py for the figures taken from waveforms |
+| benches/ | plain ngspice decks, one a row, measure.py for the figures taken from waveforms, and the model bench (model.py, modelfit.py and its decks under benches/model/) |
+| model/ | the Verilog-A model of rx_pga and the spectra script |
 | sizing/ | gm/ID extraction and the sizing scripts of each block |
 | signoff/ | the sign-off configurations (the whole PGA, and the drawn core of kind analog), their locked limits and the pending list |
 | crossings/ | two extra corners for the crossings of passives against transistors, run outside CI |
-| tests/ | tests of the measurements, their inputs under tests/cases/, and the planted faults under tests/faults/ |
-| doc/ | design review, design failures, results of runs outside CI |
+| tests/ | tests of the measurements, the model fit, the compiled model, the spectra and the plot and datasheet scripts, their inputs under tests/cases/, and the planted faults under tests/faults/ |
+| doc/ | datasheet, design review, design failures, results of runs outside CI, and the plot scripts |
