@@ -84,6 +84,15 @@ def printed(log, name, where):
     return value
 
 
+def distortion(run, prefix):
+    # terms at 200 kHz and at the band edge from the two transients of a run
+    terms = {}
+    for suffix, frequency in (("", DISTORTION_HZ), ("_edge", BAND_HZ)):
+        time, (signal,) = read_vectors(run / f"{prefix}_tran{suffix}.txt", 1)
+        terms[f"b2{suffix}"], terms[f"b3{suffix}"] = polynomial_terms(time, signal, frequency)
+    return terms
+
+
 def simulate_stage(code, fields, folder):
     sweep = 2.5 / STAGE_GAIN[code]
     stage_fields = dict(fields, CODE=code, AMPLITUDE=f"{STAGE_PEAK / STAGE_GAIN[code]:.6g}",
@@ -91,16 +100,12 @@ def simulate_stage(code, fields, folder):
     run, log = simulate(f"stage_code{code}", "stage.sp", stage_fields, folder)
     frequency, (source, output, current) = read_complex(run / "stage_ac.txt", 3)
     noise_frequency, (noise_density,) = read_vectors(run / "stage_noise.txt", 1)
-    time, (signal,) = read_vectors(run / "stage_tran.txt", 1)
-    b2, b3 = polynomial_terms(time, signal, DISTORTION_HZ)
-    time, (signal,) = read_vectors(run / "stage_tran_edge.txt", 1)
-    b2_edge, b3_edge = polynomial_terms(time, signal, BAND_HZ)
     return {
         "frequency": frequency, "source": source, "output": output, "current": current,
         "offset": printed(log, "stage_offset", run), "noise_frequency": noise_frequency,
-        "noise_density": noise_density, "b2": b2, "b3": b3, "b2_edge": b2_edge, "b3_edge": b3_edge,
-        "swing_high": printed(log, "swing_high", run), "swing_low": printed(log, "swing_low", run),
-        "idd": printed(log, "idd", run),
+        "noise_density": noise_density, "swing_high": printed(log, "swing_high", run),
+        "swing_low": printed(log, "swing_low", run), "idd": printed(log, "idd", run),
+        **distortion(run, "stage"),
     }
 
 
@@ -108,14 +113,10 @@ def simulate_inverter(fields, folder):
     run, log = simulate("inverter", "inverter.sp", fields, folder)
     frequency, (source, output) = read_complex(run / "inverter_ac.txt", 2)
     noise_frequency, (noise_density,) = read_vectors(run / "inverter_noise.txt", 1)
-    time, (signal,) = read_vectors(run / "inverter_tran.txt", 1)
-    b2, b3 = polynomial_terms(time, signal, DISTORTION_HZ)
-    time, (signal,) = read_vectors(run / "inverter_tran_edge.txt", 1)
-    b2_edge, b3_edge = polynomial_terms(time, signal, BAND_HZ)
     return {
         "frequency": frequency, "gain": output / source, "offset": printed(log, "inverter_offset", run),
         "noise_frequency": noise_frequency, "noise_density": noise_density,
-        "b2": b2, "b3": b3, "b2_edge": b2_edge, "b3_edge": b3_edge,
+        **distortion(run, "inverter"),
     }
 
 

@@ -93,17 +93,22 @@ def sweep_gains():
     return curves, command, netlists.pop(), where
 
 
-def plot_gain(curves, command, netlist, where, path):
-    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
-    for code, (frequency, gain) in curves.items():
-        axis.semilogx(frequency, gain, label=f"code {code:02b}")
+def gain_axis(axis, title):
+    # band edges, labels and scale shared by the gain plots
     for edge in (138e3, 1.104e6):
         axis.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OUTP - OUTN over source (dB)")
-    axis.set_title(f"Gain, {netlist}, {where}")
+    axis.set_title(title)
     axis.set_ylim(-20, 40)
     axis.grid(True, which="both", linewidth=0.3)
+
+
+def plot_gain(curves, command, netlist, where, path):
+    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for code, (frequency, gain) in curves.items():
+        axis.semilogx(frequency, gain, label=f"code {code:02b}")
+    gain_axis(axis, f"Gain, {netlist}, {where}")
     axis.legend(fontsize=8)
     figure.text(0.01, 0.01, command, fontsize=7, color="dimgrey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -267,13 +272,7 @@ def plot_gain_corners(path):
         frequency, (gain,) = read_vectors(data, 1)
         label = f"code {int(code):02b}, {corner}"
         axis.semilogx(frequency, gain, styles[corner], color=f"C{int(code)}", linewidth=0.9, label=label)
-    for edge in (138e3, 1.104e6):
-        axis.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("OUTP - OUTN over source (dB)")
-    axis.set_title(f"Gain at three corners, {netlist}")
-    axis.set_ylim(-20, 40)
-    axis.grid(True, which="both", linewidth=0.3)
+    gain_axis(axis, f"Gain at three corners, {netlist}")
     axis.legend(fontsize=6, ncol=4, loc="lower left")
     save(figure, path, footer(figure, command, netlist, corner_list(runs)))
 

@@ -1,8 +1,12 @@
 # Multitone, THD and noise measurements
 import math
 import pathlib
+import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from measure import MeasureError, read_columns  # noqa: E402,F401
 
 GRID_HZ = 4312.5
 SAMPLES_PER_SYMBOL = 8192
@@ -10,10 +14,6 @@ SAMPLE_RATE = GRID_HZ * SAMPLES_PER_SYMBOL
 FIRST_BIN = 8
 LAST_BIN = 256
 EMPTY_BINS = (16, 64, 128, 192, 240)
-
-
-class MeasureError(Exception):
-    pass
 
 
 # tone grid
@@ -144,29 +144,6 @@ def level_crossing(levels, thd, limit):
 
 
 # ngspice output
-
-def read_columns(path, count):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers")
-        if len(values) != count:
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {count}")
-        rows.append(values)
-    if len(rows) < 8:
-        raise MeasureError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return data
-
 
 def sample_on_grid(time, values, start, step, count):
     # Read the record at its grid points, which the simulator must have landed on
