@@ -8,8 +8,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, read_columns, thd_db  # noqa: E402
 from modelfit import (BAND_HZ, DISTORTION_HZ, FitError, agreement, compose_step,  # noqa: E402

@@ -7,7 +7,7 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     electrical VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2;
     electrical xin, xf;
 
-    // gain magnitude from the IN pin to OUTP minus OUTN (V/V), one pole (Hz) and input resistance (ohm) a code
+    // gain magnitude from IN to OUTP minus OUTN (V/V), one pole (Hz) and input resistance (ohm) a code
     parameter real gain0 = 1.0 from (0:inf);
     parameter real gain1 = 3.162 from (0:inf);
     parameter real gain2 = 10.0 from (0:inf);
@@ -69,8 +69,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real rvmid = 10.0 from (0:inf);
     parameter real iq = 2.7e-3 from [0:inf);
 
-    // gain-code inputs
-    parameter real vlogic_threshold = 1.65 from (0:inf);
+    // gain-code inputs, at the decoder's input threshold of 1.2 to 1.3 V
+    parameter real vlogic_threshold = 1.25 from (0:inf);
     parameter real vlogic_width = 0.05 from (0:inf);
 
     real b1, b2, w0, w1, w2, w3;
