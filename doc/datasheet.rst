@@ -246,7 +246,9 @@ names except the layout, which is drawn from build/gds/pga_core.gds.
 
 .. figure:: thd_frequency.png
 
-   THD against frequency on every step, transistors.
+   THD against frequency on every step, transistors. The -60 dBc line is
+   the specification's limit, which holds at 200 kHz on the 20 dB step.
+   At 1.104 MHz the 30 dB step reaches -59.2 dBc, which no row covers.
 
 .. figure:: noise_30db.png
 

@@ -160,7 +160,8 @@ to 14. Findings 15 and 16 were met while the model was built.
        applied without memory keep the model's THD flat across the band,
        while the transistors' THD on the 20 dB step rises from -100 dBc at
        200 kHz to -69 dBc at 1.104 MHz. Spectra on the model would read the
-       distortion near the band edge 30 dB too low.
+       distortion near the band edge about 25 dB too low
+       (-84 dBc against -59 dBc on the 30 dB step at 1.104 MHz).
      - serious
      - The stage and the inverter are also run at 1.104 MHz, and the model
        carries a second pair of terms on the rate of change of its output,
