@@ -68,27 +68,33 @@ echo "codes_ok = $&codes_ok"
 
 * make-before-break at each code change
 * The overlap is the time from the new switch turning on until the old one turns off.
-let quiet = 0.5 * code_time
-meas tran vmid_level avg v(vmid) from=$&quiet to=$&settled
-let switch_level = vmid_level + switch_vth
-let change = 1 * code_time
-meas tran on_01 when v(xdut.s2)=$&switch_level rise=1 td=$&change
-meas tran off_01 when v(xdut.s1)=$&switch_level fall=1 td=$&change
-let change = 2 * code_time
-meas tran on_12 when v(xdut.s3)=$&switch_level rise=1 td=$&change
-meas tran off_12 when v(xdut.s2)=$&switch_level fall=1 td=$&change
-let change = 3 * code_time
-meas tran on_23 when v(xdut.s4)=$&switch_level rise=1 td=$&change
-meas tran off_23 when v(xdut.s3)=$&switch_level fall=1 td=$&change
-let change = 4 * code_time
-meas tran on_30 when v(xdut.s1)=$&switch_level rise=1 td=$&change
-meas tran off_30 when v(xdut.s4)=$&switch_level fall=1 td=$&change
-let overlaps = vector(4)
-let overlaps[0] = off_01 - on_01
-let overlaps[1] = off_12 - on_12
-let overlaps[2] = off_23 - on_23
-let overlaps[3] = off_30 - on_30
-let overlap_ns = 1e9 * vecmin(overlaps)
-echo "overlap_ns = $&overlap_ns"
+* Measure it only when every code closes its own switch, because a missing crossing would void
+* the run and hide the count printed above.
+if codes_ok lt 4
+  echo "make-before-break not measured: $&codes_ok of 4 codes close their own switch"
+else
+  let quiet = 0.5 * code_time
+  meas tran vmid_level avg v(vmid) from=$&quiet to=$&settled
+  let switch_level = vmid_level + switch_vth
+  let change = 1 * code_time
+  meas tran on_01 when v(xdut.s2)=$&switch_level rise=1 td=$&change
+  meas tran off_01 when v(xdut.s1)=$&switch_level fall=1 td=$&change
+  let change = 2 * code_time
+  meas tran on_12 when v(xdut.s3)=$&switch_level rise=1 td=$&change
+  meas tran off_12 when v(xdut.s2)=$&switch_level fall=1 td=$&change
+  let change = 3 * code_time
+  meas tran on_23 when v(xdut.s4)=$&switch_level rise=1 td=$&change
+  meas tran off_23 when v(xdut.s3)=$&switch_level fall=1 td=$&change
+  let change = 4 * code_time
+  meas tran on_30 when v(xdut.s1)=$&switch_level rise=1 td=$&change
+  meas tran off_30 when v(xdut.s4)=$&switch_level fall=1 td=$&change
+  let overlaps = vector(4)
+  let overlaps[0] = off_01 - on_01
+  let overlaps[1] = off_12 - on_12
+  let overlaps[2] = off_23 - on_23
+  let overlaps[3] = off_30 - on_30
+  let overlap_ns = 1e9 * vecmin(overlaps)
+  echo "overlap_ns = $&overlap_ns"
+end
 .endc
 .end
