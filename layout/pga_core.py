@@ -18,6 +18,8 @@ sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/pyt
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
+import ladder_plan as plan  # noqa: E402
+
 # GDS layers (layer, datatype)
 GATPOLY, CONT, PSD, NWELL, TGO = (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}  # 6 is TopMetal1
@@ -200,29 +202,17 @@ parser.add_argument("--out", required=True, help="GDS file to write")
 args = parser.parse_args()
 
 # Feedback ladder: 35 units in one row of slots 1..35, dummies in slots 0 and 36.
-# The order puts every segment's centroid on the array's centre (slot 18).
-# Each unit's two ends: the schematic's nets, in the order of circuits/pga_core.spice.
-UNIT = {"r1": ("IN", "a1")}
-UNIT.update({f"r{n}": ("a1", "T4") for n in range(2, 6)})
-UNIT.update({"r6": ("T4", "b1"), "r7": ("b1", "b2"), "r8": ("b2", "T3"), "r9": ("b2", "T3")})
-UNIT.update({f"r{10 + n}": pair for n, pair in enumerate(zip(["T3", "c1", "c2", "c3", "c4"], ["c1", "c2", "c3", "c4", "T2"]))})
-UNIT.update({f"r{15 + n}": pair for n, pair in enumerate(zip(["T2", "d1", "d2", "d3", "d4", "d5"], ["d1", "d2", "d3", "d4", "d5", "d6"]))})
-UNIT.update({"r21": ("d6", "T1"), "r22": ("d6", "T1")})
-UNIT.update({f"r{23 + n}": pair for n, pair in enumerate(zip(["T1", "e1", "e2", "e3", "e4", "e5", "e6"], ["e1", "e2", "e3", "e4", "e5", "e6", "e7"]))})
-UNIT.update({f"r{n}": ("e7", "e8") for n in (30, 31, 32)})
-UNIT.update({f"r{n}": ("e8", "FB") for n in (33, 34, 35)})
-SLOTS = ("r1 r35 r33 r34 r10 r23 r21 r22 r3 r20 r8 r24 r25 r9 r7 r19 r11 r12 r26 r27 r18 "
-         "r13 r4 r17 r16 r30 r5 r14 r28 r2 r29 r6 r15 r32 r31").split()
-# Along the chain IN, a1, T4, ... FB the nets alternate between the channel above (top)
-# and the one below (bottom), so every unit has one end in each channel.
+# Every step's input and feedback sections have their resistance-weighted centroid on the
+# array's centre (slot 18); the check stops the script otherwise.
+try:
+    sections = plan.check()
+except ValueError as error:
+    sys.exit(f"pga_core: {error}")
+for first, last, slot in sections:
+    print(f"pga_core: ladder section {first} to {last} centred at slot {slot:.3f}")
+UNIT, SLOTS = plan.UNIT, plan.SLOTS
 # Track 0 is next to the units.
-TRACK = {"IN": ("top", 0), "FB": ("top", 1), "T4": ("top", 2), "T2": ("top", 3),
-         "c1": ("top", 0), "c3": ("top", 0), "d2": ("top", 0), "e7": ("top", 0),
-         "e1": ("top", 1), "e3": ("top", 1), "e5": ("top", 1),
-         "d6": ("top", 4), "b2": ("top", 4), "d4": ("top", 4),
-         "T1": ("bottom", 0), "d5": ("bottom", 0), "c2": ("bottom", 0), "e4": ("bottom", 0), "d3": ("bottom", 0), "d1": ("bottom", 0),
-         "T3": ("bottom", 1), "b1": ("bottom", 1), "a1": ("bottom", 2), "e8": ("bottom", 3),
-         "e2": ("bottom", 4), "c4": ("bottom", 4), "e6": ("bottom", 4)}
+TRACK = plan.tracks(SLOTS)
 
 XL, YL, UNIT_PITCH = 10.0, 5.0, 3.0  # slot 0's lower left corner and the slot pitch
 X_LEFT = 2.5  # left end of the port and tap tracks
