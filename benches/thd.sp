@@ -1,13 +1,14 @@
-* THD at 1 Vpp differential output, 200 kHz, 20 dB step
+* THD at 200 kHz, 1 Vpp differential at the 20 dB step unless set
 .include ../circuits/rx_pga.spice
 .include harness.spice
-.param code=2
+.param code=2 output_vpp=1
 
-* 50 mV peak gives 0.5 V peak differential at 20 dB
 vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 vdd vdd 0 dc {vdd}
-vsrc src vmid dc 0 sin(0 50m 200k)
+
+* source peak from the level and the step, 50 mV for 1 Vpp at 20 dB
+vsrc src vmid dc 0 sin(0 {output_vpp/2/pwr(10, code/2)} 200k)
 
 .options maxord=2
 .tran 2n 60u 10u 2n

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Datasheet plots from signoff runs
+import argparse
 import math
 import os
 import pathlib
@@ -21,6 +22,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 THD_FREQUENCIES = (34.5e3, 69e3, 138e3, 276e3, 552e3, 1.104e6)
 OUTPUT_PEAK = 0.5
 NOISE_LIMIT = (500e3, 30e-9)
+SUPPLY_SPOTS = (138e3, 1.104e6)
+SUPPLY_LIMITS = ((138e3, 60), (1.104e6, 50))
+VMID_NOISE_SPOT = 500e3
+IMPEDANCE_SPOTS = (1e3, 100e3, 1e6)
+SUPPLY_CORNERS = ("tt", "ss_cold")
 JOBS = 3
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -375,15 +381,138 @@ def plot_startup(path):
     save(figure, path, footer(figure, command, netlist, corner_list(runs)))
 
 
-def main():
-    check_tools()
-    plot_gain(*sweep_gains(), ROOT / "doc/gain_tt.png")
-    plot_function(ROOT / "doc/function_tt.png")
+def value_at(frequency, values, target):
+    # take a figure at a point of the sweep itself, never between points
+    nearest = int(np.argmin(np.abs(frequency / target - 1)))
+    if abs(frequency[nearest] / target - 1) > 1e-6:
+        raise PlotError(f"the sweep holds no point at {target:g} Hz")
+    return float(values[nearest])
+
+
+def supply_figures(data):
+    # rejection of VDD and of VSS ripple at the band edges, and VMID over each supply
+    frequency, (vdd, vss, vmid_vdd, vmid_vss) = read_vectors(data, 4)
+    if np.any(np.diff(frequency) <= 0):
+        raise PlotError(f"{data}: the sweep is not rising in frequency")
+    curves = {"vdd": vdd, "vss": vss, "vmid_vdd": vmid_vdd, "vmid_vss": vmid_vss}
     try:
-        plot_gain_corners(ROOT / "doc/gain_corners.png")
-        plot_noise(ROOT / "doc/noise_30db.png")
-        plot_startup(ROOT / "doc/startup.png")
-        plot_thd(ROOT / "doc/thd_frequency.png")
+        spots = {name: [value_at(frequency, curve, spot) for spot in SUPPLY_SPOTS] for name, curve in curves.items()}
+    except PlotError as error:
+        raise PlotError(f"{data}: {error}")
+    return frequency, curves, spots
+
+
+def plot_supply(path):
+    command, runs, netlist = sweep("plot_supply_sweep", "plot_supply_sweep.txt", SUPPLY_CORNERS, [("code", CODES)])
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 8.5), dpi=100)
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+
+    # rejection of each supply, every code and corner
+    for (corner, code), data in sorted(runs.items(), key=lambda item: (item[0][1], CORNERS.index(item[0][0]))):
+        frequency, curves, spots = supply_figures(data)
+        print(f"plots: supply rejection {corner} code {int(code):02b}: "
+              f"VDD {spots['vdd'][0]:.1f} dB at 138 kHz and {spots['vdd'][1]:.1f} dB at 1.104 MHz, "
+              f"VSS {spots['vss'][0]:.1f} and {spots['vss'][1]:.1f} dB, "
+              f"VMID over VDD {spots['vmid_vdd'][0]:.1f} and {spots['vmid_vdd'][1]:.1f} dB, "
+              f"over VSS {spots['vmid_vss'][0]:.1f} and {spots['vmid_vss'][1]:.1f} dB", flush=True)
+        label = f"code {int(code):02b}, {corner}"
+        axes[0].semilogx(frequency, curves["vdd"], styles[corner], color=f"C{int(code)}", linewidth=0.9, label=label)
+        axes[1].semilogx(frequency, curves["vss"], styles[corner], color=f"C{int(code)}", linewidth=0.9)
+
+        # VMID barely moves with the code, so the 0 dB step stands for all four
+        if code == 0:
+            colour = f"C{CORNERS.index(corner) + 4}"
+            axes[2].semilogx(frequency, curves["vmid_vdd"], "-", color=colour, linewidth=0.9,
+                             label=f"over VDD, {corner}")
+            axes[2].semilogx(frequency, curves["vmid_vss"], "--", color=colour, linewidth=0.9,
+                             label=f"over VSS, {corner}")
+
+    # limits of the VDD rows
+    for spot, limit in SUPPLY_LIMITS:
+        axes[0].plot([spot], [limit], "^", color="black", markersize=6)
+    axes[0].plot([], [], "^", color="black", label="limits at 138 kHz and 1.104 MHz")
+
+    axes[0].set_ylabel("VDD rejection (dB)")
+    axes[0].set_title(f"Input-referred supply rejection, 10 pF on VMID\n{netlist}")
+    axes[0].legend(fontsize=5.5, ncol=3, loc="lower left")
+    axes[1].set_ylabel("VSS rejection (dB)")
+    axes[2].set_ylabel("VMID over supply (dB)")
+    axes[2].set_xlabel("frequency (Hz)")
+    axes[2].legend(fontsize=6, ncol=3, loc="lower left")
+    for axis in axes:
+        for spot in SUPPLY_SPOTS:
+            axis.axvline(spot, color="grey", linewidth=0.8, linestyle=":")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[2].set_xlim(10e3, 10e6)
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
+def vmid_figures(data):
+    # impedance at fixed points and noise at 500 kHz, from the run's two sweeps
+    frequency, (impedance,) = read_vectors(data, 1)
+    noise_frequency, (density,) = read_vectors(data.parent / "plot_vmid_noise.txt", 1)
+    try:
+        spots = [value_at(frequency, impedance, spot) for spot in IMPEDANCE_SPOTS]
+        noise = density_at(noise_frequency, density, VMID_NOISE_SPOT)
+    except PlotError as error:
+        raise PlotError(f"{data.parent}: {error}")
+    return (frequency, impedance), (noise_frequency, density), spots, noise
+
+
+def plot_vmid(path):
+    command, runs, netlist = sweep("plot_vmid_sweep", "plot_vmid_impedance.txt", CORNERS)
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 6), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        data = runs[(corner,)]
+        (frequency, impedance), (noise_frequency, density), spots, noise = vmid_figures(data)
+        print(f"plots: VMID impedance {corner}: " + ", ".join(
+            f"{value:.4g} ohm at {spot:g} Hz" for spot, value in zip(IMPEDANCE_SPOTS, spots)), flush=True)
+        print(f"plots: VMID noise at 500 kHz, {corner}: {noise * 1e9:.2f} nV/rtHz", flush=True)
+
+        colour = f"C{index}"
+        axes[0].loglog(frequency, impedance, color=colour, linewidth=1, label=corner)
+        axes[1].loglog(noise_frequency, density * 1e9, color=colour, linewidth=1,
+                       label=f"{corner}, {noise * 1e9:.1f} nV/rtHz at 500 kHz")
+    axes[0].set_ylabel("VMID impedance (ohm)")
+    axes[0].set_title(f"VMID pin with 10 pF, code 00, {netlist}")
+    axes[0].legend(fontsize=7)
+    axes[1].axvline(VMID_NOISE_SPOT, color="grey", linewidth=0.8, linestyle=":")
+    axes[1].set_ylabel("VMID noise (nV/rtHz)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
+# each named plot and its picture
+PLOTS = {
+    "gain": lambda: plot_gain(*sweep_gains(), ROOT / "doc/gain_tt.png"),
+    "function": lambda: plot_function(ROOT / "doc/function_tt.png"),
+    "gain_corners": lambda: plot_gain_corners(ROOT / "doc/gain_corners.png"),
+    "noise": lambda: plot_noise(ROOT / "doc/noise_30db.png"),
+    "startup": lambda: plot_startup(ROOT / "doc/startup.png"),
+    "thd": lambda: plot_thd(ROOT / "doc/thd_frequency.png"),
+    "supply": lambda: plot_supply(ROOT / "doc/psrr.png"),
+    "vmid": lambda: plot_vmid(ROOT / "doc/vmid_impedance.png"),
+}
+
+
+def main(argv=None):
+    global JOBS
+    parser = argparse.ArgumentParser(description="Datasheet plots from signoff runs")
+    parser.add_argument("names", nargs="*", metavar="NAME",
+                        help=f"plots to make, of {', '.join(PLOTS)} (every one by default)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="signoff's -j for the named sweeps")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.names if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}")
+    JOBS = args.jobs
+    check_tools()
+    try:
+        for name in args.names or PLOTS:
+            PLOTS[name]()
     except (PlotError, measure.MeasureError) as error:
         fail(str(error))
 

@@ -178,3 +178,58 @@ def test_number_text_keeps_whole_numbers_whole():
     assert plots.number_text(3) == "3"
     assert plots.number_text(34.5e3) == "34500"
     assert plots.number_text(0.25) == "0.25"
+
+
+# supply and VMID sweeps
+
+def test_value_at_takes_the_sweep_point():
+    frequency = np.array([69e3, 138e3 * (1 + 1e-12), 276e3])
+    assert plots.value_at(frequency, np.array([1.0, 2.0, 3.0]), 138e3) == 2.0
+    with pytest.raises(plots.PlotError, match="no point"):
+        plots.value_at(frequency, np.array([1.0, 2.0, 3.0]), 140e3)
+
+
+def test_supply_figures_known_answers():
+    frequency, curves, spots = plots.supply_figures(CASES / "plot_supply_known.txt")
+    assert frequency[0] == pytest.approx(34.5e3)
+    assert spots["vdd"] == pytest.approx([61.0, 52.5], abs=1e-4)
+    assert spots["vss"] == pytest.approx([75.0, 60.0], abs=1e-4)
+    assert spots["vmid_vdd"] == pytest.approx([-14.5, -22.5], abs=1e-4)
+    assert spots["vmid_vss"] == pytest.approx([-6.0, -6.1], abs=1e-4)
+    assert len(curves["vdd"]) == len(frequency)
+
+
+def test_supply_figures_bad_sweeps_fail():
+    with pytest.raises(plots.PlotError):
+        plots.supply_figures(CASES / "plot_supply_garbled.txt")
+    with pytest.raises(plots.PlotError, match="no point at 138000"):
+        plots.supply_figures(CASES / "plot_supply_off_grid.txt")
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.supply_figures(CASES / "plot_supply_none.txt")
+    with pytest.raises(plots.PlotError):
+        plots.supply_figures(CASES / "plot_wrdata_two.txt")
+
+
+def test_vmid_figures_known_answers():
+    (frequency, impedance), _, spots, noise = plots.vmid_figures(CASES / "plot_vmid_runs/tt/plot_vmid_impedance.txt")
+    assert spots == pytest.approx([2.0, 20.0, 2 * math.sqrt(1000)], rel=1e-5)
+    assert noise == pytest.approx(40e-9, rel=1e-5)
+    assert len(impedance) == len(frequency)
+
+
+def test_vmid_figures_without_noise_fail():
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.vmid_figures(CASES / "plot_vmid_runs/no_noise/plot_vmid_impedance.txt")
+
+
+def test_main_runs_only_the_named_plots(monkeypatch):
+    made = []
+    monkeypatch.setattr(plots, "check_tools", lambda: None)
+    monkeypatch.setattr(plots, "JOBS", 3)
+    monkeypatch.setattr(plots, "PLOTS", {"supply": lambda: made.append(("supply", plots.JOBS)),
+                                         "vmid": lambda: made.append(("vmid", plots.JOBS))})
+    plots.main(["--jobs", "2", "vmid"])
+    assert made == [("vmid", 2)]
+    with pytest.raises(SystemExit):
+        plots.main(["nonexistent"])
+    assert made == [("vmid", 2)]
