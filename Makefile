@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive model
+BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive vmid_supply model
 
 .PHONY: all deps gmid layout model typical check test signoff offset-300 crossings plots spectra datasheet clean
 

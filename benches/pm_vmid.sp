@@ -5,7 +5,7 @@
 .include ../circuits/pga_bias.spice
 .include ../circuits/pga_decoder.spice
 
-.param code=0 vinj=0 iinj=0
+.param code=0 vinj=0 iinj=0 cpin=10p
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
 xvmid vmid fb ibias_vmid vdd 0 pga_vmid
 vprobe fb vmid dc 0 ac {vinj}
 iprobe 0 vmid dc 0 ac {iinj}
-cvmid vmid 0 10p
+cvmid vmid 0 {cpin}
 
 * gain code
 vg1 g1d 0 dc {vlogic*floor(code/2)}
@@ -54,15 +54,21 @@ echo "vsg_vmid = $&vsg_vmid"
 echo "vmid_v = $&vmid_op"
 
 * voltage injection
+* The sweep starts at 1 Hz because with 1 nF or more on the pin the loop crosses over low.
 alterparam vinj=1
 reset
-ac dec 20 10 3g
+ac dec 20 1 3g
 
 * current injection
 alterparam vinj=0
 alterparam iinj=1
 reset
-ac dec 20 10 3g
+ac dec 20 1 3g
+
+* closed-loop output impedance from the same run
+meas ac zout_10k_ohm find vm(vmid) at=10k
+meas ac zout_200k_ohm find vm(vmid) at=200k
+meas ac zout_1m_ohm find vm(vmid) at=1meg
 
 * return ratio from both injections
 let tv = -ac1.v(vmid)/ac1.v(fb)

@@ -2,44 +2,76 @@
 .subckt pga_vmid VMID FB IBIAS VDD VSS
 
 * divider, eight matched units a side
-xr_top1 VDD top1 VSS rppd w=1u l=96u $ 25 kohm unit, 8.3 uA through the string
-xr_top2 top1 top2 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_top3 top2 top3 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_top4 top3 top4 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_top5 top4 top5 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_top6 top5 top6 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_top7 top6 top7 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_top8 top7 tap VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot1 tap bot1 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot2 bot1 bot2 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot3 bot2 bot3 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot4 bot3 bot4 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot5 bot4 bot5 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot6 bot5 bot6 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot7 bot6 bot7 VSS rppd w=1u l=96u $ 25 kohm unit
-xr_bot8 bot7 VSS VSS rppd w=1u l=96u $ 25 kohm unit
-xc_tap tap VSS cap_cmim w=36u l=36u $ 2 pF, 800 kHz corner with the 100 kohm tap
+* A long string on a small capacitor sets the 36 kHz tap corner. The 600 kohm tap needs 7.3 pF,
+* where 30 pF on a 100 kohm tap would take four times the cmim area.
+xr_top1 VDD top1 VSS rppd w=0.5u l=288u $ 150 kohm unit, 1.4 uA through the string
+xr_top2 top1 top2 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_top3 top2 top3 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_top4 top3 top4 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_top5 top4 top5 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_top6 top5 top6 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_top7 top6 top7 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_top8 top7 tap VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot1 tap bot1 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot2 bot1 bot2 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot3 bot2 bot3 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot4 bot3 bot4 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot5 bot4 bot5 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot6 bot5 bot6 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot7 bot6 bot7 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_bot8 bot7 VSS VSS rppd w=0.5u l=288u $ 150 kohm unit
+xc_tap tap VSS cap_cmim w=70u l=70u $ 7.3 pF on the 600 kohm tap, 36 kHz corner
 
-* bias reference
-xmp_ref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA, gm/ID 5, like the amplifiers' reference
+* bias reference and current sources
+xmp_ref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA, like the amplifiers' reference
+xmp_tail_p source_p IBIAS VDD VDD sg13_hv_pmos w=5u l=2u ng=1 $ 5 uA
+xmp_tail_n source_n IBIAS VDD VDD sg13_hv_pmos w=5u l=2u ng=1 $ 5 uA
+xmp_feed gate_p IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ 4 uA into the floating control
+xmp_stack_n bias_n IBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ 2 uA
+xmp_copy sink_ref IBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ 2 uA
+xmn_sink_ref sink_ref sink_ref VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ 2 uA, reference of the sinks
+xmn_sink gate_n sink_ref VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ 4 uA, returns xmp_feed
+xmn_stack_p bias_p sink_ref VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ 2 uA
 
-* input pair
-xmp_tail tail IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 1x reference, 10 uA tail
-xmp_in_p stage1 tap tail tail sg13_hv_pmos w=20u l=1u ng=2 $ gm/ID 12, 61 uS sets GBW 5 MHz with 2 pF
-xmp_in_n mirror FB tail tail sg13_hv_pmos w=20u l=1u ng=2 $ same as xmp_in_p
-xmn_load_d mirror mirror VSS VSS sg13_hv_nmos w=5u l=1u ng=1 $ current density of xmn_drive
-xmn_load stage1 mirror VSS VSS sg13_hv_nmos w=5u l=1u ng=1 $ same as xmn_load_d
+* degenerated input pair
+* The pin's range sets GBW near 400 kHz, half the output pole at 1 nF. The 300 kohm between
+* the sources holds Gm near 6 uS, so Cc stays small while each side runs 5 uA.
+* Keep the pair's current above the 4 uA of the floating control: with less, the whole PGA's
+* operating point did not converge and fell back to an unsettled transient one.
+xmp_in_p gate_n tap source_p source_p sg13_hv_pmos w=20u l=1u ng=2 $ gm/ID 12, 61 uS
+xmp_in_n mirror FB source_n source_n sg13_hv_pmos w=20u l=1u ng=2 $ same as xmp_in_p
+xr_degen_p source_p degen VSS rppd w=0.5u l=288u $ 150 kohm, the divider's unit
+xr_degen_n degen source_n VSS rppd w=0.5u l=288u $ 150 kohm
+xmn_load_d mirror mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=1 $ 5 uA
+xmn_load gate_n mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=1 $ same as xmn_load_d
 
-* output stage
-xmn_drive VMID stage1 VSS VSS sg13_hv_nmos w=100u l=1u ng=10 $ gm/ID 12 at 100 uA, 1.2 mS puts the output pole at 19 MHz on 10 pF
-xmp_source VMID IBIAS VDD VDD sg13_hv_pmos w=100u l=2u ng=10 $ 10x reference, 76 uA at ss_cold, 1.5x the 50 uA sourcing peak
+* class-AB stacks
+* Each stack and the output device of its side close a translinear loop, so the quiescent
+* current is 90 times the 2 uA of a stack whatever the supply. bias_p hangs from VDD and
+* bias_n from VSS, so each output gate is held to its own rail and ripple moves neither.
+xmn_ab_top bias_n bias_n mid_n VSS sg13_hv_nmos w=2u l=1u ng=1 $ replica of xmn_float
+xmn_ab_bot mid_n mid_n VSS VSS sg13_hv_nmos w=1.6u l=0.5u ng=1 $ 1/90 of xmn_out
+xmp_ab_top mid_p mid_p VDD VDD sg13_hv_pmos w=3.4u l=0.5u ng=1 $ 1/90 of xmp_out
+xmp_ab_bot bias_p bias_p mid_p mid_p sg13_hv_pmos w=4u l=1u ng=1 $ replica of xmp_float
 
-* compensation
-xr_zero stage1 zero VSS rppd w=1u l=12u $ 3.2 kohm against 1/gm of 0.85 kohm, zero near 35 MHz
-xc_comp zero VMID cap_cmim w=36u l=36u $ 2 pF
+* floating class-AB control
+xmn_float gate_p bias_n gate_n VSS sg13_hv_nmos w=2u l=1u ng=1 $ 2 uA
+xmp_float gate_n bias_p gate_p gate_p sg13_hv_pmos w=4u l=1u ng=1 $ 2 uA
+
+* push-pull output
+* Both devices are driven, so the pin sources and sinks several times the 180 uA quiescent.
+* With the bias off both gates float, so a power-down must clamp gate_p to VDD and gate_n to VSS.
+xmn_out VMID gate_n VSS VSS sg13_hv_nmos w=144u l=0.5u ng=16 $ gm/ID 15 at 180 uA, 2.7 mS
+xmp_out VMID gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=18 $ gm/ID 12 at 180 uA, 2.1 mS
+
+* Miller compensation
+* Cc goes to gate_n alone, because a second one on gate_p would tie that gate to the pin
+* and let supply ripple through above the loop's crossover.
+xc_comp gate_n VMID cap_cmim w=40u l=40u $ 2.4 pF, GBW 390 kHz with 6 uS
 
 * estimated wire loads
 xcw_vmid VMID VSS cparasitic c=20f
-xcw_stage1 stage1 VSS cparasitic c=10f
+xcw_gate_n gate_n VSS cparasitic c=10f
+xcw_gate_p gate_p VSS cparasitic c=10f
 xcw_tap tap VSS cparasitic c=10f
 .ends pga_vmid
