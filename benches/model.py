@@ -9,10 +9,12 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import MeasureError, read_columns, thd_db  # noqa: E402
-from modelfit import (BAND_HZ, DISTORTION_HZ, FitError, agreement, compose_step,  # noqa: E402
-                      model_card, model_gain_db, polynomial_terms, read_complex, read_vectors,
-                      step_errors)
+from measure import MeasureError, read_columns, thd_db, tone_fit  # noqa: E402
+from modelfit import (BAND_HZ, DISTORTION_HZ, FitError, agreement, bisect_crossing,  # noqa: E402
+                      compose_inverter, compose_step, fit_current_limit, fit_junction,
+                      fit_channel, fit_output_impedance, fit_path, fit_swing, fit_tap_filter, tap_current,
+                      model_card, model_gain_db, path_response, polynomial_terms, read_complex,
+                      read_vectors, setting_limit, step_errors, tighter_side)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -24,6 +26,24 @@ STAGE_PEAK = 0.25
 DIFFERENTIAL_PEAK = 0.5
 THD_CODE = 2
 NOISE_CODE = 3
+SWING_CODE = 3
+JUNCTION_CODE = 0
+PIN_FARAD = 10e-12
+LOAD_MAX = 5e-3
+
+# overload searches on the 0 dB step, bracketed on the source's peak
+MODEL_STEPS = 7
+CIRCUIT_STEPS = 6
+CIRCUIT_BRACKET = (0.75, 1.25)
+OVERLOAD_DB = -40.0
+
+# each limit and the parameters that take it away
+FREED = {
+    "output swing": {"headroom_high": 0.0, "headroom_low": 0.0, "inverter_headroom_high": 0.0,
+                     "inverter_headroom_low": 0.0},
+    "VMID current": {"vmid_source": 1.0, "vmid_sink": 1.0},
+    "tap junction": {"junction_current": 0.0},
+}
 
 
 class BenchError(Exception):
@@ -94,57 +114,171 @@ def distortion(run, prefix):
 def simulate_stage(code, fields, folder):
     sweep = 2.5 / STAGE_GAIN[code]
     stage_fields = dict(fields, CODE=code, AMPLITUDE=f"{STAGE_PEAK / STAGE_GAIN[code]:.6g}",
-                        SWEEP=f"{sweep:.6g}", SWEEPSTEP=f"{sweep / 100:.6g}")
+                        SWEEP=f"{sweep:.6g}", SWEEPSTEP=f"{sweep / 250:.6g}")
     run, log = simulate(f"stage_code{code}", "stage.sp", stage_fields, folder)
-    frequency, (source, output, current) = read_complex(run / "stage_ac.txt", 3)
+    frequency, (source, output, current, tap) = read_complex(run / "stage_ac.txt", 4)
     noise_frequency, (noise_density,) = read_vectors(run / "stage_noise.txt", 1)
+    drive, (pin, pin_current, tap_dc, output_dc, tap_over_vss) = read_vectors(run / "stage_dc.txt", 5)
     return {
-        "frequency": frequency, "source": source, "output": output, "current": current,
+        "frequency": frequency, "source": source, "output": output, "current": current, "tap": tap,
         "offset": printed(log, "stage_offset", run), "noise_frequency": noise_frequency,
-        "noise_density": noise_density, "swing_high": printed(log, "swing_high", run),
-        "swing_low": printed(log, "swing_low", run), "idd": printed(log, "idd", run),
+        "noise_density": noise_density, "idd": printed(log, "idd", run),
+        "dc": {"drive": drive, "pin": pin, "current": pin_current, "tap": tap_dc, "output": output_dc,
+               "tap_over_vss": tap_over_vss},
         **distortion(run, "stage"),
     }
 
 
-def simulate_inverter(fields, folder):
-    run, log = simulate("inverter", "inverter.sp", fields, folder)
+def simulate_inverter(fields, folder, vdd):
+    run, log = simulate("inverter", "inverter.sp", dict(fields, SWEEP=f"{vdd:.6g}", SWEEPSTEP=f"{vdd / 500:.6g}"),
+                        folder)
     frequency, (source, output) = read_complex(run / "inverter_ac.txt", 2)
     noise_frequency, (noise_density,) = read_vectors(run / "inverter_noise.txt", 1)
+    _, (drive, output_dc) = read_vectors(run / "inverter_dc.txt", 2)
     return {
         "frequency": frequency, "gain": output / source, "offset": printed(log, "inverter_offset", run),
         "noise_frequency": noise_frequency, "noise_density": noise_density,
-        **distortion(run, "inverter"),
+        "drive": drive, "output_dc": output_dc, **distortion(run, "inverter"),
     }
 
 
-def simulate_vmid(fields, folder):
-    run, log = simulate("vmid", "vmid.sp", fields, folder)
-    return {name: printed(log, name, run) for name in ("vmid_ratio", "vmid_zout")}
+def simulate_vmid(fields, folder, vdd):
+    run, log = simulate("vmid", "vmid.sp", dict(fields, PINCAP=PIN_FARAD, LOADMAX=LOAD_MAX), folder)
+    ratio = printed(log, "vmid_ratio", run)
+    frequency, (impedance,) = read_complex(run / "vmid_zout.txt", 1)
+    supply_frequency, (supply,) = read_complex(run / "vmid_supply.txt", 1)
+    resistance, inductance, zout_pole = fit_output_impedance(frequency, impedance, PIN_FARAD)
+    tap_pole, feedthrough = fit_tap_filter(supply_frequency, supply, ratio)
+    parameters = {"vmid_ratio": ratio, "rvmid": resistance, "vmid_inductance": inductance,
+                  "vmid_zout_pole": zout_pole, "tap_pole": tap_pole, "vmid_feedthrough": feedthrough}
+
+    # current limits, the load drawn from the pin counted positive in each direction
+    for name in ("source", "sink"):
+        load, (voltage,) = read_vectors(run / f"vmid_{name}.txt", 1)
+        limit, knee, rlimit, found = fit_current_limit(load, voltage)
+        if not found:
+            print(f"model: VMID {name} limit lies beyond the sweep, held at its end", flush=True)
+        parameters[f"vmid_{name}"] = limit
+        parameters[f"vmid_{name}_knee"] = knee
+        parameters[f"vmid_{name}_rlimit"] = rlimit
+    return parameters
 
 
-def compose(stages, inverter, vmid, vdd):
+def simulate_supply(fields, folder):
+    # supply and VMID paths to OUTP minus OUTN on each code, VMID held by an ideal source
+    run, _ = simulate("supply", "supply.sp", fields, folder)
+    paths = {}
+    for code in CODES:
+        frequency, (supply,) = read_complex(run / f"supply_code{code}.txt", 1)
+        _, (vmid,) = read_complex(run / f"vmid_code{code}.txt", 1)
+        paths[code] = {"frequency": frequency, "supply": supply, "vmid": vmid}
+    return paths
+
+
+def compose(stages, inverter, vmid, paths, vdd):
     parameters = {}
+    mirror = compose_inverter(inverter)
+    steps = []
     for code, stage in zip(CODES, stages):
         step = compose_step(stage, inverter)
+        steps.append(step)
         parameters.update({
             f"gain{code}": step["gain"], f"pole{code}": step["pole"], f"rin{code}": step["rin"],
             f"vos{code}": step["vos"], f"white{code}": step["white"], f"flicker{code}": step["flicker"],
             f"k2_{code}": step["k2"], f"k3_{code}": step["k3"], f"d2_{code}": step["d2"],
-            f"d3_{code}": step["d3"],
+            f"d3_{code}": step["d3"], f"tap_share{code}": step["tap_share"],
         })
+    parameters.update(mirror)
 
-    # swing of the stage output at its tightest code
-    parameters["headroom_high"] = max(vdd - min(stage["swing_high"] for stage in stages), 0.0)
-    parameters["headroom_low"] = max(max(stage["swing_low"] for stage in stages), 0.0)
-    parameters["vmid_ratio"] = vmid["vmid_ratio"]
-    parameters["rvmid"] = vmid["vmid_zout"]
+    # swing of each amplifier
+    sweep = stages[SWING_CODE]["dc"]
+    high, low, corner = fit_swing(sweep["drive"], sweep["output"])
+    parameters.update(headroom_high=max(vdd - high, 0.0), headroom_low=max(low, 0.0), clip_corner=corner)
+    high, low, corner = fit_swing(inverter["drive"], inverter["output_dc"])
+    parameters.update(inverter_headroom_high=max(vdd - high, 0.0), inverter_headroom_low=max(low, 0.0),
+                      inverter_clip_corner=corner)
+
+    # Switch S4 on tap T4, below VMID only, since above it VMID's own limit bends the sweep. Points
+    # where the stage nears its own swing are dropped, since SUM then leaves VMID.
+    sweep = stages[JUNCTION_CODE]["dc"]
+    flowing, resistance, share, shift = tap_current(sweep["pin"], sweep["current"], sweep["tap"], sweep["output"])
+    free = ((sweep["pin"] < 0) & (sweep["output"] < vdd - parameters["headroom_high"] - 3 * parameters["clip_corner"])
+            & (sweep["output"] > parameters["headroom_low"] + 3 * parameters["clip_corner"]))
+    saturation, slope = fit_junction(sweep["tap_over_vss"][free], flowing[free])
+    channel = fit_channel(flowing[free], shift[free], resistance, share)
+    parameters.update(junction_current=saturation, junction_slope=slope, junction_channel=channel)
+
+    # VMID, its buffer's knee and the resistance past the tighter limit
+    parameters.update({key: value for key, value in vmid.items() if "_knee" not in key and "_rlimit" not in key})
+    tighter = tighter_side(vmid["vmid_source"], vmid["vmid_sink"])
+    parameters["vmid_knee"] = vmid[f"vmid_{tighter}_knee"]
+    parameters["vmid_rlimit"] = vmid[f"vmid_{tighter}_rlimit"]
+
+    # supply and VMID paths
+    for code in CODES:
+        path = paths[code]
+        parameters[f"supply_first{code}"], parameters[f"supply_second{code}"] = fit_path(
+            path["frequency"], path["supply"])
+        parameters[f"vmid_first{code}"], parameters[f"vmid_second{code}"] = fit_path(
+            path["frequency"], path["vmid"])
 
     # The stage run holds every block of the PGA, the inverter as its load.
     parameters["iq"] = stages[0]["idd"]
     if parameters["iq"] <= 0:
         raise BenchError(f"supply current composed to {parameters['iq']:g} A")
-    return parameters
+    return parameters, steps, mirror
+
+
+def expected_supply_db(parameters, code, frequency):
+    # differential output over VDD from the fitted paths, VMID over VDD from the tap filter
+    share = parameters["vmid_feedthrough"]
+    vmid = parameters["vmid_ratio"] * (share + (1 - share) / (1 + 1j * frequency / parameters["tap_pole"]))
+    supply = path_response(parameters[f"supply_first{code}"], parameters[f"supply_second{code}"], frequency)
+    through_vmid = path_response(parameters[f"vmid_first{code}"], parameters[f"vmid_second{code}"], frequency)
+    return float(20 * math.log10(abs(supply + through_vmid * vmid)))
+
+
+def thd_of(run, name):
+    # output Vpp and THD over two whole periods from the window's start
+    data = read_columns(run / name, 2)
+    period = 1 / DISTORTION_HZ
+    keep = data[:, 0] <= data[0, 0] + 2 * period * (1 + 1e-6)
+    time, signal = data[keep, 0], data[keep, 1]
+    if time[-1] - time[0] < 2 * period * (1 - 1e-6):
+        raise BenchError(f"{run}: {name} holds less than two periods")
+
+    # Stretch the grid by its rounding error, since thd_db asks for at least two whole periods.
+    time = time[0] + (time - time[0]) * (2 * period / (time[-1] - time[0]))
+    amplitude = tone_fit(time, signal, DISTORTION_HZ, 1)[0]
+    return 2 * amplitude, thd_db(time, signal, DISTORTION_HZ)
+
+
+def model_run(parameters, fields, folder, label):
+    # one card of the model, and THD at a given source peak on it
+    card = folder / f"rx_pga_{label}.spice"
+    card.write_text(f"* rx_pga model, {label}\n" + model_card(parameters))
+    count = [0]
+
+    def evaluate(peak):
+        count[0] += 1
+        run, _ = simulate(f"overload_{label}_{count[0]}", "overload_model.sp",
+                          dict(fields, MODELCARD=card, PINCAP=PIN_FARAD, AMPLITUDE=f"{peak:.6g}"), folder)
+        return thd_of(run, "overload_tran.txt")
+
+    return evaluate
+
+
+def circuit_overload(fields, folder, peak):
+    count = [0]
+
+    def evaluate(level):
+        count[0] += 1
+        run, _ = simulate(f"overload_pga_{count[0]}", "overload.sp", dict(fields, AMPLITUDE=f"{level:.6g}"),
+                          folder)
+        return thd_of(run, "overload_tran.txt")
+
+    low, high = CIRCUIT_BRACKET
+    return bisect_crossing(evaluate, low * peak, high * peak, CIRCUIT_STEPS, OVERLOAD_DB)
 
 
 def main():
@@ -157,9 +291,10 @@ def main():
 
         # blocks apart
         stages = [simulate_stage(code, fields, folder) for code in CODES]
-        inverter = simulate_inverter(fields, folder)
-        vmid = simulate_vmid(fields, folder)
-        parameters = compose(stages, inverter, vmid, vdd)
+        inverter = simulate_inverter(fields, folder, vdd)
+        vmid = simulate_vmid(fields, folder, vdd)
+        paths = simulate_supply(fields, folder)
+        parameters, steps, mirror = compose(stages, inverter, vmid, paths, vdd)
         card = folder / "rx_pga_model.spice"
         card.write_text(f"* rx_pga model fitted at {env['corner']} by benches/model.py\n" + model_card(parameters))
         (folder / "model_params.json").write_text(json.dumps(
@@ -167,25 +302,32 @@ def main():
              "core": core_origin(env["netlist"]), "params": parameters}, indent=1) + "\n")
 
         # whole PGA, a separate run for each code
-        circuit_138k, circuit_1104k = [], []
+        circuit_138k, circuit_1104k, circuit_supply = [], [], []
         for code in CODES:
             run, log = simulate(f"whole_code{code}", "whole.sp", dict(fields, CODE=code), folder)
             circuit_138k.append(printed(log, "pga_gain_138k_db", run))
             circuit_1104k.append(printed(log, "pga_gain_1104k_db", run))
+            circuit_supply.append([printed(log, "pga_supply_138k_db", run), printed(log, "pga_supply_1104k_db", run)])
 
         # the model on the same harness
-        model_138k, model_1104k = [], []
+        model_fields = {"MODELCARD": card, "VDD": vdd, "VLOGIC": env["vlogic"], "TEMP": env["temp"]}
+        model_138k, model_1104k, model_supply = [], [], []
         for code in CODES:
             amplitude = DIFFERENTIAL_PEAK / 10 ** (10 * code / 20)
-            run, log = simulate(f"check_code{code}", "check.sp", {
-                "MODELCARD": card, "VDD": vdd, "VLOGIC": env["vlogic"], "TEMP": env["temp"],
-                "CODE": code, "AMPLITUDE": f"{amplitude:.6g}"}, folder)
+            run, log = simulate(f"check_code{code}", "check.sp",
+                                dict(model_fields, CODE=code, AMPLITUDE=f"{amplitude:.6g}"), folder)
             model_138k.append(printed(log, "model_gain_138k_db", run))
-            expected = model_gain_db({name: parameters[f"{name}{code}"] for name in ("gain", "rin", "pole")}, 138e3)
+            expected = model_gain_db(steps[code], mirror, 138e3)
             if abs(model_138k[-1] - expected) > 0.02:
                 raise BenchError(f"code {code}: the compiled model gives {model_138k[-1]:.4f} dB where its "
                                  f"parameters give {expected:.4f} dB")
             model_1104k.append(printed(log, "model_gain_1104k_db", run))
+            model_supply.append([printed(log, "model_supply_138k_db", run),
+                                 printed(log, "model_supply_1104k_db", run)])
+            expected = expected_supply_db(parameters, code, 138e3)
+            if abs(model_supply[-1][0] - expected) > 0.5:
+                raise BenchError(f"code {code}: the compiled model's supply path gives {model_supply[-1][0]:.2f} dB "
+                                 f"where its parameters give {expected:.2f} dB")
             if code == NOISE_CODE:
                 model_noise = printed(log, "model_noise_500k_nv", run)
             if code == THD_CODE:
@@ -193,6 +335,19 @@ def main():
                 model_thd = thd_db(data[:, 0], data[:, 1], DISTORTION_HZ)
                 data = read_columns(run / "model_tran_edge.txt", 2)
                 model_thd_edge = thd_db(data[:, 0], data[:, 1], BAND_HZ)
+
+        # overload on the 0 dB step, then the model at that peak with each limit taken away
+        evaluate = model_run(parameters, model_fields, folder, "fitted")
+        base = bisect_crossing(evaluate, 0.1 * vdd, 1.3 * vdd, MODEL_STEPS, OVERLOAD_DB)
+        freed = {}
+        for name, overrides in FREED.items():
+            label = "without_" + name.replace(" ", "_").lower()
+            evaluate = model_run(dict(parameters, **overrides), model_fields, folder, label)
+            freed[name] = evaluate(base["peak"])[1]
+        limit, _ = setting_limit(freed)
+
+        # the transistors, bracketed about the model's source peak
+        circuit = circuit_overload(fields, folder, base["peak"])
 
         # figures
         agree, agree_code = agreement(model_138k, circuit_138k)
@@ -202,9 +357,21 @@ def main():
             print(f"model_gain_138k_code{code}_db = {model_138k[code]:.6g}")
             print(f"pga_gain_1104k_code{code}_db = {circuit_1104k[code]:.6g}")
             print(f"model_gain_1104k_code{code}_db = {model_1104k[code]:.6g}")
+        for code in CODES:
+            gains = ((circuit_138k[code], circuit_1104k[code]), (model_138k[code], model_1104k[code]))
+            for who, gain, supply in (("pga", gains[0], circuit_supply[code]), ("model", gains[1], model_supply[code])):
+                for frequency, value, through in zip(("138k", "1104k"), gain, supply):
+                    print(f"{who}_psrr_{frequency}_code{code}_db = {value - through:.6g}")
         print(f"model_noise_500k_nv = {model_noise:.6g}")
         print(f"model_thd_20db_db = {model_thd:.6g}")
         print(f"model_thd_20db_1104k_db = {model_thd_edge:.6g}")
+        for name, thd in freed.items():
+            print(f"overload_thd_without_{name.replace(' ', '_').lower()}_db = {thd:.6g}")
+        print(f"model: overload limit: {limit}")
+        print(f"overload_model_vpp = {base['level']:.6g}")
+        print(f"overload_pga_vpp = {circuit['level']:.6g}")
+        print(f"overload_pga_runs = {circuit['runs']}")
+        print(f"overload_ratio = {base['level'] / circuit['level']:.6g}")
         print(f"agree_code = {agree_code}")
         print(f"worst_step_code = {error_code}")
         print(f"gain_err_db = {gain_error:.6g}")

@@ -106,11 +106,10 @@ def fit_noise(frequency, density, low=1e3, high=1e6):
 def compose_step(stage, inverter, source_ohm=SOURCE_OHM):
     """Model parameters of one code from the stage and the inverter simulated apart.
 
-    stage: frequency, source, output and input current (complex, from the stage run with
-    its series source resistor), offset, noise frequency and source-referred density,
-    b2 and b3 of its output at 200 kHz and at the band edge. inverter: frequency, gain
-    (complex), offset, noise frequency, output density, and b2 and b3 of its output at the
-    same two frequencies.
+    stage: frequency, source, output, input current and tap T4 (complex, from the stage run
+    with its series source resistor), offset, noise frequency and source-referred density,
+    b2 and b3 of its output at 200 kHz and at the band edge. inverter: frequency and gain
+    (complex), noise frequency and output density.
     """
     frequency = np.asarray(stage["frequency"], dtype=float)
     if not np.allclose(frequency, inverter["frequency"], rtol=1e-6):
@@ -126,13 +125,14 @@ def compose_step(stage, inverter, source_ohm=SOURCE_OHM):
 
     # one pole through the band
     band = frequency <= BAND_HZ * 1.05
-    gain, pole = fit_pole(frequency[band], (pin_gain * mirror)[band])
+    gain, pole = fit_pole(frequency[band], pin_gain[band])
     if gain >= 0:
-        raise FitError(f"composed gain {gain:g} is not inverting")
+        raise FitError(f"stage gain {gain:g} is not inverting")
 
-    # output offset seen between OUTP and OUTN
-    mirror_dc = float(mirror[0].real)
-    offset = stage["offset"] * mirror_dc - inverter["offset"]
+    # share of the pin's swing at tap T4
+    share = float((stage["tap"][0] / pin[0]).real)
+    if not 0 <= share < 1:
+        raise FitError(f"tap T4 swings {share:g} times the pin")
 
     # stage and inverter noise referred to the source, then to the pin
     source_gain = np.abs(stage["output"] / stage["source"] * mirror)
@@ -143,31 +143,275 @@ def compose_step(stage, inverter, source_ohm=SOURCE_OHM):
     pin_share = float(abs(pin[0] / stage["source"][0]))
     white, flicker = fit_noise(stage["noise_frequency"], source_density * pin_share)
 
-    # The inverter's own even-order terms, on its inverted output, take away from the stage's
-    # in OUTP minus OUTN, and its odd-order terms add.
-    stage_k2, stage_d2 = split_terms(stage["b2"], stage["b2_edge"], DISTORTION_HZ, BAND_HZ)
-    stage_k3, stage_d3 = split_terms(stage["b3"], stage["b3_edge"], DISTORTION_HZ, BAND_HZ)
-    mirror_k2, mirror_d2 = split_terms(inverter["b2"], inverter["b2_edge"], DISTORTION_HZ, BAND_HZ)
-    mirror_k3, mirror_d3 = split_terms(inverter["b3"], inverter["b3_edge"], DISTORTION_HZ, BAND_HZ)
-    m = mirror_dc
-    return {
-        "gain": -gain,
-        "pole": pole,
-        "rin": float(abs(input_ohm[0])),
-        "vos": float(offset),
-        "white": white,
-        "flicker": flicker,
-        "k2": (m * stage_k2 - mirror_k2) / m ** 2,
-        "k3": (m * stage_k3 + mirror_k3) / m ** 3,
-        "d2": (m * stage_d2 - mirror_d2) / m ** 2,
-        "d3": (m * stage_d3 + mirror_d3) / m ** 3,
-    }
+    k2, d2 = split_terms(stage["b2"], stage["b2_edge"], DISTORTION_HZ, BAND_HZ)
+    k3, d3 = split_terms(stage["b3"], stage["b3_edge"], DISTORTION_HZ, BAND_HZ)
+    return {"gain": -gain, "pole": pole, "rin": float(abs(input_ohm[0])), "vos": float(stage["offset"]),
+            "white": white, "flicker": flicker, "k2": k2, "k3": k3, "d2": d2, "d3": d3,
+            "tap_share": share}
 
 
-def model_gain_db(step, frequency, source_ohm=SOURCE_OHM):
-    # small-signal gain of the model from a source through source_ohm
+def compose_inverter(inverter):
+    # the inverter's own gain, pole, offset and distortion on its output
+    frequency = np.asarray(inverter["frequency"], dtype=float)
+    band = frequency <= BAND_HZ * 1.05
+    gain, pole = fit_pole(frequency[band], np.asarray(inverter["gain"])[band])
+    if gain >= 0:
+        raise FitError(f"inverter gain {gain:g} is not inverting")
+    k2, d2 = split_terms(inverter["b2"], inverter["b2_edge"], DISTORTION_HZ, BAND_HZ)
+    k3, d3 = split_terms(inverter["b3"], inverter["b3_edge"], DISTORTION_HZ, BAND_HZ)
+    return {"inverter_gain": -gain, "inverter_pole": pole, "inverter_offset": float(inverter["offset"]),
+            "inverter_k2": k2, "inverter_k3": k3, "inverter_d2": d2, "inverter_d3": d3}
+
+
+def model_response(step, inverter, frequency, source_ohm=SOURCE_OHM):
+    # source to OUTP minus OUTN: the stage, then OUTP less its inverted copy
+    frequency = np.asarray(frequency, dtype=float)
     divider = step["rin"] / (step["rin"] + source_ohm)
-    return 20 * math.log10(step["gain"] * divider / abs(1 + 1j * frequency / step["pole"]))
+    stage = -step["gain"] / (1 + 1j * frequency / step["pole"])
+    mirror = 1 + inverter["inverter_gain"] / (1 + 1j * frequency / inverter["inverter_pole"])
+    return divider * stage * mirror
+
+
+def model_gain_db(step, inverter, frequency, source_ohm=SOURCE_OHM):
+    # small-signal gain of the model from a source through source_ohm
+    return float(20 * np.log10(np.abs(model_response(step, inverter, frequency, source_ohm))))
+
+
+def fit_swing(drive, output):
+    """Levels and knee of an output driven past both rails.
+
+    The model clips as x - softplus(x - high) + softplus(low - x), which sits w ln 2 short of
+    a rail where the straight line meets it, so the knee w comes from that gap.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if len(drive) < 20 or not np.all(np.isfinite(output)):
+        raise FitError("swing fit needs at least twenty finite points")
+    high, low = float(np.max(output)), float(np.min(output))
+    middle = (output > low + 0.35 * (high - low)) & (output < high - 0.35 * (high - low))
+    if high - low <= 0 or np.count_nonzero(middle) < 3:
+        raise FitError("swing sweep has no linear stretch between its rails")
+    slope, offset = np.polyfit(drive[middle], output[middle], 1)
+    order = np.argsort(drive)
+    corners = []
+    ends = offset + slope * np.array([drive.min(), drive.max()])
+    for level in (high, low):
+        meet = (level - offset) / slope
+        if not (drive.min() <= meet <= drive.max() and ends.min() + 0.2 < level < ends.max() - 0.2):
+            raise FitError("the sweep does not carry the output 0.2 V past both rails")
+        reached = float(np.interp(meet, drive[order], output[order]))
+        corners.append(abs(level - reached) / math.log(2))
+    if not all(c > 0 for c in corners):
+        raise FitError("swing fit found no knee")
+    return high, low, float(np.mean(corners))
+
+
+def fit_junction(tap, current, low=1e-6, high=1e-4):
+    # junction current against the tap's voltage over VSS, i = i0 exp(-tap / slope)
+    tap = np.asarray(tap, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = (current >= low) & (current <= high)
+    if np.count_nonzero(keep) < 3:
+        raise FitError("junction fit needs at least three points between 1 uA and 100 uA")
+    slope, intercept = np.polyfit(-tap[keep], np.log(current[keep]), 1)
+    if slope <= 0:
+        raise FitError("junction current does not rise as the tap falls below VSS")
+    return float(math.exp(intercept)), float(1 / slope)
+
+
+def tap_current(pin, current, tap, output):
+    """Current let into tap T4 by switch S4 on a DC sweep of the 0 dB step, and its channel share.
+
+    pin and tap are about VMID, current flows into IN. The ladder alone takes pin/rin, and the
+    tap current i sends share times itself out through IN, so i = (pin/rin - current)/share.
+    The stage's drive then moves by rin i (1 - share - channel), where channel is the part of
+    i drawn from SUM, so the output gives the channel share. Returns i, rin and channel.
+    """
+    pin, current, tap, output = (np.asarray(x, dtype=float) for x in (pin, current, tap, output))
+    small = np.abs(pin) < 0.5
+    if np.count_nonzero(small) < 3:
+        raise FitError("tap sweep has no points near VMID")
+    conductance = np.polyfit(pin[small], current[small], 1)[0]
+    share = np.polyfit(pin[small], tap[small], 1)[0]
+    slope, rest = np.polyfit(pin[small], output[small], 1)
+    if conductance <= 0 or not 0 < share < 1 or slope >= 0:
+        raise FitError("tap sweep gives no ladder conductance, no tap share or no inverting gain")
+    flowing = (conductance * pin - current) / share
+    shift = (output - rest) / slope - pin
+    return flowing, 1 / conductance, share, shift
+
+
+def fit_channel(flowing, shift, resistance, share, low=1e-6, high=1e-4):
+    # channel share from the drive's shift, rin i (1 - share - channel), over the conducting points
+    flowing = np.asarray(flowing, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    keep = (flowing >= low) & (flowing <= high)
+    if np.count_nonzero(keep) < 3:
+        raise FitError("channel fit needs at least three points between 1 uA and 100 uA")
+    drop = resistance * flowing[keep]
+    factor = float(np.dot(shift[keep], drop) / np.dot(drop, drop))
+    channel = 1 - share - factor
+    if not -0.2 <= channel <= 1.2:
+        raise FitError(f"channel share fitted at {channel:g}")
+    return float(min(max(channel, 0.0), 1.0))
+
+
+def fit_current_limit(load, voltage, start=0.1, end=0.4, onset=0.01):
+    """Limit of a buffer's output current from a DC sweep of its load in one direction.
+
+    Past the limit the deviation from the buffer's straight line grows as rlimit (load - limit),
+    so the limit and rlimit come from where it passes start and end volts, the knee from where
+    it passes onset. A sweep that never leaves its line gives its last load and False.
+    """
+    load = np.abs(np.asarray(load, dtype=float))
+    voltage = np.asarray(voltage, dtype=float)
+    if len(load) < 10 or not np.all(np.isfinite(voltage)) or np.any(np.diff(load) <= 0):
+        raise FitError("current sweep needs ten finite points of rising load")
+    near = load <= max(load[0] + 5e-6, load[4])
+    resistance, rest = np.polyfit(load[near], voltage[near], 1)
+    deviation = np.abs(voltage - (rest + resistance * load))
+
+    def crossing(level):
+        above = np.nonzero(deviation >= level)[0]
+        if len(above) == 0:
+            return None
+        k = above[0]
+        if k == 0:
+            raise FitError("current sweep leaves its line at its first point")
+        share = (level - deviation[k - 1]) / (deviation[k] - deviation[k - 1])
+        return load[k - 1] + share * (load[k] - load[k - 1])
+
+    first, last, knee_at = crossing(start), crossing(end), crossing(onset)
+    if first is None or last is None:
+        return float(load[-1]), float(0.01 * load[-1]), 1e9, False
+    rlimit = (end - start) / max(last - first, 1e-12)
+    limit = first - start / rlimit
+    if limit <= 0:
+        raise FitError(f"current limit fitted at {limit:g} A")
+    knee = max(abs(limit - knee_at) / 2, 1e-3 * limit)
+    return float(limit), float(knee), float(rlimit), True
+
+
+def tighter_side(source, sink):
+    # the direction whose current limit is reached first
+    if not (source > 0 and sink > 0):
+        raise FitError(f"current limits of {source:g} and {sink:g} A")
+    return "source" if source <= sink else "sink"
+
+
+def fit_output_impedance(frequency, impedance, capacitance, top=BAND_HZ * 1.05):
+    """Buffer impedance Z = R + j w L / (1 + j f / fp) from a current injected on its pin.
+
+    The pin's own capacitance is taken out first. With R from the lowest frequency,
+    1/(Z - R) = 1/(j w L) + 1/(wp L) is linear in 1/(j w) and 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    buffer = 1 / (1 / impedance - 2j * math.pi * frequency * capacitance)
+    resistance = float(buffer[0].real)
+    if not resistance > 0:
+        raise FitError(f"buffer resistance {resistance:g} ohm")
+    band = (frequency <= top) & (np.abs(buffer - resistance) > 0.05 * resistance)
+    if np.count_nonzero(band) < 3:
+        return resistance, 0.0, 1e12
+    omega = 2 * math.pi * frequency[band]
+    excess = buffer[band] - resistance
+    basis = np.column_stack([1 / (1j * omega), np.ones_like(omega)]) * np.abs(excess)[:, None]
+    target = np.abs(excess) / excess
+    (inverse_l, inverse_pole), *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
+                                                  np.concatenate([target.real, target.imag]), rcond=None)
+    if inverse_l <= 0:
+        raise FitError("buffer impedance does not rise with frequency")
+    pole = inverse_l / inverse_pole / (2 * math.pi) if inverse_pole > 0 else 1e12
+    return resistance, float(1 / inverse_l), float(min(pole, 1e12))
+
+
+def fit_tap_filter(frequency, response, ratio, top=2e6):
+    # VMID over VDD as ratio (a + (1 - a)/(1 + j f/ft)), a the share that bypasses the filter
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex) / ratio
+    band = frequency <= top
+    if np.count_nonzero(band) < 4:
+        raise FitError("tap filter fit needs at least four points in its band")
+    best = None
+    for corner in np.logspace(3, 9, 1201):
+        low = 1 / (1 + 1j * frequency[band] / corner)
+        rest = response[band] - low
+        direction = 1 - low
+        share = float(np.clip(np.real(np.vdot(direction, rest)) / np.real(np.vdot(direction, direction)), 0, 1))
+        error = float(np.sum(np.abs(rest - share * direction) ** 2))
+        if best is None or error < best[0]:
+            best = (error, corner, share)
+    _, corner, share = best
+    if corner <= 1e3 or corner >= 1e9:
+        raise FitError("tap filter corner at the end of its search")
+    return float(corner), share
+
+
+def fit_path(frequency, response, scale=1e6, bandwidth=20e6, top=1.3e6):
+    # H = c1 s + c2 s^2, s = (j f / scale) / (1 + j f / bandwidth), real c, each point weighted by its level
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    band = (frequency <= top) & (np.abs(response) > 0)
+    if np.count_nonzero(band) < 3 or not np.all(np.isfinite(response[band])):
+        raise FitError("path fit needs at least three finite points in its band")
+    s = path_response(1.0, 0.0, frequency[band], scale, bandwidth)
+    weights = 1 / np.abs(response[band])
+    matrix = np.column_stack([s, s ** 2]) * weights[:, None]
+    target = response[band] * weights
+    (first, second), *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                          np.concatenate([target.real, target.imag]), rcond=None)
+    return float(first), float(second)
+
+
+def path_response(first, second, frequency, scale=1e6, bandwidth=20e6):
+    frequency = np.asarray(frequency, dtype=float)
+    s = (1j * frequency / scale) / (1 + 1j * frequency / bandwidth)
+    return first * s + second * s ** 2
+
+
+def bisect_crossing(evaluate, low, high, steps, limit_db=-40.0):
+    """Output level where THD rises through limit_db, by bisection on the source's peak.
+
+    evaluate(peak) gives (output Vpp, THD dBc). Each step halves the bracket, and the level and
+    the source's peak are read between the closest points on either side, against THD. An end of
+    the bracket is run only when every step fell on one side, and a crossing outside it fails.
+    """
+    if not 0 < low < high or steps < 1:
+        raise FitError("bisection needs 0 < low < high and at least one step")
+    points = []
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        level, thd = evaluate(middle)
+        if not (math.isfinite(level) and math.isfinite(thd)):
+            raise FitError(f"THD at a {middle:g} V peak is not finite")
+        points.append((middle, level, thd))
+        if thd > limit_db:
+            high = middle
+        else:
+            low = middle
+    for end, above_limit in ((low, False), (high, True)):
+        if all((thd > limit_db) != above_limit for _, _, thd in points):
+            level, thd = evaluate(end)
+            points.append((end, level, thd))
+            if (thd > limit_db) != above_limit:
+                raise FitError(f"THD crosses {limit_db:g} dBc outside the bracket "
+                               f"({thd:.1f} dBc at a {end:g} V peak)")
+    below = max((p for p in points if p[2] <= limit_db), key=lambda p: p[0])
+    above = min((p for p in points if p[2] > limit_db), key=lambda p: p[0])
+    share = (limit_db - below[2]) / (above[2] - below[2])
+    return {"level": below[1] + share * (above[1] - below[1]),
+            "peak": below[0] + share * (above[0] - below[0]), "runs": len(points)}
+
+
+def setting_limit(freed):
+    # the limit whose removal lowers THD at the model's crossing most, and that THD
+    if not freed:
+        raise FitError("no limits to compare")
+    if not all(math.isfinite(thd) for thd in freed.values()):
+        raise FitError("THD without a limit is not finite")
+    name = min(freed, key=lambda key: freed[key])
+    return name, freed[name]
 
 
 def model_card(parameters, name="rx_pga_fitted"):

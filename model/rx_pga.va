@@ -5,23 +5,24 @@
 module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     inout VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2;
     electrical VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2;
-    electrical xin, xf;
+    electrical xtap, xin, xf, xi, xfilter, xbuffer;
+    electrical xsupply1, xsupply2, xmid1, xmid2;
 
-    // gain magnitude from IN to OUTP minus OUTN (V/V), one pole (Hz) and input resistance (ohm) a code
-    parameter real gain0 = 1.0 from (0:inf);
-    parameter real gain1 = 3.162 from (0:inf);
-    parameter real gain2 = 10.0 from (0:inf);
-    parameter real gain3 = 31.62 from (0:inf);
-    parameter real pole0 = 20e6 from (0:inf);
-    parameter real pole1 = 10e6 from (0:inf);
-    parameter real pole2 = 5e6 from (0:inf);
-    parameter real pole3 = 2e6 from (0:inf);
+    // gain stage a code: gain magnitude from IN to OUTP (V/V), closed-loop pole (Hz), input resistance (ohm)
+    parameter real gain0 = 0.5 from (0:inf);
+    parameter real gain1 = 1.581 from (0:inf);
+    parameter real gain2 = 5.0 from (0:inf);
+    parameter real gain3 = 15.81 from (0:inf);
+    parameter real pole0 = 30e6 from (0:inf);
+    parameter real pole1 = 20e6 from (0:inf);
+    parameter real pole2 = 8e6 from (0:inf);
+    parameter real pole3 = 3e6 from (0:inf);
     parameter real rin0 = 20e3 from (0:inf);
     parameter real rin1 = 8e3 from (0:inf);
     parameter real rin2 = 3e3 from (0:inf);
     parameter real rin3 = 1e3 from (0:inf);
 
-    // differential output offset (V)
+    // output offset of the gain stage (V)
     parameter real vos0 = 0.0;
     parameter real vos1 = 0.0;
     parameter real vos2 = 0.0;
@@ -37,7 +38,7 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real flicker2 = 0.0 from [0:inf);
     parameter real flicker3 = 0.0 from [0:inf);
 
-    // second- and third-order terms of the differential output (1/V, 1/V^2)
+    // second- and third-order terms of the stage output (1/V, 1/V^2)
     parameter real k2_0 = 0.0;
     parameter real k2_1 = 0.0;
     parameter real k2_2 = 0.0;
@@ -58,15 +59,73 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real d3_3 = 0.0;
     parameter real distortion_frequency = 1.104e6 from (0:inf);
 
-    // output swing: closest approach of each output to its rail (V)
+    // unity inverter: gain magnitude, pole (Hz), offset (V) and its own distortion terms
+    parameter real inverter_gain = 1.0 from (0:inf);
+    parameter real inverter_pole = 25e6 from (0:inf);
+    parameter real inverter_offset = 0.0;
+    parameter real inverter_k2 = 0.0;
+    parameter real inverter_k3 = 0.0;
+    parameter real inverter_d2 = 0.0;
+    parameter real inverter_d3 = 0.0;
+
+    // output swing of each amplifier: closest approach to each rail and the rounding of the knee (V)
     parameter real headroom_high = 0.3 from [0:inf);
     parameter real headroom_low = 0.3 from [0:inf);
     parameter real clip_corner = 0.02 from (0:inf);
+    parameter real inverter_headroom_high = 0.3 from [0:inf);
+    parameter real inverter_headroom_low = 0.3 from [0:inf);
+    parameter real inverter_clip_corner = 0.02 from (0:inf);
 
-    // outputs, VMID and supply
-    parameter real rout = 1.0 from (0:inf);
+    // Tap T4 of the ladder swings tap_share times the pin about VMID. Below VSS switch S4 conducts
+    // into it as i = junction_current (exp((VSS - T4) / junction_slope) - 1), the share
+    // junction_channel through its channel from SUM and the rest through its junction from VSS.
+    parameter real tap_share0 = 0.918 from [0:1);
+    parameter real tap_share1 = 0.857 from [0:1);
+    parameter real tap_share2 = 0.667 from [0:1);
+    parameter real tap_share3 = 0.0 from [0:1);
+    parameter real junction_current = 1e-15 from [0:inf);
+    parameter real junction_slope = 0.03 from (0:inf);
+    parameter real junction_channel = 0.0 from [0:1];
+
+    // VMID: divider behind its tap filter, with a share of VDD that bypasses the filter
     parameter real vmid_ratio = 0.5 from (0:1);
+    parameter real tap_pole = 800e3 from (0:inf);
+    parameter real vmid_feedthrough = 0.0 from [0:1];
+
+    // VMID buffer, Z = rvmid + j w L / (1 + j f / vmid_zout_pole). Its current limits (A) have a
+    // rounded knee, and past them only the output devices' resistance vmid_rlimit is left.
     parameter real rvmid = 10.0 from (0:inf);
+    parameter real vmid_inductance = 0.0 from [0:inf);
+    parameter real vmid_zout_pole = 1e12 from (0:inf);
+    parameter real vmid_source = 1.0 from (0:inf);
+    parameter real vmid_sink = 1.0 from (0:inf);
+    parameter real vmid_knee = 1e-6 from (0:inf);
+    parameter real vmid_rlimit = 1e9 from (0:inf);
+
+    // Supply and VMID paths to OUTP minus OUTN, in powers of s = j f / supply_frequency
+    parameter real supply_first0 = 0.0;
+    parameter real supply_first1 = 0.0;
+    parameter real supply_first2 = 0.0;
+    parameter real supply_first3 = 0.0;
+    parameter real supply_second0 = 0.0;
+    parameter real supply_second1 = 0.0;
+    parameter real supply_second2 = 0.0;
+    parameter real supply_second3 = 0.0;
+    parameter real vmid_first0 = 0.0;
+    parameter real vmid_first1 = 0.0;
+    parameter real vmid_first2 = 0.0;
+    parameter real vmid_first3 = 0.0;
+    parameter real vmid_second0 = 0.0;
+    parameter real vmid_second1 = 0.0;
+    parameter real vmid_second2 = 0.0;
+    parameter real vmid_second3 = 0.0;
+    parameter real supply_frequency = 1e6 from (0:inf);
+
+    // Each s rolls off above supply_bandwidth, so that a stepped source gives no impulse.
+    parameter real supply_bandwidth = 20e6 from (0:inf);
+
+    // outputs and supply
+    parameter real rout = 1.0 from (0:inf);
     parameter real iq = 2.7e-3 from [0:inf);
 
     // gain-code inputs, at the decoder's input threshold of 1.2 to 1.3 V
@@ -74,27 +133,29 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real vlogic_width = 0.05 from (0:inf);
 
     real b1, b2, w0, w1, w2, w3;
-    real gain, pole, gin, vos, white, flicker, k2, k3, d2, d3;
-    real u, rate, vd, vmid_target, vhigh, vlow, vp, vn, ip, in_, im;
+    real gain, pole, gin, vos, white, flicker, k2, k3, d2, d3, share;
+    real supply_first, supply_second, vmid_first, vmid_second;
+    real target, error, lag, ibuffer, junction, iin, pin, path;
+    real u, rate, stage, vhigh, vlow, vp, w, wrate, mirror, vn, ip, in_;
 
     // positive part with a rounded corner
     analog function real softplus;
-        input x, w;
-        real x, w;
+        input x, wd;
+        real x, wd;
         begin
-            if (x / w > 40)
+            if (x / wd > 40)
                 softplus = x;
             else
-                softplus = w * ln(1 + exp(x / w));
+                softplus = wd * ln(1 + exp(x / wd));
         end
     endfunction
 
-    // output held between two levels
+    // value held between two levels
     analog function real clip;
-        input x, lo, hi, w;
-        real x, lo, hi, w;
+        input x, lo, hi, wd;
+        real x, lo, hi, wd;
         begin
-            clip = x - softplus(x - hi, w) + softplus(lo - x, w);
+            clip = x - softplus(x - hi, wd) + softplus(lo - x, wd);
         end
     endfunction
 
@@ -117,29 +178,83 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         k3 = w0 * k3_0 + w1 * k3_1 + w2 * k3_2 + w3 * k3_3;
         d2 = w0 * d2_0 + w1 * d2_1 + w2 * d2_2 + w3 * d2_3;
         d3 = w0 * d3_0 + w1 * d3_1 + w2 * d3_2 + w3 * d3_3;
+        share = w0 * tap_share0 + w1 * tap_share1 + w2 * tap_share2 + w3 * tap_share3;
+        supply_first = w0 * supply_first0 + w1 * supply_first1 + w2 * supply_first2 + w3 * supply_first3;
+        supply_second = w0 * supply_second0 + w1 * supply_second1 + w2 * supply_second2 + w3 * supply_second3;
+        vmid_first = w0 * vmid_first0 + w1 * vmid_first1 + w2 * vmid_first2 + w3 * vmid_first3;
+        vmid_second = w0 * vmid_second0 + w1 * vmid_second1 + w2 * vmid_second2 + w3 * vmid_second3;
 
-        // input resistance to VMID
-        I(IN, VMID) <+ gin * V(IN, VMID);
+        // VMID target behind the tap filter
+        I(xfilter) <+ V(xfilter) - V(VDD, VSS);
+        I(xfilter) <+ ddt(V(xfilter)) / (`M_TWO_PI * tap_pole);
+        target = V(VSS) + vmid_ratio * (vmid_feedthrough * V(VDD, VSS) + (1 - vmid_feedthrough) * V(xfilter));
 
-        // input plus its noise on xin, a 1 ohm node
-        I(xin) <+ V(xin) - V(IN, VMID);
+        // buffer current, (1 + s/wp) / (rvmid (1 + s lag)) of the error
+        error = target - V(VMID);
+        lag = 1 / (`M_TWO_PI * vmid_zout_pole) + vmid_inductance / rvmid;
+        I(xbuffer) <+ V(xbuffer) + lag * ddt(V(xbuffer)) - error / rvmid
+                      - ddt(error) / (rvmid * `M_TWO_PI * vmid_zout_pole);
+
+        // Past its limits the buffer gives only what its output devices' resistance allows.
+        ibuffer = clip(V(xbuffer), -vmid_sink, vmid_source, vmid_knee) + error / vmid_rlimit;
+        I(VDD, VMID) <+ softplus(ibuffer, 1e-6);
+        I(VMID, VSS) <+ softplus(-ibuffer, 1e-6);
+
+        // tap T4 about VMID, with the current that S4 lets into it
+        junction = junction_current * (limexp((V(VSS) - V(VMID) - V(xtap)) / junction_slope) - 1);
+        I(xtap) <+ V(xtap) - share * (V(IN, VMID) + (1 - share) * junction / gin);
+
+        // Input current runs through the ladder to the stage's output, and so to the rails, and the
+        // source returns it through VMID. The share of the tap current that leaves through IN is taken off.
+        iin = gin * V(IN, VMID) - share * junction;
+        I(IN, VSS) <+ softplus(iin, 1e-6);
+        I(VDD, IN) <+ softplus(-iin, 1e-6);
+
+        // Current from VSS into the tap lowers the stage's drive, and current drawn from SUM raises it.
+        pin = V(IN, VMID) + (1 - share - junction_channel) * junction / gin;
+
+        // stage input plus its noise on xin, a 1 ohm node
+        I(xin) <+ V(xin) - pin;
         I(xin) <+ white_noise(white, "white");
         I(xin) <+ flicker_noise(flicker, 1, "flicker");
 
-        // one pole on xf
+        // stage pole
         I(xf) <+ V(xf) - V(xin);
         I(xf) <+ ddt(V(xf)) / (`M_TWO_PI * pole);
 
-        // differential output, inverted as by the gain stage, with its offset and distortion
+        // supply and VMID paths in s and s^2
+        // The fitted VMID path holds the residue that each amplifier's loop leaves, so OUTP and OUTN
+        // below take VMID as it is.
+        I(xsupply1) <+ V(xsupply1) + ddt(V(xsupply1)) / (`M_TWO_PI * supply_bandwidth)
+                       - ddt(V(VDD, VSS)) / (`M_TWO_PI * supply_frequency);
+        I(xsupply2) <+ V(xsupply2) + ddt(V(xsupply2)) / (`M_TWO_PI * supply_bandwidth)
+                       - ddt(V(xsupply1)) / (`M_TWO_PI * supply_frequency);
+        I(xmid1) <+ V(xmid1) + ddt(V(xmid1)) / (`M_TWO_PI * supply_bandwidth)
+                    - ddt(V(VMID, VSS)) / (`M_TWO_PI * supply_frequency);
+        I(xmid2) <+ V(xmid2) + ddt(V(xmid2)) / (`M_TWO_PI * supply_bandwidth)
+                    - ddt(V(xmid1)) / (`M_TWO_PI * supply_frequency);
+        path = supply_first * V(xsupply1) + supply_second * V(xsupply2)
+               + vmid_first * V(xmid1) + vmid_second * V(xmid2);
+
+        // stage output about VMID, inverted, with its offset and distortion
         u = -gain * V(xf);
         rate = -gain * ddt(V(xf)) / (`M_TWO_PI * distortion_frequency);
-        vd = vos + u + k2 * u * u + k3 * u * u * u + d2 * rate * rate + d3 * rate * rate * u;
+        stage = vos + u + k2 * u * u + k3 * u * u * u + d2 * rate * rate + d3 * rate * rate * u;
 
-        // each output half the swing about VMID, clipped short of the rails
+        // OUTP clipped short of the rails, the paths divided by the inverter's mirror
         vhigh = V(VDD) - headroom_high;
         vlow = V(VSS) + headroom_low;
-        vp = clip(V(VMID) + 0.5 * vd, vlow, vhigh, clip_corner);
-        vn = clip(V(VMID) - 0.5 * vd, vlow, vhigh, clip_corner);
+        vp = clip(V(VMID) + stage + path / (1 + inverter_gain), vlow, vhigh, clip_corner);
+
+        // inverter on OUTP with its own pole
+        I(xi) <+ V(xi) - (vp - V(VMID));
+        I(xi) <+ ddt(V(xi)) / (`M_TWO_PI * inverter_pole);
+        w = -inverter_gain * V(xi);
+        wrate = -inverter_gain * ddt(V(xi)) / (`M_TWO_PI * distortion_frequency);
+        mirror = inverter_offset + w + inverter_k2 * w * w + inverter_k3 * w * w * w
+                 + inverter_d2 * wrate * wrate + inverter_d3 * wrate * wrate * w;
+        vn = clip(V(VMID) + mirror, V(VSS) + inverter_headroom_low,
+                  V(VDD) - inverter_headroom_high, inverter_clip_corner);
 
         // Output current comes from VDD and returns to VSS, so the load shows in the supply.
         ip = (vp - V(OUTP)) / rout;
@@ -148,12 +263,6 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         I(OUTP, VSS) <+ softplus(-ip, 1e-6);
         I(VDD, OUTN) <+ softplus(in_, 1e-6);
         I(OUTN, VSS) <+ softplus(-in_, 1e-6);
-
-        // VMID divider and buffer
-        vmid_target = V(VSS) + vmid_ratio * V(VDD, VSS);
-        im = (vmid_target - V(VMID)) / rvmid;
-        I(VDD, VMID) <+ softplus(im, 1e-6);
-        I(VMID, VSS) <+ softplus(-im, 1e-6);
 
         // quiescent current
         I(VDD, VSS) <+ iq;

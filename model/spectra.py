@@ -54,8 +54,13 @@ WINDOW = 20e-6
 TIMED_CODE = 2
 TIMED_OPTIONS = "method=gear maxord=2 reltol=1e-4"
 
-PER_CODE = ("gain", "pole", "rin", "white", "flicker", "k2_", "k3_", "d2_", "d3_")
-SHARED = ("headroom_high", "headroom_low", "vmid_ratio")
+PER_CODE = ("gain", "pole", "rin", "white", "flicker", "k2_", "k3_", "d2_", "d3_", "tap_share")
+SHARED = ("headroom_high", "headroom_low", "vmid_ratio", "inverter_gain", "inverter_pole", "inverter_k2",
+          "inverter_k3", "inverter_d2", "inverter_d3", "inverter_headroom_high", "inverter_headroom_low",
+          "vmid_source", "vmid_sink", "junction_current", "junction_slope")
+
+# The tap junction is taken to bite where it draws this current.
+JUNCTION_BITE_A = 10e-6
 
 
 class Failure(Exception):
@@ -138,28 +143,46 @@ class Corner:
         return self.params[f"{prefix}{code}"]
 
     def response(self, code, frequency):
-        # source to differential output, through the 100 ohm divider and the pole
+        # source to differential output, through the 100 ohm divider
         rin = self.value("rin", code)
-        divider = rin / (rin + SOURCE_OHM)
-        return self.value("gain", code) * divider / (1 + 1j * np.asarray(frequency) / self.value("pole", code))
+        return rin / (rin + SOURCE_OHM) * self.pin_response(code, frequency)
 
     def pin_response(self, code, frequency):
-        return self.value("gain", code) / (1 + 1j * np.asarray(frequency) / self.value("pole", code))
+        # the stage's pole, then OUTP less its inverted copy through the inverter's pole
+        frequency = np.asarray(frequency)
+        stage = self.value("gain", code) / (1 + 1j * frequency / self.value("pole", code))
+        return stage * (1 + self.params["inverter_gain"] / (1 + 1j * frequency / self.params["inverter_pole"]))
 
-    def clip_peak(self):
-        # differential peak where one output meets its rail less headroom
+    def clip_peak(self, code):
+        # differential peak where the first limit bites: an output's swing, VMID's current or the tap junction
         vmid = self.params["vmid_ratio"] * self.vdd
-        swing = min(self.vdd - self.params["headroom_high"] - vmid, vmid - self.params["headroom_low"])
+        swing = min(self.vdd - self.params["headroom_high"] - vmid, vmid - self.params["headroom_low"],
+                    self.vdd - self.params["inverter_headroom_high"] - vmid,
+                    vmid - self.params["inverter_headroom_low"])
         if swing <= 0:
             raise Failure(f"{self.name}: headroom leaves no output swing")
-        return 2 * swing
+        gain = abs(self.response(code, SWEEP_HZ))
+        peaks = [2 * swing]
+        current = min(self.params["vmid_source"], self.params["vmid_sink"])
+        peaks.append(current * (self.value("rin", code) + SOURCE_OHM) * gain)
+        share = self.value("tap_share", code)
+        if share > 0 and self.params["junction_current"] > 0:
+            drop = self.params["junction_slope"] * math.log(JUNCTION_BITE_A / self.params["junction_current"])
+            pin = (vmid + drop) / share
+            peaks.append(pin * (self.value("rin", code) + SOURCE_OHM) / self.value("rin", code) * gain)
+        return min(peaks)
 
     def thd_at_band_edge(self):
-        # The polynomial acts on the differential output itself, so the gain drops out. At
+        # Compose the differential terms from the stage's and the inverter's, with m = 1 + g. At
         # 1.104 MHz the terms on the output's rate add to the others as k - d.
+        g = self.params["inverter_gain"]
+        m = 1 + g
         k2 = self.value("k2_", 2) - self.value("d2_", 2)
         k3 = self.value("k3_", 2) - self.value("d3_", 2)
-        return mt.polynomial_thd_db(k2, k3, PEAK_V)
+        inverter_k2 = self.params["inverter_k2"] - self.params["inverter_d2"]
+        inverter_k3 = self.params["inverter_k3"] - self.params["inverter_d3"]
+        return mt.polynomial_thd_db((m * k2 - g ** 2 * inverter_k2) / m ** 2,
+                                    (m * k3 + g ** 3 * inverter_k3) / m ** 3, PEAK_V)
 
 
 # model bench runs
@@ -375,7 +398,7 @@ def plan_corner(corner, osdi, bins, phases):
                                          SHORT_SETTLE, samples, f"{prefix} tone bin {b}")
 
         for percent in SWEEP_PERCENT:
-            peak = corner.clip_peak() * percent / 100
+            peak = corner.clip_peak(code) * percent / 100
             wave = tone_source(corner, code, SWEEP_HZ, peak, SWEEP_SAMPLES, SWEEP_STEP)
             deck = model_deck(corner, code, (SHORT_SETTLE + SWEEP_SAMPLES) * SWEEP_STEP,
                               f"rx_pga model at {corner.name}, {SWEEP_HZ:g} Hz at {percent} % of clipping",
@@ -431,7 +454,7 @@ def report_corner(corner, jobs, levels, bins):
             summary["thd"].append((value, code, b))
 
         # level sweep at 200 kHz
-        clip = corner.clip_peak()
+        clip = corner.clip_peak(code)
         outputs, thd = [], []
         for percent in SWEEP_PERCENT:
             samples = jobs[(code, "sweep", percent)].samples
@@ -557,12 +580,13 @@ def main():
             f"noise floor {max(summary['floor'])[0]:.1f} dBc at worst")
         value, code, b = max(summary["thd"])
         say(f"{name}: worst THD at 1 Vpp {value:.1f} dBc (code {code}, {b * mt.GRID_HZ / 1e3:g} kHz)")
-        crossings = [cross for cross, _ in summary["cross"] if cross is not None]
+        crossings = [(cross, code) for cross, code in summary["cross"] if cross is not None]
         if len(crossings) < len(CODES):
             say(f"{name}: THD stays below {THD_LIMIT_DBC} dBc over the sweep on {len(CODES) - len(crossings)} steps")
         if crossings:
-            say(f"{name}: THD reaches {THD_LIMIT_DBC} dBc at {min(crossings):.2f} Vpp differential at the lowest, "
-                f"clipping at {2 * corners[name].clip_peak():.2f} Vpp")
+            cross, code = min(crossings)
+            say(f"{name}: THD reaches {THD_LIMIT_DBC} dBc at {cross:.2f} Vpp differential at the lowest (code {code}), "
+                f"clipping at {2 * corners[name].clip_peak(code):.2f} Vpp")
     say(f"model speed-up over the transistors, per simulated us: {speedup:.0f}")
     (BUILD / "figures.txt").write_text("\n".join(FIGURES) + "\n")
     say(f"figures written to {BUILD / 'figures.txt'}")

@@ -9,13 +9,17 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CARD = """.model pga rx_pga
-+ gain0=1.0 gain1=3.2 gain2=10.2 gain3=34.5
++ gain0=0.5 gain1=1.6 gain2=5.1 gain3=17.25
 + pole0=22e6 pole1=15e6 pole2=8e6 pole3=2.9e6
 + rin0=13e3 rin1=7.4e3 rin2=3.2e3 rin3=1.07e3
-+ vos3=2e-3 white3=1e-16 flicker3=1e-11
-+ k2_2=-1e-3 k3_2=4e-3 d2_1=8e-3
-+ headroom_high=0.1 headroom_low=0.05 vmid_ratio=0.5 rvmid=10 iq=2.7e-3
++ vos3=1e-3 white3=1e-16 flicker3=1e-11
++ k2_2=-2e-3 k3_2=16e-3 d2_1=16e-3
++ inverter_gain=1 inverter_pole=1e12
++ headroom_high=0.1 headroom_low=0.05 inverter_headroom_high=0.1 inverter_headroom_low=0.05
++ vmid_ratio=0.5 tap_pole=1e12 rvmid=10 iq=2.7e-3
 """
+
+# The stage's terms reach OUTP minus OUTN through an ideal inverter as k2/2, k3/4 and d2/2.
 
 
 @pytest.fixture(scope="module")
@@ -30,10 +34,11 @@ def osdi(tmp_path_factory):
     return folder
 
 
-def run(folder, g1, g2, control, source="dc 0 ac 1"):
+def run(folder, g1, g2, control, source="dc 0 ac 1", card="", extra="", supply="3.3"):
     deck = f"""* model test
-{CARD}
-vdd vdd 0 3.3
+{CARD}{card}
+{extra}
+vdd vdd 0 {supply}
 vg1 g1 0 {g1}
 vg2 g2 0 {g2}
 vsrc src vmid {source}
@@ -142,3 +147,87 @@ def test_second_order_term_on_the_rate_grows_with_frequency(osdi):
         levels.append(math.hypot(c[3], c[4]) / math.hypot(c[1], c[2]))
     assert levels[1] == pytest.approx(8e-3 * 0.5 / 2, rel=0.05)
     assert levels[0] == pytest.approx(8e-3 * 0.5 / 2 / 16, rel=0.05)
+
+
+# VMID, supply, inverter and tap switch
+
+def test_vmid_sags_past_its_source_limit(osdi):
+    card = "+ vmid_source=50e-6 vmid_sink=1 vmid_knee=1e-6 vmid_rlimit=1e4\n"
+    levels = []
+    for load in ("40u", "60u"):
+        log = run(osdi, 0, 0, "op\necho \"vmid = $&v(vmid)\"", card=card, extra=f"iload vmid 0 dc {load}")
+        levels.append(value(log, "vmid"))
+    assert levels[0] == pytest.approx(1.65 - 40e-6 * 10, abs=2e-3)
+    assert levels[1] == pytest.approx(1.65 - 10e-6 * 1e4, abs=0.01)
+
+
+def test_vmid_sinks_up_to_its_own_limit(osdi):
+    card = "+ vmid_source=1 vmid_sink=80e-6 vmid_knee=1e-6 vmid_rlimit=1e4\n"
+    log = run(osdi, 0, 0, "op\necho \"vmid = $&v(vmid)\"", card=card, extra="iload 0 vmid dc 100u")
+    assert value(log, "vmid") == pytest.approx(1.65 + 20e-6 * 1e4, abs=0.01)
+
+
+def test_supply_path_sign_and_size(osdi):
+    # 0.01 s from VDD and -0.1 s from VMID, with half of VDD on VMID: -0.004 j at 100 kHz
+    card = "+ supply_first3=0.01 vmid_first3=-0.1\n"
+    log = run(osdi, 3.3, 3.3, "ac lin 1 100k 100k\nlet h = (v(outp)-v(outn))/v(vdd)\n"
+              "let re = real(h)\nlet im = imag(h)\necho \"re = $&re\"\necho \"im = $&im\"",
+              source="dc 0 ac 0", card=card, supply="dc 3.3 ac 1")
+    assert value(log, "im") == pytest.approx(-0.004, rel=0.02)
+    assert abs(value(log, "re")) < 1e-4
+
+
+def test_vmid_follows_vdd_through_the_tap_filter(osdi):
+    card = "+ tap_pole=60e3\n"
+    log = run(osdi, 0, 0, "ac lin 1 60k 60k\nlet h = mag(v(vmid)/v(vdd))\necho \"h = $&h\"",
+              source="dc 0 ac 0", card=card, supply="dc 3.3 ac 1")
+    assert value(log, "h") == pytest.approx(0.5 / math.sqrt(2), rel=0.01)
+
+
+def test_outn_lags_outp_by_the_inverter_pole(osdi):
+    card = "+ inverter_pole=1e6\n"
+    log = run(osdi, 3.3, 3.3, "ac lin 1 1meg 1meg\nlet h = -v(outn)/v(outp)\nlet m = mag(h)\n"
+              "let p = 180 * cph(h) / pi\necho \"m = $&m\"\necho \"p = $&p\"", card=card)
+    assert value(log, "m") == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert value(log, "p") == pytest.approx(-45, abs=1)
+
+
+def test_inverter_even_order_cancels_the_stage(osdi):
+    # An inverter term of twice the stage's cancels HD2 between the outputs, as 2 k2 - k2i = 0.
+    import numpy as np
+    amplitude = 0.5 / (10.2 * 3200 / 3300)
+    card = "+ k3_2=0 inverter_k2=-4e-3\n"
+    run(osdi, 3.3, 0, "tran 5n 25u 0 5n\nlinearize v(outp) v(outn)\nlet d = v(outp)-v(outn)\n"
+        "wrdata wave.txt d", source=f"dc 0 sin(0 {amplitude} 200k)", card=card)
+    data = np.loadtxt(osdi / "wave.txt")
+    keep = data[:, 0] >= 5e-6
+    time, signal = data[keep, 0], data[keep, 1]
+    columns = [np.ones_like(time)]
+    for k in (1, 2):
+        columns += [np.cos(2 * math.pi * k * 200e3 * time), np.sin(2 * math.pi * k * 200e3 * time)]
+    c, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    assert math.hypot(c[3], c[4]) / math.hypot(c[1], c[2]) < 1e-3 * 0.5 / 2 / 20
+
+
+def test_tap_switch_raises_the_drive_below_vss(osdi):
+    # Drawn from SUM, the switch's current raises the stage's drive, so OUTP runs into its swing
+    # sooner than the straight line would take it, and only on the negative side of the pin.
+    card = "+ tap_share0=0.918 junction_current=6e-11 junction_slope=0.04 junction_channel=1\n"
+    control = ("dc vsrc -2.6 2.6 0.02\nlet p = v(outp) - v(vmid)\n"
+               "meas dc low find p at=-2.4\nmeas dc mid find p at=-1.0\nmeas dc high find p at=2.4\n"
+               "echo \"low = $&low\"\necho \"mid = $&mid\"\necho \"high = $&high\"")
+    freed = run(osdi, 0, 0, control, card=card.replace("junction_current=6e-11", "junction_current=0"))
+    log = run(osdi, 0, 0, control, card=card)
+    divider = 13e3 / 13.1e3
+    assert value(freed, "low") == pytest.approx(0.5 * 2.4 * divider, rel=0.01)
+    assert value(log, "mid") == pytest.approx(0.5 * 1.0 * divider, rel=0.01)
+    assert value(log, "low") > 1.1 * value(freed, "low")
+    assert value(log, "high") == pytest.approx(value(freed, "high"), rel=0.01)
+
+
+def test_source_current_returns_through_vmid(osdi):
+    # 1 V on the 0 dB step draws 1/13.1k = 76 uA from VMID, 26 uA past a 50 uA limit, so VMID
+    # sags by 10 kohm times that. A source current that closed inside the model would leave VMID still.
+    card = "+ vmid_source=50e-6 vmid_sink=1 vmid_knee=1e-6 vmid_rlimit=1e4\n"
+    log = run(osdi, 0, 0, "op\necho \"vmid = $&v(vmid)\"", card=card, source="dc 1.0")
+    assert value(log, "vmid") == pytest.approx(1.65 - (1.0 / 13.1e3 - 50e-6) * 1e4, abs=0.02)

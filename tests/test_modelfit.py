@@ -126,7 +126,7 @@ def blocks(pin_gain, input_ohm, source_ohm=100.0):
     output = single_pole(pin_gain, 6e6) * current * input_ohm
     noise_frequency = np.logspace(3, 7, 41)
     stage = {"frequency": FREQUENCY, "source": source, "output": output, "current": current,
-             "offset": 1e-3, "noise_frequency": noise_frequency,
+             "tap": 0.9 * current * input_ohm, "offset": 1e-3, "noise_frequency": noise_frequency,
              "noise_density": np.full_like(noise_frequency, 10e-9), "b2": 0.0, "b3": 0.0,
              "b2_edge": 0.0, "b3_edge": 0.0}
     inverter = {"frequency": FREQUENCY, "gain": single_pole(-1.0, 40e6), "offset": 0.0,
@@ -142,11 +142,16 @@ def circuit_gain_db(pin_gain, input_ohm):
 def test_composition_matches_the_circuit():
     stage, inverter = blocks(-17.4, 1066.0)
     step = modelfit.compose_step(stage, inverter)
-    assert step["gain"] == pytest.approx(34.8, rel=0.01)
+    mirror = modelfit.compose_inverter(inverter)
+    assert step["gain"] == pytest.approx(17.4, rel=0.01)
+    assert step["pole"] == pytest.approx(6e6, rel=0.01)
     assert step["rin"] == pytest.approx(1066.0, rel=1e-6)
-    assert step["vos"] == pytest.approx(2e-3, rel=0.01)
+    assert step["vos"] == pytest.approx(1e-3, rel=0.01)
+    assert step["tap_share"] == pytest.approx(0.9, rel=1e-6)
+    assert mirror["inverter_gain"] == pytest.approx(1.0, rel=0.01)
+    assert mirror["inverter_pole"] == pytest.approx(40e6, rel=0.02)
     assert math.sqrt(step["white"]) == pytest.approx(10e-9 * 1066 / 1166, rel=0.02)
-    model_db = modelfit.model_gain_db(step, 138e3)
+    model_db = modelfit.model_gain_db(step, mirror, 138e3)
     assert abs(model_db - circuit_gain_db(17.4, 1066.0)) < 0.05
 
 
@@ -157,37 +162,296 @@ def test_stage_run_without_its_source_fails_agreement():
     composed = []
     for gain, ohm in [(0.5, 12950), (1.6, 7430), (5.1, 3190), (17.4, 1066)]:
         stage, inverter = blocks(-gain, ohm, source_ohm=0.0)
-        composed.append(modelfit.model_gain_db(modelfit.compose_step(stage, inverter), 1e3))
+        step = modelfit.compose_step(stage, inverter)
+        composed.append(modelfit.model_gain_db(step, modelfit.compose_inverter(inverter), 1e3))
     worst, code = modelfit.agreement(composed, circuit)
     assert worst == pytest.approx(0.78, abs=0.03)
     assert code == 3
     assert worst > 0.2
 
 
-def test_stage_distortion_carried_to_the_difference():
+def test_stage_and_inverter_keep_their_own_terms():
     stage, inverter = blocks(-5.1, 3190.0)
     stage.update(b2=-4e-3, b2_edge=-4e-3, b3=6e-3, b3_edge=6e-3)
+    inverter.update(b2=8e-3, b2_edge=8e-3, b3=-2e-3, b3_edge=-2e-3)
     step = modelfit.compose_step(stage, inverter)
-    assert step["k2"] == pytest.approx(-2e-3, rel=0.01)
-    assert step["k3"] == pytest.approx(1.5e-3, rel=0.01)
+    mirror = modelfit.compose_inverter(inverter)
+    assert (step["k2"], step["k3"]) == (pytest.approx(-4e-3, rel=0.01), pytest.approx(6e-3, rel=0.01))
+    assert (mirror["inverter_k2"], mirror["inverter_k3"]) == (pytest.approx(8e-3, rel=0.01),
+                                                              pytest.approx(-2e-3, rel=0.01))
     assert step["d2"] == pytest.approx(0, abs=1e-9)
-
-
-def test_inverter_even_order_cancels_and_odd_order_adds():
-    # The inverter's output is the stage's inverted, so a second-order term of its own at
-    # twice the stage's cancels b2 in OUTP minus OUTN, and a third-order one doubles b3.
-    stage, inverter = blocks(-5.1, 3190.0)
-    stage.update(b2=-4e-3, b2_edge=-4e-3, b3=6e-3, b3_edge=6e-3)
-    inverter.update(b2=-8e-3, b2_edge=-8e-3, b3=12e-3, b3_edge=12e-3)
-    step = modelfit.compose_step(stage, inverter)
-    assert step["k2"] == pytest.approx(0, abs=1e-6)
-    assert step["k3"] == pytest.approx(3e-3, rel=0.01)
 
 
 def test_composition_refuses_a_non_inverting_stage():
     stage, inverter = blocks(17.4, 1066.0)
     with pytest.raises(modelfit.FitError):
         modelfit.compose_step(stage, inverter)
+
+
+def test_composition_refuses_a_tap_outside_the_ladder():
+    stage, inverter = blocks(-0.5, 12950.0)
+    stage["tap"] = 1.2 * stage["tap"] / 0.9
+    with pytest.raises(modelfit.FitError):
+        modelfit.compose_step(stage, inverter)
+
+
+def test_composition_refuses_a_non_inverting_inverter():
+    _, inverter = blocks(-0.5, 12950.0)
+    inverter["gain"] = -inverter["gain"]
+    with pytest.raises(modelfit.FitError):
+        modelfit.compose_inverter(inverter)
+
+
+# output swing
+
+def clipped(drive, gain, high, low, corner):
+    line = 1.65 + gain * drive
+    return (line - corner * np.logaddexp(0, (line - high) / corner)
+            + corner * np.logaddexp(0, (low - line) / corner))
+
+
+def test_swing_levels_and_knee_recovered():
+    drive = np.linspace(-2, 2, 801)
+    high, low, corner = modelfit.fit_swing(drive, clipped(drive, -1.0, 3.21, 0.07, 0.04))
+    assert high == pytest.approx(3.21, abs=2e-3)
+    assert low == pytest.approx(0.07, abs=2e-3)
+    assert corner == pytest.approx(0.04, rel=0.05)
+
+
+def test_swing_knee_tells_a_corner_from_twice_it():
+    drive = np.linspace(-2, 2, 801)
+    _, _, narrow = modelfit.fit_swing(drive, clipped(drive, 2.0, 3.2, 0.1, 0.02))
+    _, _, wide = modelfit.fit_swing(drive, clipped(drive, 2.0, 3.2, 0.1, 0.04))
+    assert wide / narrow == pytest.approx(2.0, rel=0.05)
+
+
+def test_swing_sweep_short_of_a_rail_fails():
+    drive = np.linspace(-0.5, 2, 501)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_swing(drive, clipped(drive, -1.0, 3.2, 0.1, 0.02))
+
+
+def test_swing_sweep_with_too_few_points_fails():
+    drive = np.linspace(-2, 2, 10)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_swing(drive, clipped(drive, -1.0, 3.2, 0.1, 0.02))
+
+
+# switch S4 on tap T4
+
+def ladder_sweep(channel, saturation=1e-13, slope=0.04, rin=12950.0, share=0.918, vmid=1.65, gain=-0.5):
+    # the tap solved by bisection for each pin voltage, with the switch's current into it
+    pins = np.linspace(-2.6, 0.5, 621)
+    taps, flows = [], []
+    for pin in pins:
+        low, high = -5.0, 5.0
+        for _ in range(80):
+            tap = 0.5 * (low + high)
+            flow = saturation * (math.exp(min(-(vmid + tap) / slope, 300)) - 1)
+            if tap - share * (pin + (1 - share) * rin * flow) > 0:
+                high = tap
+            else:
+                low = tap
+        taps.append(tap)
+        flows.append(flow)
+    taps, flows = np.array(taps), np.array(flows)
+    current = pins / rin - share * flows
+    output = vmid + gain * (pins + rin * flows * (1 - share - channel))
+    return pins, current, taps, output, flows
+
+
+def test_tap_current_and_channel_share_recovered():
+    for channel in (1.0, 0.0):
+        pins, current, taps, output, flows = ladder_sweep(channel)
+        flowing, resistance, share, shift = modelfit.tap_current(pins, current, taps, output)
+        assert resistance == pytest.approx(12950.0, rel=1e-3)
+        assert share == pytest.approx(0.918, rel=1e-3)
+        keep = flows > 1e-6
+        assert np.allclose(flowing[keep], flows[keep], rtol=0.01)
+        assert modelfit.fit_channel(flowing, shift, resistance, share) == pytest.approx(channel, abs=0.02)
+
+
+def test_junction_law_recovered():
+    pins, current, taps, output, flows = ladder_sweep(1.0, saturation=2e-13, slope=0.035)
+    saturation, slope = modelfit.fit_junction(taps + 1.65, flows)
+    assert saturation == pytest.approx(2e-13, rel=0.02)
+    assert slope == pytest.approx(0.035, rel=0.01)
+
+
+def test_junction_without_conduction_fails():
+    taps = np.linspace(-0.3, 0.3, 50)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_junction(taps, np.full_like(taps, 1e-9))
+
+
+def test_tap_sweep_without_points_near_vmid_fails():
+    pins, current, taps, output, _ = ladder_sweep(1.0)
+    far = pins < -1.0
+    with pytest.raises(modelfit.FitError):
+        modelfit.tap_current(pins[far], current[far], taps[far], output[far])
+
+
+# VMID buffer
+
+def buffer_sweep(limit, resistance=9.3, rlimit=2e4, step=2e-6, top=5e-3, knee=0.5e-6):
+    # output against a load drawn in one direction, straight up to the limit, then rlimit past it
+    load = np.arange(0, top + step / 2, step)
+    past = knee * np.logaddexp(0, (load - limit) / knee)
+    return load, 1.65 - resistance * load - rlimit * past
+
+
+def test_source_limit_recovered():
+    load, voltage = buffer_sweep(102e-6)
+    limit, knee, rlimit, found = modelfit.fit_current_limit(-load, voltage)
+    assert found
+    assert limit == pytest.approx(102e-6, rel=0.02)
+    assert rlimit == pytest.approx(2e4, rel=0.05)
+    assert knee < 10e-6
+
+
+def test_limit_of_a_rising_output_recovered():
+    load, voltage = buffer_sweep(150e-6)
+    limit, _, _, found = modelfit.fit_current_limit(load, 3.3 - voltage)
+    assert found and limit == pytest.approx(150e-6, rel=0.02)
+
+
+def test_limit_beyond_the_sweep_held_at_its_end():
+    load, voltage = buffer_sweep(8e-3)
+    limit, _, rlimit, found = modelfit.fit_current_limit(load, voltage)
+    assert not found
+    assert limit == pytest.approx(5e-3)
+    assert rlimit >= 1e8
+
+
+def test_garbled_load_sweep_fails():
+    load, voltage = buffer_sweep(100e-6)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_current_limit(load[::-1], voltage)
+    voltage[30] = float("nan")
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_current_limit(load, voltage)
+
+
+def test_tighter_side_either_way():
+    assert modelfit.tighter_side(98e-6, 5e-3) == "source"
+    assert modelfit.tighter_side(5e-3, 98e-6) == "sink"
+    with pytest.raises(modelfit.FitError):
+        modelfit.tighter_side(0.0, 1e-3)
+
+
+def pin_impedance(resistance, inductance, pole, capacitance=10e-12, frequency=np.logspace(3, 7, 41)):
+    omega = 2 * math.pi * frequency
+    buffer = resistance + 1j * omega * inductance / (1 + 1j * frequency / pole)
+    return frequency, 1 / (1 / buffer + 1j * omega * capacitance)
+
+
+def test_output_impedance_recovered():
+    frequency, impedance = pin_impedance(9.3, 32e-6, 4.7e6)
+    resistance, inductance, pole = modelfit.fit_output_impedance(frequency, impedance, 10e-12)
+    assert resistance == pytest.approx(9.3, rel=0.01)
+    assert inductance == pytest.approx(32e-6, rel=0.02)
+    assert pole == pytest.approx(4.7e6, rel=0.05)
+
+
+def test_capacitive_output_fails():
+    frequency = np.logspace(3, 7, 41)
+    impedance = 1 / (1 / 9.3 + 2j * math.pi * frequency * 10e-9)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_output_impedance(frequency, impedance, 10e-12)
+
+
+def test_tap_filter_recovered():
+    frequency = np.logspace(3, 7, 41)
+    response = 0.5 * (0.05 + 0.95 / (1 + 1j * frequency / 60e3))
+    corner, share = modelfit.fit_tap_filter(frequency, response, 0.5)
+    assert corner == pytest.approx(60e3, rel=0.02)
+    assert share == pytest.approx(0.05, abs=0.005)
+    corner, _ = modelfit.fit_tap_filter(frequency, 0.5 / (1 + 1j * frequency / 120e3), 0.5)
+    assert corner == pytest.approx(120e3, rel=0.02)
+
+
+# supply paths
+
+def test_path_terms_recovered_with_their_signs():
+    frequency = np.logspace(4, 6.3, 24)
+    for first, second in ((-2.1e-3, 3.1e-4), (0.5, -0.15)):
+        response = modelfit.path_response(first, second, frequency)
+        fitted = modelfit.fit_path(frequency, response)
+        assert fitted == (pytest.approx(first, rel=0.01), pytest.approx(second, rel=0.01))
+
+
+def test_path_with_a_missing_band_fails():
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_path(np.array([2e6, 5e6]), np.array([1e-3j, 2e-3j]))
+
+
+def test_expected_supply_adds_the_vmid_path():
+    # 0.01 s from VDD and -0.1 s from VMID, half of VDD on VMID: -0.004 at 100 kHz
+    parameters = {"vmid_feedthrough": 0.0, "vmid_ratio": 0.5, "tap_pole": 1e12,
+                  "supply_first0": 0.01, "supply_second0": 0.0, "vmid_first0": -0.1, "vmid_second0": 0.0}
+    assert model.expected_supply_db(parameters, 0, 1e5) == pytest.approx(20 * math.log10(0.004), abs=0.01)
+
+
+# overload level
+
+def soft_thd(level, crossing=4.6, width=0.3):
+    # THD rising smoothly through -40 dBc at the crossing
+    return -40 + 30 * math.tanh((level - crossing) / width)
+
+
+def test_bisection_finds_a_known_crossing():
+    calls = []
+
+    def evaluate(peak):
+        calls.append(peak)
+        return 2 * peak, soft_thd(2 * peak)
+
+    result = modelfit.bisect_crossing(evaluate, 1.5, 3.0, 6)
+    assert result["level"] == pytest.approx(4.6, rel=0.005)
+    assert result["peak"] == pytest.approx(2.3, rel=0.005)
+    assert result["runs"] == len(calls) == 6
+
+
+def test_bisection_tells_a_crossing_from_twice_it():
+    result = modelfit.bisect_crossing(lambda peak: (2 * peak, soft_thd(2 * peak, crossing=2.3)), 0.5, 3.0, 6)
+    assert result["level"] == pytest.approx(2.3, rel=0.01)
+
+
+def test_bisection_runs_the_bracket_end_once_every_step_falls_one_side():
+    calls = []
+
+    def evaluate(peak):
+        calls.append(peak)
+        return 2 * peak, soft_thd(2 * peak, crossing=5.9)
+
+    result = modelfit.bisect_crossing(evaluate, 1.5, 3.0, 4)
+    assert calls[-1] == pytest.approx(3.0)
+    assert result["runs"] == 5
+    assert result["level"] == pytest.approx(5.9, rel=0.02)
+
+
+def test_crossing_outside_the_bracket_fails():
+    with pytest.raises(modelfit.FitError):
+        modelfit.bisect_crossing(lambda peak: (2 * peak, soft_thd(2 * peak, crossing=8.0)), 1.5, 3.0, 6)
+    with pytest.raises(modelfit.FitError):
+        modelfit.bisect_crossing(lambda peak: (2 * peak, soft_thd(2 * peak, crossing=1.0)), 1.5, 3.0, 6)
+
+
+def test_bisection_refuses_a_run_without_a_figure():
+    with pytest.raises(modelfit.FitError):
+        modelfit.bisect_crossing(lambda peak: (2 * peak, float("nan")), 1.5, 3.0, 6)
+
+
+def test_setting_limit_picks_the_largest_drop_either_way():
+    assert modelfit.setting_limit({"tap junction": -72.0, "output swing": -41.0}) == ("tap junction", -72.0)
+    assert modelfit.setting_limit({"tap junction": -41.0, "output swing": -72.0}) == ("output swing", -72.0)
+
+
+def test_setting_limit_refuses_missing_figures():
+    with pytest.raises(modelfit.FitError):
+        modelfit.setting_limit({})
+    with pytest.raises(modelfit.FitError):
+        modelfit.setting_limit({"VMID current": float("nan")})
 
 
 # simulation output

@@ -201,10 +201,10 @@ def corner_folder(tmp_path, name="tt"):
 
 def test_corner_reads_its_run_folder(tmp_path):
     corner = spectra.Corner("tt", corner_folder(tmp_path))
-    assert corner.value("gain", 2) == pytest.approx(10.0)
+    assert corner.value("gain", 2) == pytest.approx(5.0)
     assert corner.vlogic == pytest.approx(3.3)
-    assert corner.clip_peak() == pytest.approx(2 * (1.65 - 0.3))
-    # 20 dB step at low frequency: 10 times the 3k to 100 ohm divider
+    assert corner.clip_peak(2) == pytest.approx(2 * (1.65 - 0.3))
+    # 20 dB step at low frequency: the stage's 5 doubled by the inverter, through the 3k to 100 ohm divider
     assert abs(corner.response(2, 1.0)) == pytest.approx(10 * 3000 / 3100, rel=1e-6)
 
 
@@ -228,7 +228,7 @@ def test_corner_with_a_missing_parameter_fails(tmp_path):
 def test_corner_with_a_card_that_disagrees_fails(tmp_path):
     folder = corner_folder(tmp_path)
     card = folder / "spec" / "model" / "tt" / "rx_pga_model.spice"
-    card.write_text(card.read_text().replace("gain2=10", "gain2=20"))
+    card.write_text(card.read_text().replace("gain2=5", "gain2=7"))
     with pytest.raises(spectra.Failure, match="gain2"):
         spectra.Corner("tt", folder)
 
@@ -288,7 +288,7 @@ def test_run_with_an_ngspice_error_fails(tmp_path):
 
 
 def test_model_tone_meets_its_output_level(tmp_path):
-    # 20 dB step of the case card: 1 Vpp differential out, THD from k2 and k3
+    # 20 dB step of the case card: 1 Vpp differential out, THD from k2/2 and k3/4 through the inverter
     ngspice_needed()
     osdi = spectra.compile_model(tmp_path / "rx_pga.osdi")
     corner = spectra.Corner("tt", corner_folder(tmp_path))

@@ -47,6 +47,11 @@ let vout_re = real(v(out) - v(vmid))
 let vout_im = imag(v(out) - v(vmid))
 wrdata inverter_ac.txt vin_re vin_im vout_re vout_im
 
+* output swing, driven well past both rails
+dc vin -@SWEEP@ @SWEEP@ @SWEEPSTEP@
+let drive = v(in) - v(vmid)
+wrdata inverter_dc.txt drive v(out)
+
 * distortion at 200 kHz, three whole periods after one of settling
 tran 5n 20u 5u 5n
 linearize v(out) v(vmid)

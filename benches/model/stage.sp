@@ -45,7 +45,7 @@ noise v(out,vmid) vsrc dec 10 1k 10meg
 setplot noise1
 wrdata stage_noise.txt inoise_spectrum
 
-save i(vdd) v(src) v(vmid) v(out) i(vsrc) v(vdd) v(ibias_core)
+save i(vdd) v(src) v(in) v(vmid) v(out) i(vsrc) v(vdd) v(ibias_core) v(xcore.t4)
 
 * operating point and bias check
 op
@@ -67,15 +67,16 @@ let vout_re = real(v(out) - v(vmid))
 let vout_im = imag(v(out) - v(vmid))
 let iin_re = real(-i(vsrc))
 let iin_im = imag(-i(vsrc))
-wrdata stage_ac.txt vsrc_re vsrc_im vout_re vout_im iin_re iin_im
+let tap_re = real(v(xcore.t4) - v(vmid))
+let tap_im = imag(v(xcore.t4) - v(vmid))
+wrdata stage_ac.txt vsrc_re vsrc_im vout_re vout_im iin_re iin_im tap_re tap_im
 
-
-* output swing, driven well past both rails
+* output swing and tap T4, driven well past both rails
 dc vsrc -@SWEEP@ @SWEEP@ @SWEEPSTEP@
-let swing_high = maximum(v(out))
-let swing_low = minimum(v(out))
-echo "swing_high = $&swing_high"
-echo "swing_low = $&swing_low"
+let pin = v(in) - v(vmid)
+let iin = -i(vsrc)
+let tap = v(xcore.t4) - v(vmid)
+wrdata stage_dc.txt pin iin tap v(out) v(xcore.t4)
 
 * distortion at 200 kHz, three whole periods after one of settling
 tran 5n 20u 5u 5n

@@ -7,7 +7,7 @@
 
 vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
-vdd vdd 0 dc {vdd}
+vdd vdd 0 dc {vdd} ac 0
 vsrc src vmid dc 0 ac 1
 
 .control
@@ -28,5 +28,16 @@ let gain_138k_db = db((ac1.v(outp)-ac1.v(outn))/(ac1.v(src)-ac1.v(vmid)))
 let gain_1104k_db = db((ac2.v(outp)-ac2.v(outn))/(ac2.v(src)-ac2.v(vmid)))
 echo "pga_gain_138k_db = $&gain_138k_db"
 echo "pga_gain_1104k_db = $&gain_1104k_db"
+
+* VDD ripple with the source at zero
+* The mid-supply of the output loads is a DC source, so the ripple reaches only rx_pga.
+alter @vdd[acmag] = 1
+alter @vsrc[acmag] = 0
+ac lin 1 138e3 138e3
+ac lin 1 1.104e6 1.104e6
+let supply_138k_db = db((ac3.v(outp)-ac3.v(outn))/ac3.v(vdd))
+let supply_1104k_db = db((ac4.v(outp)-ac4.v(outn))/ac4.v(vdd))
+echo "pga_supply_138k_db = $&supply_138k_db"
+echo "pga_supply_1104k_db = $&supply_1104k_db"
 .endc
 .end
