@@ -64,8 +64,17 @@ LINES = [
     Line("decoder_onehot", "of the four codes", "Codes that close exactly their own switch",
          block="pga_decoder", unit="codes"),
     Line("vmid_drive_50ua", "sourcing and sinking 50 uA at 200 kHz", "VMID deviation", block="pga_vmid"),
+    Line("vmid_drive_150ua", "excursion at 150 uA over that at 50 uA, 200 kHz", "VMID drive ratio",
+         block="pga_vmid", unit="times"),
+    Line("pm_vmid_100p", "own loop, 100 pF on VMID", "Phase margin, VMID buffer", block="pga_vmid"),
+    Line("pm_vmid_1n", "own loop, 1 nF on VMID", "Phase margin, VMID buffer", block="pga_vmid"),
+    Line("thd_full_scale_0db", "0 dB step, 200 kHz, 2.4 Vpp differential output", "Total harmonic distortion"),
+    *(Line("psrr_138k", STEPS[code], "VDD ripple rejection at 138 kHz, input-referred", code=code) for code in range(4)),
+    *(Line("psrr_1m", STEPS[code], "VDD ripple rejection at 1.104 MHz, input-referred", code=code) for code in range(4)),
     Line("model_agreement", "138 kHz, worst step", "Model gain against the transistors", model=True),
     Line("model_gain_error", "138 kHz, worst step", "Model gain error from nominal", model=True),
+    Line("model_overload", "0 dB step, output level where THD at 200 kHz crosses -40 dBc",
+         "Model overload level over the transistors'", model=True),
 ]
 
 # rows that the table leaves out, each shown another way

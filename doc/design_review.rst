@@ -6,7 +6,12 @@ specification and the plan. Every finding below came with a failing case
 worked by hand, and the plan was fixed as shown. No limit of the
 specification was eased. A second reading of the plan added findings 8 and 9,
 and a review of the plan for the drawn core and the model added findings 10
-to 14. Findings 15 and 16 were met while the model was built.
+to 14. Findings 15 and 16 were met while the model was built. A review of
+the whole design with the core extracted added findings 17 to 23, each case
+run again on the circuit before it was accepted, and a review of the plan for
+the VMID pin and the power-down added findings 24 to 28. Findings 21, 26 and
+27 concern the power-down and the undriven pins, which are not built yet and
+stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +177,98 @@ to 14. Findings 15 and 16 were met while the model was built.
        test_second_order_term_on_the_rate_grows_with_frequency in
        tests/test_model_va.py. The model bench prints the model's THD at
        200 kHz and 1.104 MHz beside the transistors' in doc/results.rst.
+   * - 17
+     - The VMID buffer was a Miller two-stage whose output pole was the pin
+       (1.2 mS of output gm). With 100 pF on VMID its loop kept 35.8 deg at
+       tt, 37.1 at ss_cold and 33.9 at ff_hot.
+     - serious
+     - A two-stage buffer with a class-AB push-pull output of about 4.8 mS
+       and its Miller capacitor placed for 1 nF, so the crossover stays near
+       0.3 to 0.5 MHz and the pin's pole stays above it over 10 pF to 1 nF.
+       It reads 86.5 deg at 100 pF and 64.4 deg at 1 nF at the worst corner.
+     - Rows pm_vmid_100p and pm_vmid_1n beside the locked pm_vmid_buffer
+       at 10 pF, every corner.
+   * - 18
+     - The source returns its current through VMID, about 13.1 kohm at the
+       0 dB step, and the class-A source gave at most 76 uA at ss_cold. THD
+       at 200 kHz on the 0 dB step rose from -90.1 dBc at 2.0 Vpp
+       differential to -56.9 dBc at 2.4 Vpp at ss_cold.
+     - serious
+     - The push-pull output runs about 180 uA in each device at tt and
+       sources and sinks well past 150 uA. At ss_cold THD now reads
+       -93.1 dBc at 2.0 Vpp and -91.3 dBc at 2.4 Vpp.
+     - Rows vmid_drive_150ua (the excursion at 150 uA at most 3.3 times that
+       at 50 uA) and thd_full_scale_0db (2.4 Vpp, at most -60 dBc), every
+       corner.
+   * - 19
+     - VMID was VDD/2 behind an 800 kHz tap filter, and the gain stage and
+       the inverter pass it with different closed-loop bandwidths. The
+       input-referred rejection of VDD ripple was 57.7 dB at 138 kHz and
+       45.7 dB at 1.104 MHz at ss_cold.
+     - serious
+     - As finding 25 corrects: a 2.4 Mohm divider with 7.3 pF on its tap
+       (a 36 kHz corner) and output gates held to their own rails. VMID
+       over VDD reads at most -17.4 dB at 138 kHz and -29.1 dB at
+       1.104 MHz.
+     - Rows psrr_138k (60 dB) and psrr_1m (50 dB) on every step at every
+       corner. benches/psrr.sp prints VMID over VDD beside them.
+   * - 20
+     - The model's VMID was an ideal VDD/2 behind 10 ohm with no current
+       limit, its output had no supply term and OUTN mirrored OUTP exactly,
+       so a system simulation of overload or supply ripple passed where the
+       transistors failed.
+     - moderate
+     - MODEL_FIX_20
+     - Row model_overload at every corner, and the model bench's printed
+       supply rejection beside the transistors'.
+   * - 22
+     - layout/pga_core.py centred each ladder section by unit count. The
+       30 dB step's input section is the one unit r1 in series with four
+       parallel units, and r1 sat at slot 1 of 36, so the section's
+       resistance-weighted centroid was slot 5.25 and a gradient of 0.1% a
+       slot moved that step by 0.11 dB.
+     - moderate
+     - A new order, from the search in layout/ladder_order.py, puts r1 on
+       the centre and every step's input and feedback sections at slot
+       18.000. layout/ladder_plan.py computes each section's centroid from
+       its resistance under a gradient, and the layout script stops if one
+       is off the centre. No unit changed, so the schematic is the same.
+     - The layout script's check, tests/test_ladder_plan.py (the old order
+       must fail at slot 5.25), and LVS in signoff/pga_core.toml.
+   * - 23
+     - decoder_s2_polarity was caught because a make-before-break
+       measurement found no crossing and voided the run, not because the
+       count of good codes dropped.
+     - moderate
+     - benches/decoder.sp measures make-before-break only when all four
+       codes close their own switch. With the fault it reads codes_ok = 2
+       at tt.
+     - The fault decoder_s2_polarity, caught by row decoder_onehot.
+   * - 24
+     - A buffer whose dominant pole is the pin has an output impedance of
+       1/Gm below crossover, so 10 mV at 150 uA asks for 15 mS and a
+       240 MHz crossover at 10 pF, beyond sg13_hv mirrors and the budget.
+     - serious
+     - The 50 uA row stays as it is, the 150 uA row asks only that no limit
+       is reached, and the buffer may spend 0.5 mA. Its output impedance
+       at 200 kHz is 101 ohm at tt and 137 ohm at ss_cold. The 100 nF goal
+       is not met (36 to 45 deg).
+     - Rows vmid_drive_50ua, vmid_drive_150ua, pm_vmid_100p and pm_vmid_1n.
+   * - 25
+     - The residue f (2/f1 - 1/f2) is 2 G f/GBW, and referred to the input
+       it is VMID times f/GBW on every step, so widening the high steps
+       does nothing and lowering GBW costs rejection decibel for decibel.
+     - serious
+     - VMID over VDD at most -14 dB at 138 kHz and -22 dB at 1.104 MHz,
+       output devices referenced to their own rails, and GBW at least
+       40 MHz at ss_cold (48 MHz measured, the op-amp unchanged).
+     - Rows psrr_138k and psrr_1m, and the printed ratio.
+   * - 28
+     - On the 0 dB step the tap T4 swings 0.91 times the source about
+       VMID, so switch S4's junction conducts near 4.8 Vpp differential.
+       At ss_cold that knee, VMID's limit and the output swing lie within 8%
+       of each other, and a model that clips only at VMID and the rails is
+       15 to 30% off.
+     - serious
+     - MODEL_FIX_28
+     - Row model_overload at every corner.

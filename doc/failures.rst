@@ -97,6 +97,41 @@ Gate area counted as wiring capacitance
    wire and the mirror's drain straps saved 8 fF. The extracted core keeps
    73 degrees of phase margin at ff_hot, so nothing more was changed.
 
+VMID pin
+--------
+
+Whole-PGA operating point that did not converge
+   The first class-AB buffer, with a 1 uA tail under its 4 uA floating
+   control, left dynamic gmin, true gmin and source stepping all failing in
+   the gain and loop benches. ngspice fell back to a transient operating
+   point before the 600 kohm tap had charged, and VMID read 1.532 V instead
+   of 1.65 V. It still failed with a 4 uA tail and converged at 6 and
+   10 uA. The pair now runs 5 uA a side with 300 kohm of rppd between its
+   sources, which keeps Gm and the Miller capacitor small.
+
+Pair output on a dangling node
+   In the first netlist of the new buffer the tap-side drain went to a node
+   named stage1 instead of gate_n, and VMID sat at VDD. The wiring was
+   fixed.
+
+Drive bench with no value
+   The first 150 uA version of benches/vmid_drive.sp read the first run's
+   measures after reset, which gave "RHS invalid" and no figure. The bench
+   now reads the tran1 vectors by name.
+
+cmim corner scale reversed in the sizing script
+   The old sizing script scaled cmim by 0.9 at ss_cold and 1.1 at ff_hot.
+   The kit gives 1.1 for wcs and 0.9 for bcs, and sizing/vmid_sizing.py now
+   uses that.
+
+Supply benches
+   A meas on mag() of a vector failed with "no such vector", because meas
+   takes no function, so the magnitude is made a vector with let first.
+   The VMID noise deck's .noise failed with "no data saved for Noise
+   analysis" while a save line stood in the deck, so it has none. Each
+   noise command makes two plots, so the second run's spectrum is noise3,
+   not noise2.
+
 Model
 -----
 
