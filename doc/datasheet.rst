@@ -16,7 +16,7 @@ at four points (T1 to T4), and the gain code closes exactly one of the
 switches S1 to S4, which connect the taps to the op-amp's inverting input
 (SUM). The second instance is a unity inverter that mirrors OUTP about VMID
 into OUTN, so the differential gain is the stage gain plus 6.02 dB. VMID
-comes from an rppd divider and its own buffer. A constant-gm bias sends
+comes from an rppd divider and its own class-AB buffer. A constant-gm bias sends
 10 uA to each amplifier, and a static decoder turns G1 and G2 into the four
 switch gates. Every transistor is a thick-oxide sg13_hv device, every
 resistor is rppd and every capacitor is cmim.
@@ -63,7 +63,8 @@ Pins
      - the source, driven through 100 ohm and referenced to VMID
    * - VMID
      - analog output
-     - VDD/2, the return of the source, loaded by 10 pF of pin and wiring
+     - VDD/2, the reference and return of the source. Stable with 10 pF to
+       1 nF on the pin.
    * - OUTP
      - analog output
      - gain-stage output, inverted with respect to IN, loaded by 2 pF and
@@ -139,23 +140,60 @@ Supply and start-up
    current stays within 1% of its final value. No line of the table covers
    the signal path during the ramp itself.
 
-Source and VMID
+Source
    Drive IN through 100 ohm and return the source to VMID. The 100 ohm is
    part of the ladder's input section, so another source resistance changes
    every step. The 30 dB step moves most, because its input section is only
-   1.25 units (about 1.06 kohm). VMID is an output at VDD/2, taken from a
-   divider of 16 matched rppd units, filtered by 2 pF and buffered. The
-   source's return current flows into VMID, up to 37 uA peak at the 0 dB
-   step with 1 Vpp differential output. The VMID deviation line of the table
-   gives the buffer's excursion while it sources and sinks 50 uA. The buffer
-   was designed and simulated with 10 pF on VMID, which stands for the pin
-   and its wiring. Do not drive VMID from outside, and keep other loads off
-   it, because no other load was simulated.
+   1.25 units (about 1.06 kohm).
+
+VMID
+   VMID is an output at VDD/2. It comes from a divider of 16 matched rppd
+   units of 150 kohm (2.4 Mohm, 1.4 uA), whose tap carries 7.3 pF and so
+   has a 36 kHz corner, and from a two-stage buffer with a class-AB
+   push-pull output. The source's return current flows into VMID. At the
+   0 dB step the source sees about 13.1 kohm (10.5 kohm with bcs
+   resistors), so a full scale of 2.4 Vpp differential returns up to
+   115 uA. The buffer sources and sinks 150 uA with no limit reached: the
+   VMID deviation and drive ratio lines of the table give its excursion at
+   50 uA and the ratio of its excursion at 150 uA to that at 50 uA, which
+   stays near 3 for a linear output.
+
+   You can place from 10 pF (the bare pin, used in every bench) to 1 nF
+   (pad, package, board and a small filter capacitor) on VMID. The phase
+   margin lines of the table give the buffer's loop at 10 pF, 100 pF and
+   1 nF. A decoupling capacitor of 100 nF is not supported: the buffer's
+   margin falls to 36 to 45 degrees with it (``signoff sim
+   signoff/pga.toml pm_vmid`` with the pin capacitance raised to 100 nF, on
+   the same design), and no row covers that load.
+
+   VMID's output impedance is 16 ohm at 1 kHz, 56 ohm at 100 kHz and
+   205 ohm at 1 MHz at tt, and its noise density at 500 kHz is 240 nV/rtHz
+   at tt, 197 at ss_cold and 295 at ff_hot (the VMID plot below). That
+   noise is common to the source and to both amplifiers' references and
+   cancels for a source returned to VMID. A source returned anywhere else
+   takes it in at the PGA's input. Do not drive VMID from outside, and
+   keep other loads off it.
+
+Supply ripple
+   Ripple on VDD reaches the output in two ways: through each amplifier's
+   own supply rejection, and through VMID, which the source and both
+   amplifiers take as their reference. The divider's 36 kHz tap filter and
+   an output stage whose gates are held to their own rails keep VMID at
+   -19.3 dB of VDD at 138 kHz and -29.3 dB at 1.104 MHz (tt). The supply
+   rejection lines of the table give the ripple on VDD referred to the
+   input, on every step. Ripple on VSS is rejected by 72.3 dB at 138 kHz
+   and 53.5 dB at 1.104 MHz on the 0 dB step at tt, and VMID follows VSS
+   at 0 dB above the tap's corner, because the tap's filter capacitor
+   returns to VSS. The supply plot below gives both against frequency.
 
 Outputs
    OUTP and OUTN each drive 2 pF and 10 kohm to a mid-supply, which is the
    input of the receive filter. Both outputs rest at VMID. The distortion
-   and transient lines of the table are taken at 1 Vpp differential output.
+   and transient lines of the table are taken at 1 Vpp differential output,
+   except the full-scale line at 2.4 Vpp. On the 0 dB step the output
+   overloads near 4.7 Vpp, where THD at 200 kHz reaches -40 dBc (4.60 Vpp at
+   ss_cold). The first limit there is the junction of switch S4, whose tap
+   T4 swings 0.91 times the source about VMID.
 
 Gain switching
    G1 and G2 come from a 3.3 V CMOS domain of their own. The corners cross
@@ -254,6 +292,17 @@ names except the layout, which is drawn from build/gds/pga_core.gds.
 
    Input-referred noise density at the 30 dB step.
 
+.. figure:: psrr.png
+
+   Rejection of ripple on VDD and on VSS, referred to the input, on every
+   step at tt and ss_cold, and VMID over each supply, extracted core, 10 pF
+   on VMID.
+
+.. figure:: vmid_impedance.png
+
+   Output impedance and noise density of VMID at tt, ss_cold and ff_hot,
+   10 pF on the pin.
+
 .. figure:: startup.png
 
    Start-up of the bias on a supply ramp.
@@ -271,20 +320,33 @@ runs, such as multitone spectra, that would take too long on transistors.
 For each step it holds the gain, one pole, the input resistance, the output
 offset, white and flicker input noise, and second- and third-order terms.
 A second pair of terms acts on the rate of change of the output, so the
-distortion grows with frequency as the transistors' does. The model also
-holds the outputs' clipping short of the rails, the VMID divider and its
-output resistance, and the quiescent current, and its output current is
-drawn from VDD. The code is read from G1 and G2 with smooth functions. Like
-the circuit, the model inverts: OUTP minus OUTN is in antiphase with the
-source.
+distortion grows with frequency as the transistors' does. The inverter has
+its own gain, pole and distortion terms, so OUTN lags OUTP as it does on
+the transistors.
+
+The model also holds every limit that the transistors show on the 0 dB
+step: each amplifier's output swing, VMID's source and sink current, and
+the junction of switch S4 that tap T4 reaches near 4.7 Vpp differential.
+VMID is a buffer with its output impedance and current limits behind the
+divider's tap filter, and each step has a path from VDD and one from VMID
+to the output, so supply ripple reaches the model's output as it does the
+transistors'. The quiescent current is drawn from VDD, and so is the output
+current. The code is read from G1 and G2 with smooth functions. Like the
+circuit, the model inverts: OUTP minus OUTN is in antiphase with the source.
 
 The model bench (model in signoff/pga.toml) simulates the blocks apart at
 each corner: the gain stage on each code with the 100 ohm source and the
-inverter as its load, the inverter, and the VMID buffer. It fits the model's
-parameters from those runs and writes them as a model card
-(rx_pga_model.spice) and as model_params.json into its run folder. It then
-compares the model with a separate run of the whole rx_pga at 138 kHz, and
-the model lines of the table come from this bench. To use the fitted model,
+inverter as its load, with a DC sweep of the source for the swing and the
+S4 junction, the inverter, the VMID buffer (its impedance, its current
+limits and its tap's supply path) and each step's paths from VDD and from
+VMID. It fits the model's parameters from those runs and writes them as a
+model card (rx_pga_model.spice) and as model_params.json into its run
+folder. It then compares the model with a separate run of the whole rx_pga
+at 138 kHz. It also finds the output level where THD at 200 kHz on the
+0 dB step crosses -40 dBc, on the model and on the transistors, by
+bisection in a few transients, and prints which limit sets the model's
+level (the S4 junction at every corner). The model lines of the table come
+from this bench. To use the fitted model,
 load build/rx_pga.osdi in ngspice and instance it as
 ``ndut VDD VSS IN VMID OUTP OUTN G1 G2 rx_pga_fitted`` with the card
 included. The model does not replace the transistors for any other line of
@@ -402,10 +464,14 @@ lists what changed and why.
    * - VMID
      - Vmid terminal as the middle voltage of the two outputs
        (section 3.1), its source not described
-     - Divider of 16 matched 25 kohm rppd units, filtered by 2 pF, and a
-       buffer that sources and sinks 50 uA into 10 pF
-     - The source returns its current through VMID, up to 37 uA peak at
-       the 0 dB step with 1 Vpp differential output.
+     - Divider of 16 matched 150 kohm rppd units with a 36 kHz tap filter,
+       and a two-stage buffer with a class-AB push-pull output that sources
+       and sinks 150 uA and is stable with 10 pF to 1 nF on the pin
+     - The source returns its current through VMID, up to 115 uA peak at
+       the 0 dB step with 2.4 Vpp differential output, and the pin carries
+       the board's capacitance. VMID is the reference of both amplifiers,
+       so its ripple reaches the output, and the slow tap filter keeps
+       supply ripple off it.
    * - Source and loads
      - A 1.1 MHz continuous-time low-pass filter follows the PGA (abstract)
      - Source through 100 ohm referenced to VMID. Each output drives 2 pF
@@ -414,9 +480,11 @@ lists what changed and why.
        them.
    * - Verification
      - Gain from AC and transient runs at one condition (section 3.1)
-     - Gain, flatness, phase margin of each amplifier, offset with 30
-       mismatch samples, noise, THD, power, start-up, a transient through
-       the four codes, the decoder and the VMID drive, at three corners
+     - Gain, flatness, phase margin of each amplifier (the VMID buffer at
+       10 pF, 100 pF and 1 nF), offset with 30 mismatch samples, noise, THD
+       at 1 Vpp and at full scale, power, start-up, a transient through the
+       four codes, the decoder, the VMID drive at 50 and 150 uA and the
+       supply rejection on every step, at three corners
      - A production block must meet every figure at the ends of its
        ranges and with mismatch.
    * - Layout
@@ -430,5 +498,5 @@ lists what changed and why.
    * - Model
      - None
      - Verilog-A model of rx_pga, fitted at each corner from block runs and
-       compared with the whole PGA
+       compared with the whole PGA in gain and in its overload level
      - Long spectra and system simulation are too slow on transistors.

@@ -218,7 +218,11 @@ stand on signoff/pending.
        so a system simulation of overload or supply ripple passed where the
        transistors failed.
      - moderate
-     - MODEL_FIX_20
+     - model/rx_pga.va holds VMID as a buffer with its fitted output
+       impedance and its source and sink limits, a path from VDD and one
+       from VMID to the output on each step (fitted from
+       benches/model/supply.sp), and the inverter's own pole, so OUTN lags
+       OUTP. The model bench fits each from block runs at the corner.
      - Row model_overload at every corner, and the model bench's printed
        supply rejection beside the transistors'.
    * - 22
@@ -270,5 +274,11 @@ stand on signoff/pending.
        of each other, and a model that clips only at VMID and the rails is
        15 to 30% off.
      - serious
-     - MODEL_FIX_28
+     - The model bends tap T4 through a junction fitted from the 0 dB
+       step's DC sweep, clips each amplifier at its fitted swing and limits
+       VMID's current. The model bench finds the -40 dBc level of the model
+       and of the transistors by bisection and prints the limit that sets
+       it. The tap junction sets it at every corner, and model over
+       transistors reads 1.003 at tt, 1.002 at ss_cold and 1.004 at ff_hot
+       (4.73, 4.60 and 4.81 Vpp on the transistors).
      - Row model_overload at every corner.
