@@ -162,15 +162,17 @@ VMID
    (pad, package, board and a small filter capacitor) on VMID. The phase
    margin lines of the table give the buffer's loop at 10 pF, 100 pF and
    1 nF. A decoupling capacitor of 100 nF is not supported: the buffer's
-   margin falls to 36 to 45 degrees with it (``signoff sim
-   signoff/pga.toml pm_vmid`` with the pin capacitance raised to 100 nF, on
-   the same design), and no row covers that load.
+   margin falls to 37.1 degrees at tt, 36.1 at ss_cold and 44.8 at ff_hot
+   with it (``signoff sim signoff/pga.toml pm_vmid --corner
+   tt,ss_cold,ff_hot --at cpin=100n`` on commit cd5d46e), and no row covers
+   that load.
 
    VMID's output impedance is 16 ohm at 1 kHz, 56 ohm at 100 kHz and
    205 ohm at 1 MHz at tt, and its noise density at 500 kHz is 240 nV/rtHz
-   at tt, 197 at ss_cold and 295 at ff_hot (the VMID plot below). That
-   noise is common to the source and to both amplifiers' references and
-   cancels for a source returned to VMID. A source returned anywhere else
+   at tt, 197 at ss_cold and 295 at ff_hot (``signoff sim doc/plots.toml
+   plot_vmid_sweep --corner tt,ss_cold,ff_hot`` on commit cd5d46e, the VMID
+   plot below). That noise is common to the source and to both amplifiers'
+   references and cancels for a source returned to VMID. A source returned anywhere else
    takes it in at the PGA's input. Do not drive VMID from outside, and
    keep other loads off it.
 
@@ -179,9 +181,10 @@ Supply ripple
    own supply rejection, and through VMID, which the source and both
    amplifiers take as their reference. The divider's 36 kHz tap filter and
    an output stage whose gates are held to their own rails keep VMID at
-   -19.3 dB of VDD at 138 kHz and -29.3 dB at 1.104 MHz (tt). The supply
-   rejection lines of the table give the ripple on VDD referred to the
-   input, on every step. Ripple on VSS is rejected by 72.3 dB at 138 kHz
+   -19.3 dB of VDD at 138 kHz and -29.3 dB at 1.104 MHz (tt, ``signoff sim
+   doc/plots.toml plot_supply_sweep --corner tt,ss_cold --at
+   code=0,1,2,3`` on commit cd5d46e). The supply rejection lines of the
+   table give the ripple on VDD referred to the input, on every step. Ripple on VSS is rejected by 72.3 dB at 138 kHz
    and 53.5 dB at 1.104 MHz on the 0 dB step at tt, and VMID follows VSS
    at 0 dB above the tap's corner, because the tap's filter capacitor
    returns to VSS. The supply plot below gives both against frequency.
