@@ -11,8 +11,9 @@
 vdd vdd 0 {vdd}
 xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
 
-* buffer with its feedback input opened by the probe
-xvmid vmid fb ibias_vmid vdd 0 pga_vmid
+* buffer with its feedback input opened by the probe, its supply through a meter
+xvmid vmid fb ibias_vmid vdd_vmid 0 pga_vmid
+vmeter vdd vdd_vmid dc 0
 vprobe fb vmid dc 0 ac {vinj}
 iprobe 0 vmid dc 0 ac {iinj}
 cvmid vmid 0 {cpin}
@@ -44,7 +45,7 @@ cln outn 0 2p
 rln outn midb 10k
 
 .control
-save v(fb) v(vmid) i(vprobe) v(vdd) v(ibias_vmid)
+save v(fb) v(vmid) i(vprobe) v(vdd) v(ibias_vmid) i(vmeter)
 
 * check the closed-loop operating point
 op
@@ -52,6 +53,9 @@ let vsg_vmid = op1.v(vdd) - op1.v(ibias_vmid)
 let vmid_op = op1.v(vmid)
 echo "vsg_vmid = $&vsg_vmid"
 echo "vmid_v = $&vmid_op"
+
+* whole block current, its reference branch and divider included
+let vmid_idd_ua = op1.i(vmeter)*1e6
 
 * voltage injection
 * The sweep starts at 1 Hz because with 1 nF or more on the pin the loop crosses over low.
@@ -80,6 +84,8 @@ let t = (tv*ti-1)/(2+tv+ti)
 let vsg_check = op1.vsg_vmid
 if vsg_check gt 0.5
   wrdata loop.txt t
+  let idd_check = op1.vmid_idd_ua
+  echo "vmid_idd_ua = $&idd_check"
 else
   echo "bias not started: buffer reference VSG $&vsg_check V"
 end
