@@ -321,6 +321,127 @@ device difference was not traced further. Every row that involves pga_core
 is judged on the extraction, so the higher margin is the one signed off.
 
 
+VMID pin and supply rejection
+-----------------------------
+
+The VMID buffer was redesigned as a two-stage amplifier with a class-AB
+push-pull output behind a 2.4 Mohm divider with a 36 kHz tap filter. The
+cases of the design review were run again on commit cd5d46e on 2026-12-23
+with the extracted core, beside the figures that the review took on commit
+096ebb5 with the old class-A buffer (design review, findings 17 to 23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - tt, 096ebb5 / cd5d46e
+     - ss_cold, 096ebb5 / cd5d46e
+     - ff_hot, 096ebb5 / cd5d46e
+   * - VMID loop, 100 pF on the pin (deg)
+     - 35.8 / 86.8
+     - 37.1 / 86.8
+     - 33.9 / 86.5
+   * - THD, 0 dB step, 200 kHz, 2.0 Vpp (dBc)
+     - not run / -95.6
+     - -90.1 / -93.1
+     - not run / not run
+   * - THD, 0 dB step, 200 kHz, 2.4 Vpp (dBc)
+     - -91.5 / -93.9
+     - -56.9 / -91.3
+     - not run / not run
+   * - THD, 0 dB step, 200 kHz, 3.0 Vpp (dBc)
+     - -57.0 / -91.7
+     - not run / -89.1
+     - not run / not run
+   * - VDD ripple rejection at 138 kHz, input-referred, worst step (dB)
+     - 59.0 / 69.8
+     - 57.7 / 69.9
+     - not run / 69.8
+   * - VDD ripple rejection at 1.104 MHz, input-referred, worst step (dB)
+     - 45.8 / 52.0
+     - 45.7 / 51.6
+     - not run / 52.5
+
+The cd5d46e figures come from ``signoff sim signoff/pga.toml pm_vmid
+--corner tt,ss_cold,ff_hot`` (its 100 pF run), ``signoff sim
+signoff/pga.toml thd --corner tt,ss_cold --at code=0 --at
+output_vpp=2.0,2.4,3.0`` and ``signoff sim signoff/pga.toml psrr --corner
+tt,ss_cold,ff_hot``. The 0 dB step is the worst step of the rejection at
+every corner. The old buffer's class-A source ran out at 76 uA at ss_cold,
+and the new one reaches no limit at 150 uA, so THD at 3.0 Vpp stays near
+-90 dBc. VMID over VDD was -10 to -12 dB at 1.104 MHz with the old 800 kHz
+tap filter, and is now -19.3 dB at 138 kHz and -29.3 dB at 1.104 MHz at tt
+(-21.3 and -29.1 dB at ss_cold). The ladder's centroids and the decoder's
+count are in the design review (findings 22 and 23).
+
+The same benches were run at the crossings of the specified ranges on the
+same commit, as in the crossings section above, with the VMID rows and the
+supply rejection only. The other columns of that section were not run again
+after the buffer changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pm_vmid_buffer, 10 pF (deg)
+     - pm_vmid_100p (deg)
+     - pm_vmid_1n (deg)
+     - vmid_drive_50ua (mV)
+     - vmid_drive_150ua
+     - psrr_138k (dB)
+     - psrr_1m (dB)
+   * - ss, 125 C, 3.0 V, wcs passives
+     - 89.5
+     - 87.0
+     - 66.9
+     - 6.73
+     - 3.03
+     - 69.7
+     - 51.2
+   * - ff, 125 C, 3.0 V, bcs passives
+     - 89.4
+     - 86.2
+     - 63.2
+     - 4.31
+     - 3.04
+     - 69.7
+     - 52.4
+   * - ff, -40 C, 3.0 V, bcs passives
+     - 89.4
+     - 86.0
+     - 61.6
+     - 4.28
+     - 3.01
+     - 70.0
+     - 52.7
+   * - ss, -40 C, 3.0 V, bcs passives
+     - 89.4
+     - 85.8
+     - 60.4
+     - 4.48
+     - 3.00
+     - 70.3
+     - 53.3
+   * - ff, 125 C, 3.6 V, wcs passives
+     - 89.5
+     - 87.3
+     - 69.1
+     - 6.00
+     - 3.04
+     - 69.4
+     - 50.7
+
+Every figure met its row. The rejection at 1.104 MHz keeps only 0.7 dB of
+margin with ff transistors and wcs passives at 125 C and 3.6 V, where the
+0 dB step is worst. At 1 nF the margin is least with ss transistors and bcs
+passives at -40 C.
+
+A decoupling capacitor of 100 nF on VMID leaves the buffer 37.1 degrees at
+tt, 36.1 at ss_cold and 44.8 at ff_hot (``signoff sim signoff/pga.toml
+pm_vmid --corner tt,ss_cold,ff_hot --at cpin=100n``). No row covers it, and
+the datasheet says that VMID must not be decoupled.
+
 Model against the transistors
 -----------------------------
 
