@@ -505,8 +505,8 @@ Long spectra on the model
 ``signoff sim signoff/pga.toml model --corner C --out build/spectra/model_C``
 and runs it in ngspice on the bench harness: the 100 ohm source referenced
 to VMID, and 2 pF with 10 kohm on each output. The figures below are from
-one run of ``make spectra`` on commit 6c44f80 on 2026-12-23, which took
-503 s on two workers. Every figure is printed as ``name = value`` and kept
+one run of ``make spectra`` on commit cd5d46e on 2026-12-23, which took
+821 s on two workers, the three model benches included. Every figure is printed as ``name = value`` and kept
 in build/spectra/figures.txt.
 
 The multitone holds 244 tones on the 4.3125 kHz grid from 34.5 kHz (bin 8)
@@ -525,7 +525,7 @@ reltol=1e-4.
 
 The worst corner of the model's parameters is the one with the highest THD
 at 1 Vpp and 1.104 MHz on the 20 dB step, in closed form from its terms:
--67.95 dBc at tt, -64.33 dBc at ss_cold and -72.57 dBc at ff_hot. The
+-66.46 dBc at tt, -62.85 dBc at ss_cold and -71.04 dBc at ff_hot. The
 spectra are run at tt and ss_cold.
 
 Worst MTPR of each step with noise (dB), and the noise floor in a bin
@@ -534,12 +534,12 @@ relative to a tone (dBc):
 ========  =======  =======  =======  =======  ===========================
 Corner    0 dB     10 dB    20 dB    30 dB    Noise floor, 30 dB step
 ========  =======  =======  =======  =======  ===========================
-tt        66.5     63.6     58.4     50.3     -53.9
-ss_cold   67.5     64.6     59.1     51.1     -54.9
+tt        66.3     63.7     58.4     50.2     -53.8
+ss_cold   67.2     64.7     59.0     51.1     -54.7
 ========  =======  =======  =======  =======  ===========================
 
 The MTPR is set by the noise on every step. With the noise source left out,
-the worst empty bin lies 74.9 dB (tt) and 71.6 dB (ss_cold) below the tones,
+the worst empty bin lies 73.0 dB (tt) and 70.2 dB (ss_cold) below the tones,
 both on the 30 dB step, where the model's distortion near the band edge
 fills it. Each empty bin holds one draw of the noise, so a single bin can
 sit a few dB off the floor.
@@ -549,30 +549,37 @@ THD at 1 Vpp differential output on the model against frequency, tt (dBc):
 ======  ========  =========  =========  =========  =========  ==========
 Step    34.5 kHz  103.5 kHz  207 kHz    414 kHz    552 kHz    1.104 MHz
 ======  ========  =========  =========  =========  =========  ==========
-0 dB    -102.2    -101.1     -98.2      -91.3      -87.3      -76.3
-10 dB   -131.2    -125.1     -111.1     -98.5      -93.5      -81.3
-20 dB   -105.6    -112.1     -100.8     -85.7      -80.3      -67.9
-30 dB   -99.3     -106.6     -90.2      -76.2      -70.9      -58.6
+0 dB    -110.5    -110.3     -109.5     -106.4     -104.0     -95.4
+10 dB   -115.0    -118.8     -110.6     -96.0      -90.7      -78.3
+20 dB   -105.5    -113.1     -98.7      -84.1      -78.8      -66.4
+30 dB   -101.4    -104.5     -87.8      -74.5      -69.3      -57.2
 ======  ========  =========  =========  =========  =========  ==========
 
-At ss_cold the 30 dB step reaches -55.4 dBc at 1.104 MHz. The transistors'
+At ss_cold the 30 dB step reaches -54.0 dBc at 1.104 MHz. The transistors'
 THD against frequency at tt is in doc/thd_frequency.png (-59.2 dBc at
 1.104 MHz on the 30 dB step, -68.8 dBc on the 20 dB step). At the band edge
-the model reads the 0 dB step 10 dB worse than the transistors (-76.3
-against -86.7 dBc) and the 10 dB step 2 dB worse (-81.3 against -83.1 dBc).
-The fits of those steps rest on harmonics near -100 dBc at 200 kHz, close
-to what the benches' tolerance resolves. This was not traced further.
+the model reads the 0 dB step 8.7 dB better than the transistors (-95.4
+against -86.7 dBc) and the 10 dB step 4.8 dB worse (-78.3 against
+-83.1 dBc). The fits of those steps rest on harmonics near -100 dBc at
+200 kHz, close to what the benches' tolerance resolves. This was not traced
+further.
 
-A 200 kHz tone swept from 2% to 140% of the clipping level on each step
-clips at 6.33 Vpp differential at tt and 5.75 Vpp at ss_cold, and THD
-crosses -40 dBc at 6.56 and 5.96 Vpp on every step. The crossing lies above
-the clipping level because the fundamental keeps growing while the peaks
-are cut.
+A 200 kHz tone was swept from 2% to 140% of the clipping level on each step.
+The 0 dB step clips at 4.69 Vpp differential at tt and 4.55 Vpp at ss_cold,
+where tap T4 brings switch S4's junction into conduction, and its THD
+crosses -40 dBc at 4.74 and 4.61 Vpp. The model bench finds the
+transistors' crossing at 4.73 and 4.60 Vpp (``signoff sim signoff/pga.toml
+model --corner C`` on commit cd5d46e), within 0.3% of the model's. The
+other steps clip at the output swing, 6.40 Vpp at tt and 5.84 Vpp at
+ss_cold, and cross -40 dBc at 6.51 to 6.52 and 5.94 to 5.95 Vpp. The
+crossing lies above the clipping level because the fundamental keeps
+growing while the peaks are cut. Before the model carried the S4 junction
+and VMID's current limit, this record read 6.33 Vpp at tt and 5.75 Vpp at
+ss_cold for the 0 dB step as well, about 25% above the transistors.
 
 On the same multitone record at tt on the 20 dB step, 20 us of the
-transistor PGA (extracted core) took 15.7 s of CPU, 787 ms a simulated
-microsecond, and the model took 7.1 ms a microsecond on the same window and
-4.4 ms on the whole 492.8 us record, 111 and 180 times faster. Over 5 to
+transistor PGA (extracted core) took 13.2 s of CPU, 658 ms a simulated
+microsecond, and the model took 7.7 ms a microsecond on the same window and
+10.7 ms on the whole 492.8 us record, 85 and 62 times faster. Over 5 to
 20 us the transistors' output against the model's has a slope of 1.00 and
-a remainder 53.5 dB down.
-
+a remainder 51.5 dB down.
