@@ -447,32 +447,35 @@ Model against the transistors
 
 The model bench fits the Verilog-A model at each corner from the blocks
 simulated apart and compares it with a separate run of the whole rx_pga.
-The figures below are from ``signoff run signoff/pga.toml`` on commit
-6c44f80 on 2026-12-23, with the extracted core. The rows
-model_agreement and model_gain_error are locked and owned limits; the other
-comparisons are recorded here and gate nothing. The transistor noise and
-THD figures are those of the noise and thd benches of the same run.
+The figures below are from ``signoff sim signoff/pga.toml model --corner C``
+at tt, ss_cold and ff_hot on commit cd5d46e on 2026-12-23, with the
+extracted core. The rows model_agreement, model_gain_error and
+model_overload gate CI; the other comparisons are recorded here and gate
+nothing. The transistor noise and THD figures are from ``signoff sim
+signoff/pga.toml noise --corner tt,ss_cold,ff_hot`` and ``signoff sim
+signoff/pga.toml thd --corner tt,ss_cold,ff_hot --at code=2`` on the same
+day, on commit fe38974, whose circuits and benches are those of cd5d46e.
 
 Gain at 138 kHz (dB), whole PGA against the model:
 
 ========  ==============  ==============  ==============  ==============  =========
 Corner    0 dB            10 dB           20 dB           30 dB           agree_db
 ========  ==============  ==============  ==============  ==============  =========
-tt        -0.026 / -0.026 10.081 / 10.082 19.905 / 19.907 29.966 / 29.974  0.0077
-ss_cold   -0.021 / -0.020 10.090 / 10.092 19.927 / 19.930 30.027 / 30.037  0.0100
-ff_hot    -0.033 / -0.033 10.069 / 10.070 19.879 / 19.881 29.896 / 29.902  0.0062
+tt        -0.026 / -0.026 10.081 / 10.081 19.905 / 19.906 29.967 / 29.969  0.0021
+ss_cold   -0.021 / -0.020 10.090 / 10.091 19.927 / 19.928 30.027 / 30.030  0.0022
+ff_hot    -0.033 / -0.033 10.069 / 10.069 19.879 / 19.880 29.896 / 29.899  0.0022
 ========  ==============  ==============  ==============  ==============  =========
 
 Gain at 1.104 MHz (dB), whole PGA against the model. The model's one pole
-is fitted over the band, so it reads the 30 dB step's band edge 0.13 to
-0.18 dB low:
+is fitted over the band, so it reads the 30 dB step's band edge 0.07 to
+0.10 dB low:
 
 ========  ==============  ==============  ==============  ==============
 Corner    0 dB            10 dB           20 dB           30 dB
 ========  ==============  ==============  ==============  ==============
-tt        -0.029 / -0.036 10.074 / 10.061 19.860 / 19.827 29.564 / 29.411
-ss_cold   -0.026 / -0.033 10.080 / 10.064 19.863 / 19.823 29.478 / 29.294
-ff_hot    -0.035 / -0.040 10.065 / 10.055 19.849 / 19.822 29.609 / 29.483
+tt        -0.031 / -0.035 10.071 / 10.065 19.853 / 19.842 29.543 / 29.457
+ss_cold   -0.027 / -0.032 10.076 / 10.070 19.853 / 19.841 29.449 / 29.351
+ff_hot    -0.035 / -0.039 10.064 / 10.058 19.844 / 19.834 29.595 / 29.520
 ========  ==============  ==============  ==============  ==============
 
 Input-referred noise at 500 kHz on the 30 dB step and THD at 1 Vpp
@@ -481,22 +484,63 @@ differential output on the 20 dB step, transistors against the model:
 ========  ===================  ===================  =====================
 Corner    Noise (nV/rtHz)      THD 200 kHz (dBc)    THD 1.104 MHz (dBc)
 ========  ===================  ===================  =====================
-tt        9.25 / 9.06          -100.3 / -101.8      -68.8 / -68.2
-ss_cold   8.33 / 8.15          -95.1 / -95.4        not run / -64.5
-ff_hot    10.55 / 10.32        -105.5 / -105.0      not run / -72.8
+tt        9.45 / 9.21          -98.1 / -99.7        -68.8 / -66.7
+ss_cold   8.52 / 8.30          -92.8 / -93.8        not run / -63.0
+ff_hot    10.74 / 10.48        -105.3 / -110.8      not run / -71.3
 ========  ===================  ===================  =====================
 
 The transistor THD at 1.104 MHz comes from ``make plots``
 (``signoff sim doc/plots.toml plot_thd_sweep --corner tt``), which runs at tt
-only. The model's noise is 2% low because its white and flicker terms are
-fitted from 1 kHz to 1 MHz. Its THD is within 1.5 dB of the transistors' at
-200 kHz and 1.104 MHz, because its distortion is fitted from the stage and
-the inverter at both frequencies.
+only, and was not run again after the VMID buffer changed. The model's noise
+is 2.5% low because its white and flicker terms are fitted from 1 kHz to
+1 MHz. Its THD is within 2.1 dB of the transistors' at tt and ss_cold. At
+ff_hot it reads 5.5 dB less, where both lie more than 100 dB down.
 
-With the planted fault inverter_feedback_unit_missing applied to a copy,
-``signoff sim signoff/pga.toml model --corner tt`` gave gain_err_db =
-1.25 dB (row model_gain_error fails) and agree_db = 0.013 dB. The model
-follows the circuit into the fault, and its own gain error shows it.
+Input-referred rejection of VDD ripple (dB), whole PGA against the model,
+from the same model bench runs:
+
+========  ============  ============  ============  ============
+Corner    0 dB          10 dB         20 dB         30 dB
+========  ============  ============  ============  ============
+138 kHz
+tt        69.8 / 68.5   72.3 / 70.8   72.6 / 71.8   71.9 / 71.8
+ss_cold   69.9 / 68.3   72.7 / 70.8   73.2 / 72.0   72.4 / 71.9
+ff_hot    69.8 / 68.8   71.9 / 70.9   72.0 / 71.8   71.4 / 71.7
+1.104 MHz
+tt        52.0 / 52.6   55.8 / 57.1   61.9 / 62.6   68.4 / 62.7
+ss_cold   51.6 / 52.2   55.4 / 56.7   61.6 / 61.8   68.1 / 61.1
+ff_hot    52.5 / 53.0   56.3 / 57.6   62.4 / 63.5   69.0 / 64.2
+========  ============  ============  ============  ============
+
+The model is within 2 dB of the transistors on every step at 138 kHz and
+on the 0 to 20 dB steps at 1.104 MHz. On the 30 dB step at 1.104 MHz it
+reads 4.8 to 7.0 dB less rejection than the transistors, so a system
+simulation on the model errs to the safe side there.
+
+Overload on the 0 dB step, where THD at 200 kHz crosses -40 dBc (Vpp
+differential), transistors against the model, with THD of the model at its
+own crossing level when each limit is taken away in turn:
+
+========  ===============  =====  ===========  ============  ============
+Corner    Level            Ratio  Without      Without VMID  Without S4
+                                  swing (dBc)  current (dBc) junction (dBc)
+========  ===============  =====  ===========  ============  ============
+tt        4.735 / 4.748    1.003  -40.0        -40.0         -93.3
+ss_cold   4.597 / 4.609    1.002  -40.0        -40.0         -90.7
+ff_hot    4.808 / 4.829    1.004  -40.0        -40.0         -87.3
+========  ===============  =====  ===========  ============  ============
+
+Taking away the S4 junction alone removes the distortion, so the junction
+sets the level at every corner, as the bench prints. The class-AB buffer's
+current limits lie beyond the 5 mA that the model bench sweeps, and the
+model holds them at 5 mA, as the bench's note says. The transistors' level
+is bisected in six transients between 0.75 and 1.25 times the model's.
+
+With the planted fault inverter_feedback_unit_missing applied to a copy of
+commit b22e7ca, ``signoff sim signoff/pga.toml model --corner tt`` gave
+gain_err_db = 1.2536 dB (row model_gain_error fails), agree_db = 0.0021 dB
+and overload_ratio = 1.00285. The model follows the circuit into the fault,
+and its own gain error shows it.
 
 Long spectra on the model
 -------------------------
@@ -575,7 +619,7 @@ ss_cold, and cross -40 dBc at 6.51 to 6.52 and 5.94 to 5.95 Vpp. The
 crossing lies above the clipping level because the fundamental keeps
 growing while the peaks are cut. Before the model carried the S4 junction
 and VMID's current limit, this record read 6.33 Vpp at tt and 5.75 Vpp at
-ss_cold for the 0 dB step as well, about 25% above the transistors.
+ss_cold for the 0 dB step as well, 34% and 25% above the transistors.
 
 On the same multitone record at tt on the 20 dB step, 20 us of the
 transistor PGA (extracted core) took 13.2 s of CPU, 658 ms a simulated
