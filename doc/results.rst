@@ -326,8 +326,8 @@ VMID pin and supply rejection
 
 The VMID buffer was redesigned as a two-stage amplifier with a class-AB
 push-pull output behind a 2.4 Mohm divider with a 36 kHz tap filter. The
-cases of the design review were run again on commit cd5d46e on 2026-12-23
-with the extracted core, beside the figures that the review took on commit
+cases of the design review were run again on 2026-12-23 with the circuits
+of commit cd5d46e and the extracted core, beside the figures that the review took on commit
 096ebb5 with the old class-A buffer (design review, findings 17 to 23).
 
 .. list-table::
@@ -364,10 +364,11 @@ with the extracted core, beside the figures that the review took on commit
      - not run / 52.5
 
 The cd5d46e figures come from ``signoff sim signoff/pga.toml pm_vmid
---corner tt,ss_cold,ff_hot`` (its 100 pF run), ``signoff sim
-signoff/pga.toml thd --corner tt,ss_cold --at code=0 --at
+--corner tt,ss_cold,ff_hot`` (its 100 pF run, on commit 3fb473f, whose
+circuits are those of cd5d46e and whose pm_vmid bench adds a supply meter),
+``signoff sim signoff/pga.toml thd --corner tt,ss_cold --at code=0 --at
 output_vpp=2.0,2.4,3.0`` and ``signoff sim signoff/pga.toml psrr --corner
-tt,ss_cold,ff_hot``. The 0 dB step is the worst step of the rejection at
+tt,ss_cold,ff_hot`` (on commit 3fb473f). The 0 dB step is the worst step of the rejection at
 every corner. The old buffer's class-A source ran out at 76 uA at ss_cold,
 and the new one reaches no limit at 150 uA, so THD at 3.0 Vpp stays near
 -90 dBc. VMID over VDD was -10 to -12 dB at 1.104 MHz with the old 800 kHz
@@ -437,6 +438,13 @@ margin with ff transistors and wcs passives at 125 C and 3.6 V, where the
 0 dB step is worst. At 1 nF the margin is least with ss transistors and bcs
 passives at -40 C.
 
+The same pm_vmid run meters the block's idle current, divider and
+reference branch included: 233 uA at tt, 156 uA at ss_cold and 360 uA at
+ff_hot, against 0.5 mA allowed (row vmid_current). The output stage idles at
+90 times the 2 uA of its class-AB stacks, set by a translinear loop, and
+most of the spread is the bias current, which follows the bias resistor
+over the corners.
+
 A decoupling capacitor of 100 nF on VMID leaves the buffer 37.1 degrees at
 tt, 36.1 at ss_cold and 44.8 at ff_hot (``signoff sim signoff/pga.toml
 pm_vmid --corner tt,ss_cold,ff_hot --at cpin=100n``). No row covers it, and
@@ -454,7 +462,7 @@ model_overload gate CI; the other comparisons are recorded here and gate
 nothing. The transistor noise and THD figures are from ``signoff sim
 signoff/pga.toml noise --corner tt,ss_cold,ff_hot`` and ``signoff sim
 signoff/pga.toml thd --corner tt,ss_cold,ff_hot --at code=2`` on the same
-day, on commit fe38974, whose circuits and benches are those of cd5d46e.
+day, with the circuits and benches of cd5d46e.
 
 Gain at 138 kHz (dB), whole PGA against the model:
 
@@ -537,7 +545,7 @@ model holds them at 5 mA, as the bench's note says. The transistors' level
 is bisected in six transients between 0.75 and 1.25 times the model's.
 
 With the planted fault inverter_feedback_unit_missing applied to a copy of
-commit b22e7ca, ``signoff sim signoff/pga.toml model --corner tt`` gave
+commit cd5d46e, ``signoff sim signoff/pga.toml model --corner tt`` gave
 gain_err_db = 1.2536 dB (row model_gain_error fails), agree_db = 0.0021 dB
 and overload_ratio = 1.00285. The model follows the circuit into the fault,
 and its own gain error shows it.
