@@ -442,8 +442,9 @@ The same pm_vmid run meters the block's idle current, divider and
 reference branch included: 233 uA at tt, 156 uA at ss_cold and 360 uA at
 ff_hot, against 0.5 mA allowed (row vmid_current). The output stage idles at
 90 times the 2 uA of its class-AB stacks, set by a translinear loop, and
-most of the spread is the bias current, which follows the bias resistor
-over the corners.
+those stacks take their current from the bias, so the block's current
+follows the bias over the corners. The split of the spread between the
+bias and the loop's matching was not measured.
 
 A decoupling capacitor of 100 nF on VMID leaves the buffer 37.1 degrees at
 tt, 36.1 at ss_cold and 44.8 at ff_hot (``signoff sim signoff/pga.toml
