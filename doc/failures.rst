@@ -132,6 +132,12 @@ Supply benches
    noise command makes two plots, so the second run's spectrum is noise3,
    not noise2.
 
+Idle current read from the wrong plot
+   The first supply meter in benches/pm_vmid.sp echoed a vector made in the
+   operating point's plot after the two AC runs, and ngspice stopped with
+   "no such variable", which left every pm_vmid row without a figure. The
+   bench now reads it back through op1, like its bias check.
+
 Model
 -----
 
