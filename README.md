@@ -56,11 +56,11 @@ The offset row is the specification's schematic mismatch figure. In CI its 30 sa
 
 ![The four codes in one transient at tt](doc/function_tt.png)
 
-`make plots` makes these pictures and the datasheet's (gain at three corners, THD against frequency, noise density and start-up). Each comes from `signoff sim` on the extracted core and names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
+`make plots` makes these pictures and the datasheet's (gain at three corners, THD against frequency, noise density, start-up, supply rejection against frequency on every step, and VMID's output impedance and noise). Each comes from `signoff sim` on the extracted core and names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
 
-The Verilog-A model, model/rx_pga.va, holds for each step the gain, one pole, the input resistance, the output offset, white and flicker input noise, and second- and third-order terms, with a second pair on the output's rate so that its distortion rises with frequency as the circuit's does. The model bench, `model` in signoff/pga.toml, fits it at each corner from the gain stage, the inverter and the VMID buffer simulated apart, and compares it with a separate run of the whole rx_pga. `make spectra` runs the long multitone records on it.
+The Verilog-A model, model/rx_pga.va, holds for each step the gain, one pole, the input resistance, the output offset, white and flicker input noise, and second- and third-order terms, with a second pair on the output's rate so that its distortion rises with frequency as the circuit's does. The inverter has its own pole, VMID is a buffer with its output impedance and current limits, each step has a path from VDD and one from VMID, and the outputs clip where the transistors do (each amplifier's swing, VMID's current and the junction of switch S4). The model bench, `model` in signoff/pga.toml, fits it at each corner from the gain stage, the inverter, the VMID buffer and the supply paths simulated apart, compares its gain with a separate run of the whole rx_pga, and bisects the 0 dB step's -40 dBc overload level on both. `make spectra` runs the long multitone records on it.
 
-Runs outside CI are recorded in doc/results.rst: the crossings of the specified ranges (schematic, and again with the extracted core), the 300-sample offset runs at every corner, the gain steps at ss_cold, the extracted figures set beside the schematic ones, the model against the transistors on noise, THD and the band-edge gain, and the long spectra on the model. The reviews of the plan are in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
+Runs outside CI are recorded in doc/results.rst: the crossings of the specified ranges (schematic, and again with the extracted core), the 300-sample offset runs at every corner, the gain steps at ss_cold, the extracted figures set beside the schematic ones, the VMID pin and supply rejection against the design review's cases, the model against the transistors on noise, THD, the band-edge gain, supply rejection and overload, and the long spectra on the model. The reviews of the plan are in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
 ## Pins
 
@@ -68,7 +68,7 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IN | analog input | 100 ohm source referenced to VMID |
-| VMID | analog output | VDD/2, the source's reference, 10 pF of pin and wiring |
+| VMID | analog output | VDD/2, the source's reference and return, stable with 10 pF to 1 nF on the pin |
 | OUTP, OUTN | analog outputs | each 2 pF and 10 kohm to a mid-supply |
 | G1, G2 | digital inputs | 3.3 V CMOS, G1 the high bit |
 
