@@ -22,31 +22,39 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` on commit 6c44f80 on 2026-12-23 (SIGNOFF PASS, 16 of 16 rows and 3 of 3 faults). Run B is `signoff run signoff/pga_core.toml` inside `bash .ci/run` on a clean clone of commit 8d49eda with an empty HOME on 2026-12-23 (SIGNOFF PASS). The same `.ci/run` also ran signoff/pga.toml, and its values.csv matched run A's line for line. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on the two stretch rows and on the model rows still read "met on the schematic", although their figures are the extracted core's and the model's (0.549 dB is the extracted figure, the schematic gives 0.529 dB).
+The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 58232ac with an empty HOME on 2026-12-23, which took 968 s on 8 cores. Run A gave SIGNOFF PASS with 24 of 24 items and 3 of 3 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
 | Row | Limit | Worst | Where | Core | Run |
 |---|---|---|---|---|---|
 | Gain error at 138 kHz, every step | at most 0.5 dB | 0.121 dB | ff_hot, 20 dB | extracted | A |
-| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.063 dB | ss_cold, 20 dB | extracted | A |
-| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.549 dB | ss_cold | extracted | A |
-| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 73.3 deg | ff_hot | extracted | A |
-| Phase margin, drawn core alone (signoff/pga_core.toml) | at least 55 deg | 73.3 deg | ff_hot | extracted | B |
-| Phase margin, unity inverter | at least 55 deg | 76.1 deg | ff_hot | extracted, inverter schematic | A |
-| Phase margin, VMID buffer | at least 55 deg | 76.7 deg | ff_hot | extracted, buffer schematic | A |
+| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.074 dB | ss_cold, 20 dB | extracted | A |
+| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.578 dB | ss_cold | extracted | A |
+| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 73.2 deg | ff_hot | extracted | A |
+| Phase margin, drawn core alone (signoff/pga_core.toml) | at least 55 deg | 73.2 deg | ff_hot | extracted | B |
+| Phase margin, unity inverter | at least 55 deg | 76.0 deg | ff_hot | extracted, inverter schematic | A |
+| Phase margin, VMID buffer, 10 pF on the pin | at least 55 deg | 89.4 deg | ff_hot | extracted, buffer schematic | A |
+| Phase margin, VMID buffer, 100 pF on the pin (own row) | at least 55 deg | 86.5 deg | ff_hot | extracted, buffer schematic | A |
+| Phase margin, VMID buffer, 1 nF on the pin (own row) | at least 55 deg | 64.4 deg | ff_hot | extracted, buffer schematic | A |
 | Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 2.55 mV | tt | extracted | A |
-| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.6 nV/rtHz | ff_hot | extracted | A |
-| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -95.1 dBc | ss_cold | extracted | A |
-| Idle supply power | at most 17 mW | 9.01 mW | tt only | extracted | A |
+| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.7 nV/rtHz | ff_hot | extracted | A |
+| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -92.8 dBc | ss_cold | extracted | A |
+| THD, 2.4 Vpp differential, 200 kHz, 0 dB (own row) | at most -60 dBc | -91.3 dBc | ss_cold | extracted | A |
+| Idle supply power | at most 17 mW | 9.36 mW | tt only | extracted | A |
 | Bias settling after VDD crosses 3.0 V | at most 20 us | 0.57 us | ff_hot | extracted, bias schematic | A |
 | Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot | extracted | A |
 | Codes that close exactly their own switch | 4 of 4 | 4 | every corner | extracted, decoder schematic | A |
-| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 3.06 mV | ss_cold | extracted, buffer schematic | A |
-| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.010 dB | ss_cold, 30 dB | model, fitted on the extracted core | A |
-| Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.119 dB | ff_hot, 20 dB | model | A |
+| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 6.89 mV | ss_cold | extracted, buffer schematic | A |
+| VMID excursion at 150 uA over that at 50 uA (own row) | at most 3.3 | 3.04 | ff_hot | extracted, buffer schematic | A |
+| VMID block idle current (own row) | at most 500 uA | 360 uA | ff_hot | buffer schematic | A |
+| VDD ripple rejection at 138 kHz, input-referred, every step (own row) | at least 60 dB | 69.8 dB | ff_hot, 0 dB | extracted | A |
+| VDD ripple rejection at 1.104 MHz, input-referred, every step (own row) | at least 50 dB | 51.6 dB | ss_cold, 0 dB | extracted | A |
+| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.0022 dB | ss_cold | model, fitted on the extracted core | A |
+| Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.120 dB | ff_hot | model | A |
+| Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.004 | ff_hot | model and extracted | A |
 
-The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (49 devices and 11 ports). Its figures from run B are pga_core.area_um2 = 14093 um2 and pga_core.wiring_fF = 870 fF. The planted faults were caught: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot and inverter_feedback_unit_missing by row model_gain_error in run A, and layout_sum_via_missing by LVS in run B.
+The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (49 devices and 11 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 881 fF. The planted faults were caught: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot and inverter_feedback_unit_missing by row model_gain_error in run A, and layout_sum_via_missing by LVS in run B.
 
 The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
 
