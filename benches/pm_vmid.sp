@@ -85,7 +85,11 @@ let vsg_check = op1.vsg_vmid
 if vsg_check gt 0.5
   wrdata loop.txt t
   let idd_check = op1.vmid_idd_ua
-  echo "vmid_idd_ua = $&idd_check"
+  if idd_check > 0
+    echo "vmid_idd_ua = $&idd_check"
+  else
+    echo "supply meter reads no current into the block: $&idd_check uA"
+  end
 else
   echo "bias not started: buffer reference VSG $&vsg_check V"
 end
