@@ -3,8 +3,8 @@
 
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
-xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
 cvmid vmid 0 10p
 
 * gain code
@@ -12,7 +12,9 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
-xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+ven end 0 dc {vlogic}
+ren end en 1k
+xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -23,10 +25,10 @@ vsrc src vmid dc 0 ac 0
 rsrc src in 100
 
 * gain stage with its ladder end opened by the probe
-xcore in fb outp vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
+xcore in fb outp vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
 vprobe fb outp dc 0 ac {vinj}
 iprobe 0 outp dc 0 ac {iinj}
-xinverter outp outn outn vmid ibias_inverter vdd 0 pga_inverter
+xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 
 * output loads
 vmidb midb 0 {vdd/2}

@@ -9,8 +9,8 @@
 
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
-xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
 cvmid vmid 0 10p
 
 * start Newton near the quiet point
@@ -22,7 +22,9 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
-xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+ven end 0 dc {vlogic}
+ren end en 1k
+xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -33,10 +35,10 @@ vsrc src vmid dc 0 ac 0
 rsrc src in 100
 
 * gain stage closed, it drives the inverter input
-xcore in outp outp vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
+xcore in outp outp vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
 
 * inverter with its feedback end opened by the probe
-xinverter outp fb outn vmid ibias_inverter vdd 0 pga_inverter
+xinverter outp fb outn vmid ibias_inverter pd vdd 0 pga_inverter
 vprobe fb outn dc 0 ac {vinj}
 iprobe 0 outn dc 0 ac {iinj}
 

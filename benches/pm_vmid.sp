@@ -9,10 +9,10 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
+xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 
 * buffer with its feedback input opened by the probe, its supply through a meter
-xvmid vmid fb ibias_vmid vdd_vmid 0 pga_vmid
+xvmid vmid fb ibias_vmid pd pdb vdd_vmid 0 pga_vmid
 vmeter vdd vdd_vmid dc 0
 vprobe fb vmid dc 0 ac {vinj}
 iprobe 0 vmid dc 0 ac {iinj}
@@ -23,7 +23,9 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
-xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+ven end 0 dc {vlogic}
+ren end en 1k
+xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -34,8 +36,8 @@ vsrc src vmid dc 0 ac 0
 rsrc src in 100
 
 * gain stage and inverter, both closed
-xcore in outp outp vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
-xinverter outp outn outn vmid ibias_inverter vdd 0 pga_inverter
+xcore in outp outp vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
+xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 
 * output loads
 vmidb midb 0 {vdd/2}

@@ -11,12 +11,12 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * blocks of rx_pga, an ammeter in the core's bias line
-xbias ibias_sink ibias_inverter ibias_vmid vdd 0 pga_bias
+xbias ibias_sink ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 vmeas ibias_core ibias_sink dc 0
-xcore in outp outp vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
-xinverter outp outn outn vmid ibias_inverter vdd 0 pga_inverter
-xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
-xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+xcore in outp outp vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
+xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
+xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
+xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -39,6 +39,8 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 rg1 g1d g1 1k
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg2 g2d g2 1k
+ven end 0 dc {vlogic}
+ren end en 1k
 
 .control
 save vdd i(vmeas)

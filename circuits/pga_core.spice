@@ -1,9 +1,9 @@
 * PGA gain stage
 .include pga_opamp.spice
 
-.subckt pga_core IN FB OUT VMID S1 S2 S3 S4 IBIAS VDD VSS
+.subckt pga_core IN FB OUT VMID S1 S2 S3 S4 IBIAS PD VDD VSS
 
-xamp VMID SUM OUT IBIAS VDD VSS pga_opamp
+xamp VMID SUM OUT IBIAS PD VDD VSS pga_opamp
 
 * tapped ladder of one rppd unit
 * Parallel groups set the fractional segments, so every step lands within 0.1 dB of its ratio.

@@ -1,12 +1,15 @@
 * Gain code decoder
-.subckt pga_decoder G1 G2 S1 S2 S3 S4 VDD VSS
+.subckt pga_decoder G1 G2 EN S1 S2 S3 S4 PD PDB VDD VSS
 
 * read G1, its pull-up kept weak and stacked
 * The pins come from a 3.3 V domain of their own, so a high input can sit 0.6 V below VDD.
 * The stacked long PMOS keeps the current that then flows in the subthreshold range.
-xmn_in1 g1_sense G1 VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 $ against the stack, puts the input threshold at 1.2 to 1.3 V
+xmn_in1 g1_sense G1 g1_foot VSS sg13_hv_nmos w=0.3u l=6u ng=1 $ against the stack, puts the input threshold at 1.2 to 1.3 V
+xmn_foot1 g1_foot PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ cuts the input path in power-down, 1 % of xmn_in1's resistance
 xmp_in1a g1_stack G1 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ 16 nA at 125 C with the pin 0.6 V under VDD
 xmp_in1b g1_sense G1 g1_stack VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ second of the stack
+xmp_hold1 g1_sense PDB VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 $ reads code 00 in power-down, whatever the pin does
+xmn_pull1 G1 PDB VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 $ pull-down, 0.43 uA at 0.5 V and 1.24 uA at 3.3 V at worst, released in power-down
 
 * restore G1 to both polarities
 xmn_t1 g1_true g1_sense VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ literal buffer, drives two NAND inputs
@@ -15,15 +18,32 @@ xmn_b1 g1_bar g1_true VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ literal buffer,
 xmp_b1 g1_bar g1_true VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the NMOS width for balanced edges
 
 * read G2, its pull-up kept weak and stacked
-xmn_in2 g2_sense G2 VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 $ against the stack, puts the input threshold at 1.2 to 1.3 V
+xmn_in2 g2_sense G2 g2_foot VSS sg13_hv_nmos w=0.3u l=6u ng=1 $ against the stack, puts the input threshold at 1.2 to 1.3 V
+xmn_foot2 g2_foot PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ cuts the input path in power-down
 xmp_in2a g2_stack G2 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ 16 nA at 125 C with the pin 0.6 V under VDD
 xmp_in2b g2_sense G2 g2_stack VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ second of the stack
+xmp_hold2 g2_sense PDB VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 $ reads code 00 in power-down
+xmn_pull2 G2 PDB VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 $ same as xmn_pull1
 
 * restore G2 to both polarities
 xmn_t2 g2_true g2_sense VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ literal buffer, drives two NAND inputs
 xmp_t2 g2_true g2_sense VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the NMOS width for balanced edges
 xmn_b2 g2_bar g2_true VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ literal buffer, drives two NAND inputs
 xmp_b2 g2_bar g2_true VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the NMOS width for balanced edges
+
+* read EN with the same input stage
+* Its pull-down is never released, so an undriven EN keeps the IP off.
+xmn_in_en en_sense EN VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 $ same as xmn_in1
+xmp_in_ena en_stack EN VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ same as xmp_in1a
+xmp_in_enb en_sense EN en_stack VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ second of the stack
+xmn_pull_en EN VDD VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 $ same as xmn_pull1, gate on VDD
+
+* power-down lines, PDB high to run
+* Each line drives about 0.2 pF of gates and wiring across the IP in a few ns.
+xmn_pdb PDB en_sense VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ pulls PDB down with EN low
+xmp_pdb PDB en_sense VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ twice the NMOS width for balanced edges
+xmn_pd PD PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same as xmn_pdb
+xmp_pd PD PDB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ same as xmp_pdb
 
 * literal wiring across the four gates
 xcw_g1t g1_true VSS cparasitic c=10f

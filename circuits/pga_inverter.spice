@@ -1,9 +1,9 @@
 * PGA unity inverter
 .include pga_opamp.spice
 
-.subckt pga_inverter IN FB OUT VMID IBIAS VDD VSS
+.subckt pga_inverter IN FB OUT VMID IBIAS PD VDD VSS
 
-xamp VMID SUM OUT IBIAS VDD VSS pga_opamp
+xamp VMID SUM OUT IBIAS PD VDD VSS pga_opamp
 
 * input resistor, four 2.5 kohm units in series
 xri1 IN ri1 VSS rppd w=2u l=19.1u $ 2.5 kohm unit, 38 um2, 0.017 dB gain sigma against Rf

@@ -1,6 +1,6 @@
 * Two-stage Miller op-amp
 
-.subckt pga_opamp INP INN OUT IBIAS VDD VSS
+.subckt pga_opamp INP INN OUT IBIAS PD VDD VSS
 
 * bias reference and current sources
 xmref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=1u ng=1 $ unit 10 uA, gm/ID 7
@@ -19,6 +19,11 @@ xm4 x n1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10 $ gm/ID 8, 200 um2 for offset
 
 * second stage
 xm6 OUT x VSS VSS sg13_hv_nmos w=360u l=1u ng=36 $ gm/ID 8, 8 mS at 1 mA, 6.4 mS at 0.6 mA
+
+* power-down
+* With IBIAS at VDD the mirror no longer holds x, which would float into xm6 and let the output
+* loads pull current into VSS. The clamp keeps x at VSS, so OUT is left high impedance.
+xm_off x PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ 1.7 fF on x beside 0.9 pF of xm6
 
 * Miller compensation with nulling resistor
 * The resistor is set well above 1/gm6, so its left-half-plane zero near 100 MHz

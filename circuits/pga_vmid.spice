@@ -1,10 +1,11 @@
 * PGA mid-supply reference
-.subckt pga_vmid VMID FB IBIAS VDD VSS
+.subckt pga_vmid VMID FB IBIAS PD PDB VDD VSS
 
 * divider, eight matched units a side
 * A long string on a small capacitor sets the 36 kHz tap corner. The 600 kohm tap needs 7.3 pF,
 * where 30 pF on a 100 kohm tap would take four times the cmim area.
-xr_top1 VDD top1 VSS rppd w=0.5u l=288u $ 150 kohm unit, 1.4 uA through the string
+xmp_string string PD VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ opens the string in power-down, 1 kohm on against 1.2 Mohm
+xr_top1 string top1 VSS rppd w=0.5u l=288u $ 150 kohm unit, 1.4 uA through the string
 xr_top2 top1 top2 VSS rppd w=0.5u l=288u $ 150 kohm unit
 xr_top3 top2 top3 VSS rppd w=0.5u l=288u $ 150 kohm unit
 xr_top4 top3 top4 VSS rppd w=0.5u l=288u $ 150 kohm unit
@@ -60,9 +61,12 @@ xmp_float gate_n bias_p gate_p gate_p sg13_hv_pmos w=4u l=1u ng=1 $ 2 uA
 
 * push-pull output
 * Both devices are driven, so the pin sources and sinks several times the 180 uA quiescent.
-* With the bias off both gates float, so a power-down must clamp gate_p to VDD and gate_n to VSS.
+* With the bias off both gates float, so the power-down clamps below hold them.
 xmn_out VMID gate_n VSS VSS sg13_hv_nmos w=144u l=0.5u ng=16 $ gm/ID 15 at 180 uA, 2.7 mS
 xmp_out VMID gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=18 $ gm/ID 12 at 180 uA, 2.1 mS
+
+xmp_clamp gate_p PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds xmp_out off in power-down
+xmn_clamp gate_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_out off in power-down
 
 * Miller compensation
 * Cc goes to gate_n alone, because a second one on gate_p would tie that gate to the pin

@@ -5,23 +5,27 @@
 .include pga_bias.spice
 .include pga_decoder.spice
 
-.subckt rx_pga VDD VSS IN VMID OUTP OUTN G1 G2
+.subckt rx_pga VDD VSS IN VMID OUTP OUTN G1 G2 EN
 
 * gain stage, its ladder sense end tied to the output
-xcore IN OUTP OUTP VMID s1 s2 s3 s4 ibias_core VDD VSS pga_core
+xcore IN OUTP OUTP VMID s1 s2 s3 s4 ibias_core pd VDD VSS pga_core
 
 * unity inverter mirrors OUTP about VMID
-xinverter OUTP OUTN OUTN VMID ibias_inverter VDD VSS pga_inverter
+xinverter OUTP OUTN OUTN VMID ibias_inverter pd VDD VSS pga_inverter
 
 * mid-supply reference and its buffer
-xvmid VMID VMID ibias_vmid VDD VSS pga_vmid
+xvmid VMID VMID ibias_vmid pd pdb VDD VSS pga_vmid
 
-xbias ibias_core ibias_inverter ibias_vmid VDD VSS pga_bias
-xdecoder G1 G2 s1 s2 s3 s4 VDD VSS pga_decoder
+xbias ibias_core ibias_inverter ibias_vmid pd pdb VDD VSS pga_bias
+xdecoder G1 G2 EN s1 s2 s3 s4 pd pdb VDD VSS pga_decoder
 
 * estimated wire loads, switch gate routing
 xcw_s1 s1 VSS cparasitic c=10f
 xcw_s2 s2 VSS cparasitic c=10f
 xcw_s3 s3 VSS cparasitic c=10f
 xcw_s4 s4 VSS cparasitic c=10f
+
+* estimated wire loads, power-down lines across the IP
+xcw_pd pd VSS cparasitic c=40f
+xcw_pdb pdb VSS cparasitic c=40f
 .ends rx_pga

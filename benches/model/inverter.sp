@@ -4,15 +4,15 @@
 
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
-xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+xbias ibias_core ibias_inverter ibias_vmid 0 vdd vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid 0 vdd vdd 0 pga_vmid
 cvmid vmid 0 10p
 vsink_core vdd ibias_core dc 0
 
 * driven about VMID as the gain stage's low-impedance output drives it, 0.25 V peak
 .param tone=200k
 vin in vmid dc 0 ac 1 sin(0 0.25 {tone})
-xinverter in out out vmid ibias_inverter vdd 0 pga_inverter
+xinverter in out out vmid ibias_inverter 0 vdd 0 pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p
 rload out midb 10k

@@ -5,8 +5,8 @@
 
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
-xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
+xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
 cvmid vmid 0 10p
 
 * gain code
@@ -14,7 +14,9 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
-xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+ven end 0 dc {vlogic}
+ren end en 1k
+xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -27,8 +29,8 @@ rsrc src in 100 noisy=0
 * gain stage, loaded by its output load and the inverter
 * The inverter stays as the load because an ideal 10 kohm into VMID in its place
 * put 6 dB more second harmonic on the stage's output.
-xcore in out out vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
-xinverter out outn outn vmid ibias_inverter vdd 0 pga_inverter
+xcore in out out vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
+xinverter out outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p
 rload out midb 10k

@@ -5,7 +5,7 @@
 
 * VMID held by an ideal source, so that each path is seen alone
 vdd vdd 0 dc {vdd} ac 1
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
+xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 vsink_vmid vdd ibias_vmid dc 0
 vmid vmid 0 dc {vdd/2} ac 0
 
@@ -14,7 +14,9 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
-xdecoder g1 g2 s1 s2 s3 s4 vdd 0 pga_decoder
+ven end 0 dc {vlogic}
+ren end en 1k
+xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -24,8 +26,8 @@ xcw_s4 s4 0 cparasitic c=10f
 * The mid-supply of the loads is a DC source, so the ripple reaches only the blocks.
 vsrc src vmid dc 0
 rsrc src in 100
-xcore in out out vmid s1 s2 s3 s4 ibias_core vdd 0 pga_core
-xinverter out outn outn vmid ibias_inverter vdd 0 pga_inverter
+xcore in out out vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
+xinverter out outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p
 rload out midb 10k

@@ -3,12 +3,12 @@
 .include @NETLIST@
 
 vdd vdd 0 dc {vdd} ac 0
-xbias ibias_core ibias_inverter ibias_vmid vdd 0 pga_bias
+xbias ibias_core ibias_inverter ibias_vmid 0 vdd vdd 0 pga_bias
 vsink_core vdd ibias_core dc 0
 vsink_inverter vdd ibias_inverter dc 0
 
 * buffer with its pin capacitance, loaded by a current into the pin
-xvmid vmid vmid ibias_vmid vdd 0 pga_vmid
+xvmid vmid vmid ibias_vmid 0 vdd vdd 0 pga_vmid
 cvmid vmid 0 @PINCAP@
 iload 0 vmid dc 0 ac 1
 
