@@ -121,6 +121,88 @@ def step_gains(time, source, output, frequency, segment, settle, count):
     return gains
 
 
+def crossings(time, signal, level, rising):
+    # interpolated times at which signal passes level in the given direction
+    below = signal < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def envelope(time, signal, frequency):
+    # amplitude at frequency over the period that ends at each sample, on a uniform grid
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-3, atol=0):
+        raise MeasureError("samples are not evenly spaced")
+    count = int(round(1 / (frequency * step)))
+    if count < 16 or count >= len(time):
+        raise MeasureError("run shorter than one period or too coarse for the tone")
+    phase = 2 * math.pi * frequency * time
+    cosine = np.concatenate(([0.0], np.cumsum(signal * np.cos(phase))))
+    sine = np.concatenate(([0.0], np.cumsum(signal * np.sin(phase))))
+    amplitude = 2 / count * np.hypot(cosine[count:] - cosine[:-count], sine[count:] - sine[:-count])
+    return time[count - 1:], amplitude
+
+
+def last_exit(time, values, final, band):
+    # time of the last sample outside final +- band, or None where every sample is inside
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    return float(time[outside[-1]]) if len(outside) else None
+
+
+def wake_times(time, enable, current, vmid, output, source, frequency, threshold,
+               band=0.01, gain_band_db=0.1, low=2.5e-6, high=30e-6):
+    # One entry a rise of EN: the times from the rise until the bias current is within band of
+    # its final value, VMID within band of its final level and the gain within gain_band_db of
+    # its final value, with the segment's length in place of any that has not settled.
+    rises = crossings(time, enable, threshold, True)
+    falls = crossings(time, enable, threshold, False)
+    if len(rises) == 0:
+        raise MeasureError(f"EN never rises through {threshold:g} V")
+    envelope_time, output_amplitude = envelope(time, output, frequency)
+    _, source_amplitude = envelope(time, source, frequency)
+    if np.min(source_amplitude) <= 0:
+        raise MeasureError("no source tone")
+    gain_db = 20 * np.log10(np.maximum(output_amplitude, 1e-12) / source_amplitude)
+    results = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = float(later[0]) if len(later) else float(time[-1])
+        length = end - rise
+        if length < 4 / frequency:
+            raise MeasureError(f"EN stays high for only {length * 1e6:.3g} us after {rise * 1e6:.3g} us")
+        inside = (time >= rise) & (time <= end)
+        tail = inside & (time >= end - 0.1 * length)
+        window = (envelope_time >= rise) & (envelope_time <= end)
+        final_current = float(np.mean(current[tail]))
+        final_vmid = float(np.mean(vmid[tail]))
+        final_gain = float(gain_db[window][-1])
+        entry = {"rise": float(rise), "length": length, "gain_db": final_gain, "reasons": []}
+        if not low <= final_current <= high:
+            entry["reasons"].append(f"final bias current {final_current * 1e6:.3g} uA lies outside "
+                                    f"{low * 1e6:g} to {high * 1e6:g} uA")
+        parts = (("bias", time[inside], current[inside], final_current, band * abs(final_current)),
+                 ("vmid", time[inside], vmid[inside], final_vmid, band * abs(final_vmid)),
+                 ("gain", envelope_time[window], gain_db[window], final_gain, gain_band_db))
+        for name, part_time, values, final, width in parts:
+            exit_time = last_exit(part_time, values, final, width)
+            if exit_time is None:
+                entry[name] = 0.0
+            elif exit_time > end - 0.25 * length:
+                entry["reasons"].append(f"{name} still outside its band near the end of the segment")
+                entry[name] = length
+            else:
+                entry[name] = exit_time - rise
+        if entry["reasons"]:
+            entry["bias"] = entry["vmid"] = entry["gain"] = length
+        entry["wake"] = max(entry["bias"], entry["vmid"], entry["gain"])
+        results.append(entry)
+    return results
+
+
 def pair_columns(data):
     # wrdata writes the scale before every vector
     return data[:, 0], [data[:, 2 * k + 1] for k in range(data.shape[1] // 2)]
@@ -128,13 +210,14 @@ def pair_columns(data):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bench measurements on ngspice wrdata files")
-    parser.add_argument("what", choices=["loop", "thd", "settle", "function"])
+    parser.add_argument("what", choices=["loop", "thd", "settle", "function", "wake"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--frequency", type=float)
     parser.add_argument("--segment", type=float, default=40e-6)
     parser.add_argument("--settle", type=float, default=20e-6)
     parser.add_argument("--steps", default="0,10,20,30")
+    parser.add_argument("--threshold", type=float)
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
@@ -163,6 +246,22 @@ def main(argv=None):
             for code, (gain, target) in enumerate(zip(gains, nominal)):
                 print(f"gain_code{code}_db = {gain:.6g}")
             print(f"step_err_db = {max(abs(g - t) for g, t in zip(gains, nominal)):.6g}")
+        elif args.what == "wake":
+            data = read_columns(folder / (args.file or "wake.txt"), 10)
+            time, (enable, current, vmid, output, source) = pair_columns(data)
+            entries = wake_times(time, enable, current, vmid, output, source,
+                                 args.frequency or 138e3, args.threshold or 0.5)
+            for number, entry in enumerate(entries, 1):
+                for reason in entry["reasons"]:
+                    print(f"measure wake: rise {number} not settled: {reason}", file=sys.stderr)
+                print(f"wake{number}_bias_us = {entry['bias'] * 1e6:.6g}")
+                print(f"wake{number}_vmid_us = {entry['vmid'] * 1e6:.6g}")
+                print(f"wake{number}_gain_us = {entry['gain'] * 1e6:.6g}")
+                print(f"wake{number}_us = {entry['wake'] * 1e6:.6g}")
+            if len(entries) > 1:
+                shift = max(abs(entry["gain_db"] - entries[0]["gain_db"]) for entry in entries)
+                print(f"rewake_gain_shift_db = {shift:.6g}")
+            print(f"wake_us = {max(entry['wake'] for entry in entries) * 1e6:.6g}")
     except MeasureError as error:
         print(f"measure {args.what}: {error}", file=sys.stderr)
         return 1

@@ -14,14 +14,17 @@ xr_degen degen VSS VSS rppd w=2u l=68u $ 8.8 kohm for 10 uA out, under the squar
 * Keep it one device: split into a series stack, its inner nodes ran to -10 V in transients and stalled the time step.
 * It charges its own gate capacitance slowly, so xc_kick lifts kick with PDB, which follows the
 * supply ramp with EN high and steps up when EN rises with the supply already up.
-xmp_pull kick PD VDD VDD sg13_hv_pmos w=0.3u l=450u ng=1 $ weak pull-up, 0.7 % of the branch current, off in power-down
+* It stays on in power-down, where xmn_clear holds kick low against its 70 nA. A gate on PD
+* pulled kick down as PD fell and cancelled EN's step, and a switch in its source left a node
+* that the long channel drove to -19 V.
+xmp_pull kick VSS VDD VDD sg13_hv_pmos w=0.3u l=450u ng=1 $ weak pull-up, 0.7 % of the branch current
 xmn_sense kick nbias VSS VSS sg13_hv_nmos w=8u l=4u ng=1 $ quarter of xmn_ref, 35x the pull-up current
 xmn_kick pbias kick nbias VSS sg13_hv_nmos w=0.5u l=2u ng=1 $ small, limits the start-up surge
 xc_kick kick PDB cap_cmim w=14u l=14u $ 0.3 pF, lifts kick to about two thirds of the ramp or of EN's step
 
 * power-down clamps
 * The PMOS bias lines go to VDD and the NMOS lines to VSS, so every mirror and amplifier is off.
-xmn_clear kick PD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ empties xc_kick for the next wake-up
+xmn_clear kick PD VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 $ empties xc_kick for the next wake-up, weak so PD's late fall costs little of the step
 xmp_off_p pbias PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds the PMOS pair off
 xmn_off_n nbias PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the NMOS pair and the sinks off
 xmp_off_core IBIAS_CORE PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ turns the core's mirrors off

@@ -23,6 +23,27 @@ xr_bot7 bot6 bot7 VSS rppd w=0.5u l=288u $ 150 kohm unit
 xr_bot8 bot7 VSS VSS rppd w=0.5u l=288u $ 150 kohm unit
 xc_tap tap VSS cap_cmim w=70u l=70u $ 7.3 pF on the 600 kohm tap, 36 kHz corner
 
+* tap precharge on wake-up
+* For about 0.5 us after EN rises a divider of 16 kohm units holds the tap at half the supply,
+* so the string's 2.2 us time constant does not set the wake-up time.
+xr_delay1 PDB delay1 VSS rppd w=0.5u l=288u $ 150 kohm unit of the string
+xr_delay2 delay1 late VSS rppd w=0.5u l=288u $ second unit, 300 kohm in all
+xc_delay late VSS cap_cmim w=50u l=50u $ 2.6 pF, 0.8 us with 300 kohm
+xmp_nor_a nor_mid PD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ NOR of PD and the delayed PDB
+xmp_nor_b precharge late nor_mid VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ series pair
+xmn_nor_a precharge PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ parallel pair
+xmn_nor_b precharge late VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ parallel pair
+* Both switches are driven through inverters, so they open together on one sharp edge.
+* Driven from the NOR's slow fall, the bottom switch opened last and pulled the tap 77 mV low.
+xmn_inv precharge_b precharge VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ drives the top switch
+xmp_inv precharge_b precharge VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the NMOS width
+xmn_buf precharge_on precharge_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ drives the bottom switch
+xmp_buf precharge_on precharge_b VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the NMOS width
+xmp_pre_switch pre_top precharge_b VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2 $ 150 ohm, 1 % of a unit
+xr_pre_top pre_top tap VSS rppd w=0.5u l=31u $ 16 kohm, 100 uA during the pulse
+xr_pre_bottom tap pre_bottom VSS rppd w=0.5u l=31u $ same as xr_pre_top
+xmn_pre_switch pre_bottom precharge_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ 150 ohm, matches xmp_pre_switch
+
 * bias reference and current sources
 xmp_ref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA, like the amplifiers' reference
 xmp_tail_p source_p IBIAS VDD VDD sg13_hv_pmos w=5u l=2u ng=1 $ 5 uA
