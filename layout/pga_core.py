@@ -300,6 +300,17 @@ for cx in m6_gates[2:9:6]:  # the gate bar's Metal1 carries x along m6
     via(1, cx, m6.bar_y)
     vwire(2, cx, m6.bar_y - 0.2, X_LINE, 0.4)
 
+# power-down clamp xm_off, in the gap between the mirror's dummy and m6
+clamp = Mos("nmosHV", 66.3, YN + 9.0, 1.0, 0.45, 1)
+pd_x = clamp.gates(0, 0)[0]
+clamp.stripe_to_bar(1)
+rect(METAL[1], clamp.stripe(1) - 0.08, clamp.m1[0], m6_gates[0], clamp.m1[1])  # drain onto m6's gate bar (x)
+vwire(1, clamp.stripe(0), clamp.top, ring_top + 0.5, 0.16)  # source up to the ring
+# PD crosses the x line and the ring in Metal3
+stack(pd_x, clamp.bar_y, 1, 3)
+vwire(3, pd_x, clamp.bar_y, ring_top + 2.4)
+label(3, "PD", pd_x, ring_top + 2.2)
+
 # Input pair: two rows of 14 fingers, 15 um each, l = 0.7 um, in an n-well on the tail.
 # Fingers 1..6 and 7..12 are halves of m1 (A) and m2 (B): the lower row reads B A and the
 # upper row A B, so the two devices share one centroid. Fingers 0 and 13 are dummies.
