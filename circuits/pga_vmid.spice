@@ -88,6 +88,10 @@ xmp_out VMID gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=18 $ gm/ID 12 at 180 u
 
 xmp_clamp gate_p PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds xmp_out off in power-down
 xmn_clamp gate_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_out off in power-down
+* The floating control sits between the two clamped gates, so its own gates are clamped too.
+* Left floating they kept it half on, and 0.4 uA ran from xmp_clamp to xmn_clamp.
+xmp_clamp_float bias_p PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds xmp_float off
+xmn_clamp_float bias_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_float off
 
 * Miller compensation
 * Cc goes to gate_n alone, because a second one on gate_p would tie that gate to the pin
