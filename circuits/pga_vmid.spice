@@ -24,11 +24,12 @@ xr_bot8 bot7 VSS VSS rppd w=0.5u l=288u $ 150 kohm unit
 xc_tap tap VSS cap_cmim w=70u l=70u $ 7.3 pF on the 600 kohm tap, 36 kHz corner
 
 * tap precharge on wake-up
-* For about 0.5 us after EN rises a divider of 16 kohm units holds the tap at half the supply,
-* so the string's 2.2 us time constant does not set the wake-up time.
-xr_delay1 PDB delay1 VSS rppd w=0.5u l=288u $ 150 kohm unit of the string
-xr_delay2 delay1 late VSS rppd w=0.5u l=288u $ second unit, 300 kohm in all
-xc_delay late VSS cap_cmim w=50u l=50u $ 2.6 pF, 0.8 us with 300 kohm
+* For about 0.4 us after EN rises a divider of 16 kohm units holds the tap at half the supply,
+* so the string's 2.2 us time constant does not set the wake-up time. The delay's resistance
+* is kept near 100 kohm, because with 300 kohm the operating point no longer converged.
+xr_delay1 PDB delay1 VSS rppd w=0.5u l=100u $ 52 kohm
+xr_delay2 delay1 late VSS rppd w=0.5u l=100u $ second unit, 104 kohm in all
+xc_delay late VSS cap_cmim w=58u l=58u $ 5 pF, 0.52 us with 104 kohm
 xmp_nor_a nor_mid PD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ NOR of PD and the delayed PDB
 xmp_nor_b precharge late nor_mid VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ series pair
 xmn_nor_a precharge PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ parallel pair
