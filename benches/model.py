@@ -11,10 +11,11 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, read_columns, thd_db, tone_fit  # noqa: E402
 from modelfit import (BAND_HZ, DISTORTION_HZ, FitError, agreement, bisect_crossing,  # noqa: E402
-                      compose_inverter, compose_step, fit_current_limit, fit_junction,
-                      fit_channel, fit_output_impedance, fit_path, fit_swing, fit_tap_filter, tap_current,
-                      model_card, model_gain_db, path_response, polynomial_terms, read_complex,
-                      read_vectors, setting_limit, step_errors, tighter_side)
+                      compose_inverter, compose_step, crossing_time, fit_charge, fit_current_limit,
+                      fit_junction, fit_channel, fit_output_impedance, fit_path, fit_start, fit_swing,
+                      fit_tap_filter, tap_current, model_card, model_gain_db, model_wake, path_response,
+                      polynomial_terms, pulldown_current, read_complex, read_vectors, settle_time,
+                      setting_limit, step_errors, tighter_side)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -36,6 +37,13 @@ MODEL_STEPS = 7
 CIRCUIT_STEPS = 6
 CIRCUIT_BRACKET = (0.75, 1.25)
 OVERLOAD_DB = -40.0
+
+# EN rises at a fixed time, and the blocks get 60 us to wake
+EN_RISE = 2e-6
+WAKE_SPAN = 60e-6
+WAKE_CODE = 0
+WAKE_HZ = 138e3
+PULLDOWN_KNEE = 1.4
 
 # each limit and the parameters that take it away
 FREED = {
@@ -175,7 +183,48 @@ def simulate_supply(fields, folder):
     return paths
 
 
-def compose(stages, inverter, vmid, paths, vdd):
+def wake_fields(stop):
+    return {"HALF": f"{EN_RISE / 2:.6g}", "RISE": f"{EN_RISE:.6g}", "EDGE": f"{EN_RISE + 1e-9:.9g}",
+            "STOP": f"{stop:.6g}"}
+
+
+def simulate_wake(fields, folder):
+    # blocks off, then the bias's start and the tap's charge after EN rises
+    run, log = simulate("wake", "wake.sp", dict(fields, **wake_fields(EN_RISE + WAKE_SPAN)), folder)
+    off = printed(log, "pga_off_ua", run)
+    if not off > 0:
+        raise BenchError(f"{run}: off current of {off:g} uA, so the meter on VSS reads no current into the IP")
+    time, (enable, tap, bias, vmid) = read_vectors(run / "wake.txt", 4)
+    rise = crossing_time(time, enable, 0.5 * enable[-1])
+    delay, tau = fit_start(time, bias, rise)
+    final = float(vmid[-1])
+    return {
+        "parameters": {"off_current": off * 1e-6, "bias_delay": delay, "bias_tau": tau,
+                       "tap_tau": fit_charge(time, tap, rise),
+                       "pulldown_current": pulldown_current(printed(log, "en_pulldown", run),
+                                                            printed(log, "en_pin", run), PULLDOWN_KNEE),
+                       "pulldown_knee": PULLDOWN_KNEE},
+        "off_ua": off,
+        "vmid_us": settle_time(time, vmid, final, 0.01 * final, rise) * 1e6,
+    }
+
+
+def wake_model(parameters, fields, folder):
+    # the model woken on the 0 dB step with a tone, long enough for its slower part to settle
+    span = max(50e-6, parameters["bias_delay"] + 10 * parameters["bias_tau"] + 10 * parameters["tap_tau"])
+    stop = EN_RISE + span + 2 / WAKE_HZ
+    amplitude = DIFFERENTIAL_PEAK / 10 ** (10 * WAKE_CODE / 20)
+    run, log = simulate("wake_model", "wake_model.sp",
+                        dict(fields, CODE=WAKE_CODE, AMPLITUDE=f"{amplitude:.6g}", **wake_fields(stop)), folder)
+    off = printed(log, "model_off_ua", run)
+    expected = parameters["off_current"] * 1e6
+    if abs(off - expected) > 0.02 * expected:
+        raise BenchError(f"the compiled model draws {off:.6g} uA when off where its parameters give {expected:.6g} uA")
+    time, (enable, vmid, output) = read_vectors(run / "wake_model.txt", 3)
+    return off, model_wake(time, enable, vmid, output, WAKE_HZ)
+
+
+def compose(stages, inverter, vmid, paths, wake, vdd):
     parameters = {}
     mirror = compose_inverter(inverter)
     steps = []
@@ -226,6 +275,9 @@ def compose(stages, inverter, vmid, paths, vdd):
     parameters["iq"] = stages[0]["idd"]
     if parameters["iq"] <= 0:
         raise BenchError(f"supply current composed to {parameters['iq']:g} A")
+
+    # power-down and wake-up
+    parameters.update(wake["parameters"])
     return parameters, steps, mirror
 
 
@@ -294,7 +346,8 @@ def main():
         inverter = simulate_inverter(fields, folder, vdd)
         vmid = simulate_vmid(fields, folder, vdd)
         paths = simulate_supply(fields, folder)
-        parameters, steps, mirror = compose(stages, inverter, vmid, paths, vdd)
+        wake = simulate_wake(fields, folder)
+        parameters, steps, mirror = compose(stages, inverter, vmid, paths, wake, vdd)
         card = folder / "rx_pga_model.spice"
         card.write_text(f"* rx_pga model fitted at {env['corner']} by benches/model.py\n" + model_card(parameters))
         (folder / "model_params.json").write_text(json.dumps(
@@ -336,6 +389,9 @@ def main():
                 data = read_columns(run / "model_tran_edge.txt", 2)
                 model_thd_edge = thd_db(data[:, 0], data[:, 1], BAND_HZ)
 
+        # the model off, then woken
+        model_off, woken = wake_model(parameters, dict(fields, MODELCARD=card), folder)
+
         # overload on the 0 dB step, then the model at that peak with each limit taken away
         evaluate = model_run(parameters, model_fields, folder, "fitted")
         base = bisect_crossing(evaluate, 0.1 * vdd, 1.3 * vdd, MODEL_STEPS, OVERLOAD_DB)
@@ -372,10 +428,21 @@ def main():
         print(f"overload_pga_vpp = {circuit['level']:.6g}")
         print(f"overload_pga_runs = {circuit['runs']}")
         print(f"overload_ratio = {base['level'] / circuit['level']:.6g}")
+        print(f"pga_off_ua = {wake['off_ua']:.6g}")
+        print(f"bias_delay_us = {parameters['bias_delay'] * 1e6:.6g}")
+        print(f"bias_tau_us = {parameters['bias_tau'] * 1e6:.6g}")
+        print(f"tap_tau_us = {parameters['tap_tau'] * 1e6:.6g}")
+        print(f"pulldown_ua = {parameters['pulldown_current'] * 1e6:.6g}")
+        print(f"pga_vmid_wake_us = {wake['vmid_us']:.6g}")
+        print(f"model_vmid_wake_us = {woken['VMID'] * 1e6:.6g}")
+        print(f"model_gain_wake_us = {woken['gain'] * 1e6:.6g}")
+        print(f"model: wake-up set by {woken['later']}")
         print(f"agree_code = {agree_code}")
         print(f"worst_step_code = {error_code}")
         print(f"gain_err_db = {gain_error:.6g}")
         print(f"agree_db = {agree:.6g}")
+        print(f"model_off_ua = {model_off:.6g}")
+        print(f"model_wake_us = {woken['wake'] * 1e6:.6g}")
     except (BenchError, FitError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -439,3 +439,152 @@ def agreement(model_db, circuit_db):
         raise FitError("a gain is not finite")
     worst = int(np.argmax(differences))
     return differences[worst], worst
+
+
+# power-down and wake-up
+
+GAIN_SHARE = 10 ** (0.1 / 20) - 1
+
+
+def _waveform(time, signal, least=10):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < least:
+        raise FitError(f"waveform needs at least {least} points on its own time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise FitError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("waveform's time does not rise")
+    return time, signal
+
+
+def _settled_level(time, signal, start, share=0.01):
+    # mean of the last 5 % of the record, which must have held within share of the swing over its last 20 %
+    after = time >= start
+    if np.count_nonzero(after) < 20:
+        raise FitError("too few points after the start")
+    level = float(np.mean(signal[after][-max(3, np.count_nonzero(after) // 20):]))
+    initial = float(np.interp(start, time, signal))
+    tail = time >= time[-1] - 0.2 * (time[-1] - start)
+    if np.ptp(signal[tail]) > share * abs(level - initial):
+        raise FitError("the record has not settled by its end")
+    return level, initial
+
+
+def crossing_time(time, signal, level):
+    # first rise through level, interpolated
+    time, signal = _waveform(time, signal, 2)
+    if signal[0] >= level:
+        raise FitError(f"the waveform starts at or above {level:g}")
+    above = np.nonzero(signal >= level)[0]
+    if len(above) == 0:
+        raise FitError(f"the waveform never reaches {level:g}")
+    k = above[0]
+    share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
+    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+
+
+def settle_time(time, signal, final, band, start):
+    """Time from start to the last exit of signal from final +- band, interpolated.
+
+    A record that ends outside the band has not settled and fails.
+    """
+    time, signal = _waveform(time, signal, 2)
+    if not band > 0:
+        raise FitError(f"settling band of {band:g}")
+    error = np.abs(signal - final)
+    if error[-1] > band:
+        raise FitError("the waveform ends outside its settling band")
+    outside = np.nonzero((error > band) & (time >= start))[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    share = (error[k] - band) / (error[k] - error[k + 1])
+    return float(time[k] + share * (time[k + 1] - time[k]) - start)
+
+
+def fit_start(time, current, start):
+    """Dead time and time constant of a current that starts after start, i = I (1 - exp(-(t - d)/tau)).
+
+    Both come from the first 10 % and 90 % points, t10 = d + tau ln(10/9) and t90 = d + tau ln 10.
+    """
+    time, current = _waveform(time, current)
+    final, initial = _settled_level(time, current, start)
+    if not final > 0:
+        raise FitError(f"the current settles at {final:g} A")
+    if initial > 0.1 * final:
+        raise FitError(f"the current does not rise from below 10 % of its final {final:g} A after the start")
+    after = time >= start
+    t10 = crossing_time(time[after], current[after], 0.1 * final)
+    t90 = crossing_time(time[after], current[after], 0.9 * final)
+    tau = (t90 - t10) / math.log(9)
+    delay = t10 - start - tau * math.log(10 / 9)
+    if not tau > 0:
+        raise FitError("start-up time constant is not positive")
+    return float(max(delay, 1e-9)), float(tau)
+
+
+def fit_charge(time, voltage, start):
+    # time constant of a rise towards its final level, from ln(1 - share) between 10 % and 90 % of the swing
+    time, voltage = _waveform(time, voltage)
+    final, initial = _settled_level(time, voltage, start)
+    swing = final - initial
+    if not swing > 0:
+        raise FitError(f"the voltage does not rise after the start (swing {swing:g} V)")
+    share = (voltage - initial) / swing
+    keep = (time >= start) & (share >= 0.1) & (share <= 0.9)
+    if np.count_nonzero(keep) < 5:
+        raise FitError("charge fit needs at least five points between 10 % and 90 % of the swing")
+    slope, _ = np.polyfit(time[keep] - start, np.log(1 - share[keep]), 1)
+    if not slope < 0:
+        raise FitError("the voltage does not approach its final level")
+    return float(-1 / slope)
+
+
+def tone_settle(time, signal, frequency, start, share=GAIN_SHARE, periods=2):
+    """Time from start until a tone stays within share of its amplitude of its final waveform.
+
+    The final waveform, an offset and the tone, is fitted over the last whole periods of the record.
+    The error's envelope is taken as |e + j e'/w|, exact for a steady sine and never low by half a
+    period as the error's own peaks would be. At the 0.1 dB share this bounds the gain's error.
+    """
+    time, signal = _waveform(time, signal)
+    window = time >= time[-1] - periods / frequency
+    if time[-1] - periods / frequency < start or np.count_nonzero(window) < 8 * periods:
+        raise FitError(f"the record holds fewer than {periods} periods after the start")
+    phase = 2 * math.pi * frequency * time
+    basis = np.column_stack([np.ones_like(time), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis[window], signal[window], rcond=None)
+    amplitude = float(math.hypot(coefficients[1], coefficients[2]))
+    if not amplitude > 0:
+        raise FitError("no tone at the end of the record")
+    error = signal - basis @ coefficients
+    envelope = np.hypot(error, np.gradient(error, time) / (2 * math.pi * frequency))
+    return settle_time(time, envelope, 0.0, share * amplitude, start), amplitude
+
+
+def model_wake(time, enable, vmid, output, frequency):
+    """Wake-up from EN's rise: VMID within 1 % of its final level and the tone within 0.1 dB.
+
+    Returns the time of each, the later of the two and its name.
+    """
+    time, enable = _waveform(time, enable)
+    if not enable[-1] > 0:
+        raise FitError("EN never rises")
+    rise = crossing_time(time, enable, 0.5 * enable[-1])
+    time, vmid = _waveform(time, vmid)
+    window = time >= time[-1] - 1 / frequency
+    final = float(np.mean(vmid[window]))
+    if not final > 0:
+        raise FitError(f"VMID settles at {final:g} V")
+    times = {"VMID": settle_time(time, vmid, final, 0.01 * final, rise),
+             "gain": tone_settle(time, output, frequency, rise)[0]}
+    later = max(times, key=times.get)
+    return {**times, "wake": times[later], "later": later}
+
+
+def pulldown_current(current, pin, knee):
+    # scale of i = scale tanh(pin / knee) from one point
+    if not (math.isfinite(current) and math.isfinite(pin) and current > 0 and pin > 0 and knee > 0):
+        raise FitError(f"pull-down of {current:g} A at {pin:g} V")
+    return current / math.tanh(pin / knee)

@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
-    inout VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2;
-    electrical VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2;
-    electrical xtap, xin, xf, xi, xfilter, xbuffer;
+module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2, EN);
+    inout VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2, EN;
+    electrical VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2, EN;
+    electrical xtap, xin, xf, xi, xfilter, xbuffer, xdelay, xbias, xwake;
     electrical xsupply1, xsupply2, xmid1, xmid2;
 
     // gain stage a code: gain magnitude from IN to OUTP (V/V), closed-loop pole (Hz), input resistance (ohm)
@@ -128,11 +128,26 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     parameter real rout = 1.0 from (0:inf);
     parameter real iq = 2.7e-3 from [0:inf);
 
-    // gain-code inputs, at the decoder's input threshold of 1.2 to 1.3 V
+    // gain-code and enable inputs, at the decoder's input threshold of 1.2 to 1.3 V
     parameter real vlogic_threshold = 1.25 from (0:inf);
     parameter real vlogic_width = 0.05 from (0:inf);
 
-    real b1, b2, w0, w1, w2, w3;
+    // Pull-down on EN, G1 and G2, i = pulldown_current tanh(V / pulldown_knee). The G pins' are
+    // released in power-down.
+    parameter real pulldown_current = 1.25e-6 from [0:inf);
+    parameter real pulldown_knee = 1.4 from (0:inf);
+
+    // power-down: supply current with EN low (A) and what is left on OUTP, OUTN and VMID (S)
+    parameter real off_current = 5e-9 from [0:inf);
+    parameter real off_conductance = 1e-12 from [0:inf);
+
+    // Wake-up. The bias starts bias_delay after EN rises and then settles as a first-order lag of
+    // bias_tau. The divider's tap charges from VSS with tap_tau and VMID follows it.
+    parameter real bias_delay = 3e-6 from (0:inf);
+    parameter real bias_tau = 0.1e-6 from (0:inf);
+    parameter real tap_tau = 4.4e-6 from (0:inf);
+
+    real enable, start, on, b1, b2, w0, w1, w2, w3;
     real gain, pole, gin, vos, white, flicker, k2, k3, d2, d3, share;
     real supply_first, supply_second, vmid_first, vmid_second;
     real target, error, lag, ibuffer, junction, iin, pin, path;
@@ -160,9 +175,26 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
     endfunction
 
     analog begin
-        // code weights, G1 the high bit
-        b1 = 0.5 * (1 + tanh((V(G1, VSS) - vlogic_threshold) / vlogic_width));
-        b2 = 0.5 * (1 + tanh((V(G2, VSS) - vlogic_threshold) / vlogic_width));
+        // enable and the pins' pull-downs
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - vlogic_threshold) / vlogic_width));
+        I(EN, VSS) <+ pulldown_current * tanh(V(EN, VSS) / pulldown_knee);
+        I(G1, VSS) <+ enable * pulldown_current * tanh(V(G1, VSS) / pulldown_knee);
+        I(G2, VSS) <+ enable * pulldown_current * tanh(V(G2, VSS) / pulldown_knee);
+
+        // Bias start-up: xdelay times the delay and xbias settles after it. Both empty within a
+        // thousandth of their time constants in power-down, as the bias's clamps do.
+        I(xdelay) <+ (V(xdelay) - enable) * (1 + 1000 * (1 - enable)) + bias_delay * ddt(V(xdelay));
+        start = 0.5 * (1 + tanh((V(xdelay) - (1 - exp(-1))) / 0.002));
+        I(xbias) <+ (V(xbias) - start) * (1 + 1000 * (1 - enable)) + bias_tau * ddt(V(xbias));
+        on = enable * V(xbias);
+
+        // Tap charge as a share of its level. With EN low the string is open and its lower half
+        // alone empties the tap, at half the rate.
+        I(xwake) <+ 0.5 * (1 + enable) * V(xwake) - enable + tap_tau * ddt(V(xwake));
+
+        // code weights, G1 the high bit, code 00 in power-down
+        b1 = enable * 0.5 * (1 + tanh((V(G1, VSS) - vlogic_threshold) / vlogic_width));
+        b2 = enable * 0.5 * (1 + tanh((V(G2, VSS) - vlogic_threshold) / vlogic_width));
         w0 = (1 - b1) * (1 - b2);
         w1 = (1 - b1) * b2;
         w2 = b1 * (1 - b2);
@@ -187,7 +219,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         // VMID target behind the tap filter
         I(xfilter) <+ V(xfilter) - V(VDD, VSS);
         I(xfilter) <+ ddt(V(xfilter)) / (`M_TWO_PI * tap_pole);
-        target = V(VSS) + vmid_ratio * (vmid_feedthrough * V(VDD, VSS) + (1 - vmid_feedthrough) * V(xfilter));
+        target = V(VSS) + V(xwake) * vmid_ratio * (vmid_feedthrough * V(VDD, VSS)
+                                                   + (1 - vmid_feedthrough) * V(xfilter));
 
         // buffer current, (1 + s/wp) / (rvmid (1 + s lag)) of the error
         error = target - V(VMID);
@@ -197,8 +230,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
 
         // Past its limits the buffer gives only what its output devices' resistance allows.
         ibuffer = clip(V(xbuffer), -vmid_sink, vmid_source, vmid_knee) + error / vmid_rlimit;
-        I(VDD, VMID) <+ softplus(ibuffer, 1e-6);
-        I(VMID, VSS) <+ softplus(-ibuffer, 1e-6);
+        I(VDD, VMID) <+ on * softplus(ibuffer, 1e-6);
+        I(VMID, VSS) <+ on * softplus(-ibuffer, 1e-6);
 
         // tap T4 about VMID, with the current that S4 lets into it
         junction = junction_current * (limexp((V(VSS) - V(VMID) - V(xtap)) / junction_slope) - 1);
@@ -207,8 +240,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         // Input current runs through the ladder to the stage's output, and so to the rails, and the
         // source returns it through VMID. The share of the tap current that leaves through IN is taken off.
         iin = gin * V(IN, VMID) - share * junction;
-        I(IN, VSS) <+ softplus(iin, 1e-6);
-        I(VDD, IN) <+ softplus(-iin, 1e-6);
+        I(IN, VSS) <+ on * softplus(iin, 1e-6);
+        I(VDD, IN) <+ on * softplus(-iin, 1e-6);
 
         // Current from VSS into the tap lowers the stage's drive, and current drawn from SUM raises it.
         pin = V(IN, VMID) + (1 - share - junction_channel) * junction / gin;
@@ -236,9 +269,9 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         path = supply_first * V(xsupply1) + supply_second * V(xsupply2)
                + vmid_first * V(xmid1) + vmid_second * V(xmid2);
 
-        // stage output about VMID, inverted, with its offset and distortion
-        u = -gain * V(xf);
-        rate = -gain * ddt(V(xf)) / (`M_TWO_PI * distortion_frequency);
+        // stage output about VMID, inverted, with its offset and distortion, its gain following the bias
+        u = -on * gain * V(xf);
+        rate = -on * gain * ddt(V(xf)) / (`M_TWO_PI * distortion_frequency);
         stage = vos + u + k2 * u * u + k3 * u * u * u + d2 * rate * rate + d3 * rate * rate * u;
 
         // OUTP clipped short of the rails, the paths divided by the inverter's mirror
@@ -259,12 +292,17 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2);
         // Output current comes from VDD and returns to VSS, so the load shows in the supply.
         ip = (vp - V(OUTP)) / rout;
         in_ = (vn - V(OUTN)) / rout;
-        I(VDD, OUTP) <+ softplus(ip, 1e-6);
-        I(OUTP, VSS) <+ softplus(-ip, 1e-6);
-        I(VDD, OUTN) <+ softplus(in_, 1e-6);
-        I(OUTN, VSS) <+ softplus(-in_, 1e-6);
+        I(VDD, OUTP) <+ on * softplus(ip, 1e-6);
+        I(OUTP, VSS) <+ on * softplus(-ip, 1e-6);
+        I(VDD, OUTN) <+ on * softplus(in_, 1e-6);
+        I(OUTN, VSS) <+ on * softplus(-in_, 1e-6);
 
-        // quiescent current
-        I(VDD, VSS) <+ iq;
+        // leakage left on the pins in power-down
+        I(OUTP, VSS) <+ off_conductance * V(OUTP, VSS);
+        I(OUTN, VSS) <+ off_conductance * V(OUTN, VSS);
+        I(VMID, VSS) <+ off_conductance * V(VMID, VSS);
+
+        // quiescent and off current
+        I(VDD, VSS) <+ on * iq + (1 - on) * off_current;
     end
 endmodule

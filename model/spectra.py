@@ -241,8 +241,8 @@ wrdata out.txt vdiff{extra}
 def model_deck(corner, code, stop, title, step=STEP, options=SPECTRA_OPTIONS):
     return (f"* {title}\n"
             f".include {corner.card}\n"
-            ".subckt rx_pga VDD VSS IN VMID OUTP OUTN G1 G2\n"
-            "ndut VDD VSS IN VMID OUTP OUTN G1 G2 rx_pga_fitted\n"
+            ".subckt rx_pga VDD VSS IN VMID OUTP OUTN G1 G2 EN\n"
+            "ndut VDD VSS IN VMID OUTP OUTN G1 G2 EN rx_pga_fitted\n"
             ".ends rx_pga\n"
             f".include {ROOT / 'benches' / 'harness.spice'}\n"
             f".param vdd={corner.vdd} vlogic={corner.vlogic} code={code}\n"

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -34,17 +35,19 @@ def osdi(tmp_path_factory):
     return folder
 
 
-def run(folder, g1, g2, control, source="dc 0 ac 1", card="", extra="", supply="3.3"):
+def run(folder, g1, g2, control, source="dc 0 ac 1", card="", extra="", supply="3.3", enable="3.3"):
     deck = f"""* model test
 {CARD}{card}
 {extra}
 vdd vdd 0 {supply}
 vg1 g1 0 {g1}
 vg2 g2 0 {g2}
+ven end 0 {enable}
+ren end en 1k
 vsrc src vmid {source}
 rsrc src in 100 noisy=0
 cvmid vmid 0 10p
-ndut vdd 0 in vmid outp outn g1 g2 pga
+ndut vdd 0 in vmid outp outn g1 g2 en pga
 cp outp 0 2p
 cn outn 0 2p
 .control
@@ -231,3 +234,73 @@ def test_source_current_returns_through_vmid(osdi):
     card = "+ vmid_source=50e-6 vmid_sink=1 vmid_knee=1e-6 vmid_rlimit=1e4\n"
     log = run(osdi, 0, 0, "op\necho \"vmid = $&v(vmid)\"", card=card, source="dc 1.0")
     assert value(log, "vmid") == pytest.approx(1.65 - (1.0 / 13.1e3 - 50e-6) * 1e4, abs=0.02)
+
+
+# power-down and wake-up
+
+POWER = "+ off_current=40e-9 bias_delay=3e-6 bias_tau=0.3e-6 tap_tau=2e-6 pulldown_current=1e-6\n"
+
+
+def test_off_current_with_en_low(osdi):
+    control = "op\nlet i = -i(vdd)\nlet g = -i(vg1)\necho \"idd = $&i\"\necho \"ig1 = $&g\""
+    log = run(osdi, 3.3, 0, control, card=POWER, enable="0")
+    assert value(log, "idd") == pytest.approx(40e-9, rel=0.03)
+    assert abs(value(log, "ig1")) < 1e-11
+
+
+def test_gain_collapses_with_en_low(osdi):
+    control = "ac lin 1 138k 138k\nlet g = mag((v(outp)-v(outn))/(v(src)-v(vmid)))\necho \"gain = $&g\""
+    on = value(run(osdi, 0, 0, control, card=POWER), "gain")
+    off = value(run(osdi, 0, 0, control, card=POWER, enable="0"), "gain")
+    assert on == pytest.approx(13e3 / 13.1e3, rel=0.01)
+    assert off < 1e-4 * on
+
+
+def test_outputs_and_vmid_let_go_with_en_low(osdi):
+    # 1 Mohm from each pin to a level of its own moves the pin only when the model lets go of it
+    extra = "rhold_m vmid hold_m 1meg\nvhold_m hold_m 0 1.0\nrhold_p outp hold_p 1meg\nvhold_p hold_p 0 0.5\n"
+    control = "op\necho \"vmid = $&v(vmid)\"\necho \"outp = $&v(outp)\""
+    on = run(osdi, 0, 0, control, card=POWER, extra=extra)
+    off = run(osdi, 0, 0, control, card=POWER, extra=extra, enable="0")
+    assert value(on, "vmid") == pytest.approx(1.65, abs=1e-3)
+    assert value(on, "outp") == pytest.approx(1.65, abs=1e-2)
+    assert value(off, "vmid") == pytest.approx(1.0, abs=1e-3)
+    assert value(off, "outp") == pytest.approx(0.5, abs=1e-3)
+
+
+def test_pulldowns_and_their_release(osdi):
+    control = "op\nlet e = -i(ven)\nlet g = -i(vg1)\necho \"ien = $&e\"\necho \"ig1 = $&g\""
+    on = run(osdi, 3.3, 0, control, card=POWER)
+    off = run(osdi, 3.3, 0, control, card=POWER, enable="0")
+    assert value(on, "ien") == pytest.approx(1e-6 * math.tanh(3.3 / 1.4), rel=0.01)
+    assert value(on, "ig1") == pytest.approx(1e-6 * math.tanh(3.3 / 1.4), rel=0.01)
+    assert abs(value(off, "ig1")) < 1e-11
+
+
+def wake_run(osdi, card, source):
+    run(osdi, 0, 0, "tran 10n 30u 0 10n\nlet d = v(outp)-v(outn)\nwrdata wake.txt v(vmid) d",
+        source=source, card=card, enable="pwl(0 0 1u 0 1.001u 3.3)")
+    data = np.loadtxt(osdi / "wake.txt")
+    return data[:, 0] - 1.0005e-6, data[:, 1], data[:, 3]
+
+
+def last_exit(time, signal, band):
+    outside = np.nonzero(np.abs(signal - signal[-1]) > band * abs(signal[-1]))[0]
+    return time[outside[-1] + 1]
+
+
+def test_vmid_wakes_with_its_tap(osdi):
+    # the tap from VSS: 1 % at tap_tau ln 100
+    for tau in (2e-6, 4e-6):
+        time, vmid, _ = wake_run(osdi, POWER.replace("tap_tau=2e-6", f"tap_tau={tau}"), "dc 0")
+        assert vmid[time < 0].max() < 0.01
+        assert last_exit(time, vmid, 0.01) == pytest.approx(tau * math.log(100), rel=0.03)
+
+
+def test_gain_wakes_after_the_bias(osdi):
+    # The stage's gain follows the bias, half of it at bias_delay + bias_tau ln 2.
+    time, _, output = wake_run(osdi, POWER, "dc 0.1")
+    assert abs(output[time < 0]).max() < 1e-3
+    assert output[-1] == pytest.approx(-0.1 * 13e3 / 13.1e3, rel=0.01)
+    half = time[np.argmax(np.abs(output) > 0.5 * abs(output[-1]))]
+    assert half == pytest.approx(3e-6 + 0.3e-6 * math.log(2), rel=0.02)

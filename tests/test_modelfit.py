@@ -486,3 +486,135 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+# power-down and wake-up
+
+WAKE_TIME = np.arange(0, 62e-6, 10e-9)
+
+
+def started(delay, tau, start=2e-6, level=10e-6):
+    # first-order start after a dead time
+    late = np.clip(WAKE_TIME - start - delay, 0, None)
+    return level * (1 - np.exp(-late / tau))
+
+
+def charged(tau, start=2e-6, level=1.65, initial=0.0):
+    late = np.clip(WAKE_TIME - start, 0, None)
+    return level + (initial - level) * np.exp(-late / tau)
+
+
+def test_crossing_time_interpolated():
+    time = np.linspace(0, 1e-6, 11)
+    assert modelfit.crossing_time(time, time * 3e6, 1.65) == pytest.approx(0.55e-6)
+
+
+def test_crossing_time_refuses_a_waveform_that_never_crosses():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(modelfit.FitError):
+        modelfit.crossing_time(time, np.zeros_like(time), 1.65)
+    with pytest.raises(modelfit.FitError):
+        modelfit.crossing_time(time, np.full_like(time, 3.3), 1.65)
+
+
+def test_settle_time_of_a_known_exponential():
+    settle = modelfit.settle_time(WAKE_TIME, charged(4.4e-6), 1.65, 0.0165, 2e-6)
+    assert settle == pytest.approx(4.4e-6 * math.log(100), rel=0.002)
+    settle = modelfit.settle_time(WAKE_TIME, charged(2.2e-6, initial=3.3), 1.65, 0.0165, 2e-6)
+    assert settle == pytest.approx(2.2e-6 * math.log(100), rel=0.002)
+
+
+def test_settle_time_refuses_a_record_that_ends_outside():
+    with pytest.raises(modelfit.FitError):
+        modelfit.settle_time(WAKE_TIME, charged(20e-6), 1.65, 0.0165, 2e-6)
+    wave = charged(4.4e-6)
+    wave[3000] = float("nan")
+    with pytest.raises(modelfit.FitError):
+        modelfit.settle_time(WAKE_TIME, wave, 1.65, 0.0165, 2e-6)
+
+
+def test_start_delay_and_time_constant_recovered():
+    for delay, tau in ((3.4e-6, 0.15e-6), (6.8e-6, 0.3e-6)):
+        fitted = modelfit.fit_start(WAKE_TIME, started(delay, tau), 2e-6)
+        assert fitted == (pytest.approx(delay, rel=0.01), pytest.approx(tau, rel=0.05))
+
+
+def test_start_refuses_a_bias_that_never_starts_or_reads_reversed():
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_start(WAKE_TIME, np.full_like(WAKE_TIME, 1e-12), 2e-6)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_start(WAKE_TIME, -started(3.4e-6, 0.15e-6), 2e-6)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_start(WAKE_TIME, started(0.1e-6, 0.15e-6, start=0.0), 2e-6)
+
+
+def test_charge_time_constant_recovered():
+    assert modelfit.fit_charge(WAKE_TIME, charged(4.4e-6), 2e-6) == pytest.approx(4.4e-6, rel=0.005)
+    assert modelfit.fit_charge(WAKE_TIME, charged(2.2e-6, initial=0.3), 2e-6) == pytest.approx(2.2e-6, rel=0.005)
+
+
+def test_charge_refuses_a_falling_or_unsettled_record():
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_charge(WAKE_TIME, charged(4.4e-6, level=0.0, initial=1.65), 2e-6)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_charge(WAKE_TIME, charged(30e-6), 2e-6)
+
+
+def waking_tone(delay, tau, frequency=138e3, start=2e-6, amplitude=0.5):
+    envelope = started(delay, tau, start, 1.0)
+    return amplitude * envelope * np.sin(2 * math.pi * frequency * WAKE_TIME + 0.4)
+
+
+def test_tone_settles_within_its_gain_share():
+    # A slow envelope at 1.104 MHz settles at delay + tau ln(1/share), the 0.1 dB share.
+    expected = 3.4e-6 + 1e-6 * math.log(1 / modelfit.GAIN_SHARE)
+    settle, amplitude = modelfit.tone_settle(WAKE_TIME, waking_tone(3.4e-6, 1e-6, 1.104e6), 1.104e6, 2e-6)
+    assert amplitude == pytest.approx(0.5, rel=1e-3)
+    assert settle == pytest.approx(expected, rel=0.03)
+    slow, _ = modelfit.tone_settle(WAKE_TIME, waking_tone(3.4e-6, 2e-6, 1.104e6), 1.104e6, 2e-6)
+    assert slow == pytest.approx(3.4e-6 + 2e-6 * math.log(1 / modelfit.GAIN_SHARE), rel=0.03)
+
+
+def test_tone_settle_is_not_early_by_part_of_a_period():
+    # At 138 kHz the error's own peaks come 3.6 us apart, and the envelope must not end at one of them.
+    expected = 3.4e-6 + 1e-6 * math.log(1 / modelfit.GAIN_SHARE)
+    settle, _ = modelfit.tone_settle(WAKE_TIME, waking_tone(3.4e-6, 1e-6), 138e3, 2e-6)
+    assert expected - 0.2e-6 < settle < expected + 1.5e-6
+
+
+def test_tone_settle_refuses_a_short_record():
+    with pytest.raises(modelfit.FitError):
+        modelfit.tone_settle(WAKE_TIME[:1000], waking_tone(3.4e-6, 1e-6)[:1000], 138e3, 2e-6)
+
+
+def test_wake_takes_the_later_of_vmid_and_gain_either_way():
+    enable = np.where(WAKE_TIME >= 2e-6, 3.3, 0.0)
+    fast_vmid = charged(1e-6)
+    slow_vmid = charged(4.4e-6)
+    fast_gain = waking_tone(0.5e-6, 0.1e-6)
+    slow_gain = waking_tone(8e-6, 1e-6)
+    first = modelfit.model_wake(WAKE_TIME, enable, slow_vmid, fast_gain, 138e3)
+    assert first["later"] == "VMID"
+    assert first["wake"] == pytest.approx(4.4e-6 * math.log(100), rel=0.01)
+    assert first["gain"] < 3e-6
+    second = modelfit.model_wake(WAKE_TIME, enable, fast_vmid, slow_gain, 138e3)
+    assert second["later"] == "gain"
+    assert second["wake"] == second["gain"] > 8e-6
+    assert second["VMID"] == pytest.approx(1e-6 * math.log(100), rel=0.01)
+
+
+def test_wake_refuses_an_en_that_never_rises():
+    with pytest.raises(modelfit.FitError):
+        modelfit.model_wake(WAKE_TIME, np.zeros_like(WAKE_TIME), charged(4.4e-6), waking_tone(1e-6, 0.1e-6), 138e3)
+
+
+def test_pulldown_scale_from_one_point():
+    assert modelfit.pulldown_current(1.24e-6, 3.3, 1.4) == pytest.approx(1.24e-6 / math.tanh(3.3 / 1.4))
+    assert modelfit.pulldown_current(0.43e-6, 0.5, 1.4) == pytest.approx(1.25e-6, rel=0.02)
+
+
+def test_pulldown_refuses_a_reversed_or_missing_reading():
+    with pytest.raises(modelfit.FitError):
+        modelfit.pulldown_current(-1.24e-6, 3.3, 1.4)
+    with pytest.raises(modelfit.FitError):
+        modelfit.pulldown_current(float("nan"), 3.3, 1.4)

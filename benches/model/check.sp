@@ -8,10 +8,12 @@ vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 rg1 g1d g1 1k
 rg2 g2d g2 1k
+ven end 0 dc {vlogic}
+ren end en 1k
 vsrc src vmid dc 0 ac 1 sin(0 {amplitude} {tone})
 rsrc src in 100
 cvmid vmid 0 10p
-ndut vdd 0 in vmid outp outn g1 g2 rx_pga_fitted
+ndut vdd 0 in vmid outp outn g1 g2 en rx_pga_fitted
 
 * receive filter input on each output
 vmidb midb 0 {vdd/2}
