@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, read_columns, thd_db, tone_fit  # noqa: E402
 from modelfit import (BAND_HZ, DISTORTION_HZ, FitError, agreement, bisect_crossing,  # noqa: E402
-                      compose_inverter, compose_step, crossing_time, fit_charge, fit_current_limit,
+                      compose_inverter, compose_step, crossing_time, first_order_tau, fit_current_limit,
                       fit_junction, fit_channel, fit_output_impedance, fit_path, fit_start, fit_swing,
                       fit_tap_filter, tap_current, model_card, model_gain_db, model_wake, path_response,
                       polynomial_terms, pulldown_current, read_complex, read_vectors, settle_time,
@@ -194,18 +194,25 @@ def simulate_wake(fields, folder):
     off = printed(log, "pga_off_ua", run)
     if not off > 0:
         raise BenchError(f"{run}: off current of {off:g} uA, so the meter on VSS reads no current into the IP")
-    time, (enable, tap, bias, vmid) = read_vectors(run / "wake.txt", 4)
+    time, (enable, _, bias, vmid) = read_vectors(run / "wake.txt", 4)
     rise = crossing_time(time, enable, 0.5 * enable[-1])
     delay, tau = fit_start(time, bias, rise)
     final = float(vmid[-1])
+    vmid_settle = settle_time(time, vmid, final, 0.01 * final, rise)
+    bias_settle = settle_time(time, bias, float(bias[-1]), 0.01 * abs(float(bias[-1])), rise)
+
+    # The tap is precharged and then held by the string, so no single exponential fits its
+    # charge. The model's tap and bias get the first-order time constants that enter 1 % of
+    # their final values when the circuit's do.
     return {
-        "parameters": {"off_current": off * 1e-6, "bias_delay": delay, "bias_tau": tau,
-                       "tap_tau": fit_charge(time, tap, rise),
+        "parameters": {"off_current": off * 1e-6, "bias_delay": delay,
+                       "bias_tau": max(tau, first_order_tau(max(bias_settle - delay, 0.0))),
+                       "tap_tau": max(first_order_tau(vmid_settle), 1e-9),
                        "pulldown_current": pulldown_current(printed(log, "en_pulldown", run),
                                                             printed(log, "en_pin", run), PULLDOWN_KNEE),
                        "pulldown_knee": PULLDOWN_KNEE},
         "off_ua": off,
-        "vmid_us": settle_time(time, vmid, final, 0.01 * final, rise) * 1e6,
+        "vmid_us": vmid_settle * 1e6,
     }
 
 

@@ -524,21 +524,11 @@ def fit_start(time, current, start):
     return float(max(delay, 1e-9)), float(tau)
 
 
-def fit_charge(time, voltage, start):
-    # time constant of a rise towards its final level, from ln(1 - share) between 10 % and 90 % of the swing
-    time, voltage = _waveform(time, voltage)
-    final, initial = _settled_level(time, voltage, start)
-    swing = final - initial
-    if not swing > 0:
-        raise FitError(f"the voltage does not rise after the start (swing {swing:g} V)")
-    share = (voltage - initial) / swing
-    keep = (time >= start) & (share >= 0.1) & (share <= 0.9)
-    if np.count_nonzero(keep) < 5:
-        raise FitError("charge fit needs at least five points between 10 % and 90 % of the swing")
-    slope, _ = np.polyfit(time[keep] - start, np.log(1 - share[keep]), 1)
-    if not slope < 0:
-        raise FitError("the voltage does not approach its final level")
-    return float(-1 / slope)
+def first_order_tau(settle, band=0.01):
+    # time constant of the first-order rise that enters a band of its final level at settle
+    if not settle >= 0 or not 0 < band < 1:
+        raise FitError(f"no first-order rise settles at {settle:g} s into a band of {band:g}")
+    return settle / math.log(1 / band)
 
 
 def tone_settle(time, signal, frequency, start, share=GAIN_SHARE, periods=2):

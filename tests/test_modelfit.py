@@ -548,16 +548,19 @@ def test_start_refuses_a_bias_that_never_starts_or_reads_reversed():
         modelfit.fit_start(WAKE_TIME, started(0.1e-6, 0.15e-6, start=0.0), 2e-6)
 
 
-def test_charge_time_constant_recovered():
-    assert modelfit.fit_charge(WAKE_TIME, charged(4.4e-6), 2e-6) == pytest.approx(4.4e-6, rel=0.005)
-    assert modelfit.fit_charge(WAKE_TIME, charged(2.2e-6, initial=0.3), 2e-6) == pytest.approx(2.2e-6, rel=0.005)
+def test_first_order_tau_from_its_settling_time():
+    assert modelfit.first_order_tau(4.6052e-6) == pytest.approx(1e-6, rel=1e-4)
+    assert modelfit.first_order_tau(2 * 4.6052e-6) == pytest.approx(2e-6, rel=1e-4)
+    assert modelfit.first_order_tau(2.3026e-6, band=0.1) == pytest.approx(1e-6, rel=1e-4)
 
 
-def test_charge_refuses_a_falling_or_unsettled_record():
+def test_first_order_tau_refuses_a_negative_time_or_a_bad_band():
     with pytest.raises(modelfit.FitError):
-        modelfit.fit_charge(WAKE_TIME, charged(4.4e-6, level=0.0, initial=1.65), 2e-6)
+        modelfit.first_order_tau(-1e-6)
     with pytest.raises(modelfit.FitError):
-        modelfit.fit_charge(WAKE_TIME, charged(30e-6), 2e-6)
+        modelfit.first_order_tau(1e-6, band=0)
+    with pytest.raises(modelfit.FitError):
+        modelfit.first_order_tau(float("nan"))
 
 
 def waking_tone(delay, tau, frequency=138e3, start=2e-6, amplitude=0.5):
