@@ -38,9 +38,9 @@ CIRCUIT_STEPS = 6
 CIRCUIT_BRACKET = (0.75, 1.25)
 OVERLOAD_DB = -40.0
 
-# EN rises at a fixed time, and the blocks get 60 us to wake
+# EN rises at a fixed time, and the blocks get 30 us to wake
 EN_RISE = 2e-6
-WAKE_SPAN = 60e-6
+WAKE_SPAN = 30e-6
 WAKE_CODE = 0
 WAKE_HZ = 138e3
 PULLDOWN_KNEE = 1.4
@@ -185,7 +185,7 @@ def simulate_supply(fields, folder):
 
 def wake_fields(stop):
     return {"HALF": f"{EN_RISE / 2:.6g}", "RISE": f"{EN_RISE:.6g}", "EDGE": f"{EN_RISE + 1e-9:.9g}",
-            "STOP": f"{stop:.6g}"}
+            "STOP": f"{stop:.6g}", "READ": f"{stop - 0.5e-6:.6g}"}
 
 
 def simulate_wake(fields, folder):

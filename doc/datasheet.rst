@@ -79,6 +79,9 @@ Pins
    * - G2
      - digital input
      - low bit of the gain code, 3.3 V CMOS
+   * - EN
+     - digital input
+     - enable, 3.3 V CMOS, high to run
 
 Gain codes
 ----------
@@ -132,10 +135,10 @@ Operation
 ---------
 
 Supply and start-up
-   Connect VDD and VSS to a 3.0 to 3.6 V supply. The IP has no enable input
-   and draws its idle power whenever VDD is present. The bias starts by
-   itself. Its start-up circuit lifts the beta multiplier out of its
-   zero-current state while VDD ramps. The start-up line of the table gives
+   Connect VDD and VSS to a 3.0 to 3.6 V supply and drive EN high to run.
+   The bias starts by itself. Its start-up circuit lifts the beta multiplier
+   out of its zero-current state while VDD ramps with EN high, and also when
+   EN rises with VDD already up. The start-up line of the table gives
    the time from VDD crossing 3.0 V on a 10 us ramp until the core's bias
    current stays within 1% of its final value. No line of the table covers
    the signal path during the ramp itself.
@@ -201,13 +204,70 @@ Outputs
 Gain switching
    G1 and G2 come from a 3.3 V CMOS domain of their own. The corners cross
    its level against VDD (3.6 V logic with VDD at 3.0 V, and 3.0 V logic
-   with VDD at 3.6 V). The inputs switch at about 1.2 to 1.3 V and have no
-   pull resistor, so you must drive them at all times. You can change the
+   with VDD at 3.6 V). The inputs switch at about 1.2 to 1.3 V. Each has a
+   weak pull-down inside, so undriven pins select the 0 dB step (see
+   Power-down and undriven pins). You can change the
    code while a signal is present. Each switch gate is driven by a NAND and
    a driver that close a switch fast and open one slowly, so the new switch
    closes before the old one opens and the summing node is never left
    floating. The transient gain error line steps through the four codes in
    one run and measures each code's gain from 20 us after its change.
+
+Power-down and undriven pins
+   Drive EN low to turn the IP off. Every current then stops: the bias holds
+   its beta multiplier and start-up off and turns off every amplifier's
+   mirrors, the VMID divider's string is opened, and the decoder reads code
+   00 whatever G1 and G2 do. In power-down the pins behave as follows.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 84
+
+      * - Pin
+        - With EN low
+      * - OUTP, OUTN
+        - high impedance, left at the level of their loads (the receive
+          filter's mid-supply)
+      * - VMID
+        - high impedance. Pin and board capacitance hold it, and the source
+          and the output loads move it slowly. With 10 pF it drifted from
+          1.65 V to about 2.0 V in 5 us at tt.
+      * - IN
+        - high impedance through the ladder to OUTP
+      * - G1, G2
+        - pull-downs released, no current drawn at any level
+      * - EN
+        - pull-down on, drawing no current while EN is low
+
+   EN, G1 and G2 each have a pull-down of one long NMOS (0.3/80 um). It
+   sinks at least 0.43 uA at 0.5 V and at most 1.24 uA from a pin held at
+   vlogic over the corners, as sizing/pulldown_sizing.py computes, so a pin
+   that nothing drives falls below 0.5 V against 100 nA of leakage. An
+   undriven EN keeps the IP off, and undriven G pins with EN high select the
+   0 dB step, the least gain and the safest on a loud line. The G pins'
+   pull-downs are released in power-down, where the code has no meaning, so
+   logic that holds G1 and G2 high while EN is low draws nothing from them.
+
+   The off-current line of the table is all the current into VSS, taken
+   after EN has fallen in the middle of a full-scale tone on the 30 dB step,
+   with G1 and G2 held at vlogic and the tone still applied. The open-pin
+   lines charge each undriven pin to vlogic, let it go and feed it 100 nA
+   from vlogic through a 2 pF pad.
+
+Wake-up
+   When EN rises, the start-up capacitor kicks the bias, which settles
+   within 1% in 0.3 to 0.5 us. For about 0.4 us a low-resistance divider
+   precharges VMID's tap filter, so VMID settles within 1% in 1.2 to 3.8 us
+   with 10 pF on the pin over the corners, and in 2.1 us at tt with 1 nF
+   (the wake-up plot's run). The wake-up line
+   of the table is the latest of three times after EN's rise: the bias
+   within 1% of its final current, VMID within 1% of its final level, and
+   the gain at 138 kHz within 0.1 dB of its final value. The gain is read
+   over one period of the tone ending at each instant, so this time cannot
+   be less than one period (7.25 us), and the line reads 7.3 to 7.5 us. The
+   same bench changes the code from 11 to 00 2 ns after EN rises, and turns
+   EN off in the middle of the tone and on again. Both wake-ups give the
+   same time and a final gain within 0.0001 dB of each other.
 
 Electrical characteristics
 --------------------------
@@ -310,6 +370,11 @@ names except the layout, which is drawn from build/gds/pga_core.gds.
 
    Start-up of the bias on a supply ramp.
 
+.. figure:: wake.png
+
+   Wake-up from EN at tt with 10 pF and with 1 nF on VMID, supply up, the
+   code changing from 11 to 00 as EN rises, extracted core.
+
 .. figure:: pga_core_layout.png
 
    Layout of pga_core.
@@ -334,7 +399,12 @@ VMID is a buffer with its output impedance and current limits behind the
 divider's tap filter, and each step has a path from VDD and one from VMID
 to the output, so supply ripple reaches the model's output as it does the
 transistors'. The quiescent current is drawn from VDD, and so is the output
-current. The code is read from G1 and G2 with smooth functions. Like the
+current. The code is read from G1 and G2 with smooth functions, and EN the
+same way. With EN low the model draws its fitted off current, its outputs
+and VMID let go, and the G pins' pull-downs are released. After EN rises
+the bias comes on after a dead time with a time constant, and VMID follows
+its tap with a time constant, each fitted so that it enters 1% of its
+final value when the circuit's does. Like the
 circuit, the model inverts: OUTP minus OUTN is in antiphase with the source.
 
 The model bench (model in signoff/pga.toml) simulates the blocks apart at
@@ -351,7 +421,7 @@ bisection in a few transients, and prints which limit sets the model's
 level (the S4 junction at every corner). The model lines of the table come
 from this bench. To use the fitted model,
 load build/rx_pga.osdi in ngspice and instance it as
-``ndut VDD VSS IN VMID OUTP OUTN G1 G2 rx_pga_fitted`` with the card
+``ndut VDD VSS IN VMID OUTP OUTN G1 G2 EN rx_pga_fitted`` with the card
 included. The model does not replace the transistors for any other line of
 the table. ``make spectra`` runs the long multitone records on it, and
 doc/results.rst gives their figures.

@@ -9,9 +9,7 @@ and a review of the plan for the drawn core and the model added findings 10
 to 14. Findings 15 and 16 were met while the model was built. A review of
 the whole design with the core extracted added findings 17 to 23, each case
 run again on the circuit before it was accepted, and a review of the plan for
-the VMID pin and the power-down added findings 24 to 28. Findings 21, 26 and
-27 concern the power-down and the undriven pins, which are not built yet and
-stand on signoff/pending.
+the VMID pin and the power-down added findings 24 to 28.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +223,26 @@ stand on signoff/pending.
        OUTP. The model bench fits each from block runs at the corner.
      - Row model_overload at every corner, and the model bench's printed
        supply rejection beside the transistors'.
+   * - 21
+     - The IP drew its 9 mW whenever VDD was present, and while the logic
+       domain that drives G1 and G2 is off the code was undefined and the
+       input stages could sit at their trip point.
+     - moderate
+     - Pin EN, read by the decoder's input stage like G1 and G2, makes the
+       power-down lines PD and PDB. With EN low the bias holds its beta
+       multiplier and start-up off and pulls every amplifier's reference
+       line to VDD, each op-amp clamps its first-stage output to VSS so
+       OUTP and OUTN are left to their loads, the VMID string opens and the
+       buffer's output devices and floating control are clamped off, and
+       the decoder reads code 00. Weak pull-downs (0.3/80 um NMOS, 0.43 to
+       1.24 uA over the corners) hold EN, G1 and G2, and the G pull-downs
+       are released in power-down. The start-up is kicked from PDB, so it
+       fires on EN's rise with the supply up, and the VMID tap is
+       precharged for about 0.4 us after EN rises.
+     - Rows off_current, wake, open_pins, open_pins_level, en_open and
+       en_open_level at every corner, and the planted faults
+       en_pulldown_missing (caught by en_open) and bias_clamp_polarity
+       (caught by wake).
    * - 22
      - layout/pga_core.py centred each ladder section by unit count. The
        30 dB step's input section is the one unit r1 in series with four
@@ -267,6 +285,31 @@ stand on signoff/pending.
        output devices referenced to their own rails, and GBW at least
        40 MHz at ss_cold (48 MHz measured, the op-amp unchanged).
      - Rows psrr_138k and psrr_1m, and the printed ratio.
+   * - 26
+     - Every bench runs with rshunt = 1e12, which holds an undriven node at
+       0 V from the operating point on, so open-pin rows pass with every
+       pull-down missing.
+     - serious
+     - benches/open_pins.sp charges each undriven pin to vlogic through its
+       driver, lets go at 2 us, and feeds the pin 100 nA from vlogic with a
+       2 pF pad on it. The pin must fall below 0.5 V, and then the gain is
+       within 0.5 dB of 0 dB (G1 and G2 undriven) or the current into VSS
+       meets the off-current limit (EN undriven).
+     - Rows open_pins, open_pins_level, en_open and en_open_level, and the
+       fault en_pulldown_missing, which reads about 2.3 mA into VSS at tt.
+   * - 27
+     - With EN low the logic may hold G1 and G2 high, and the pull-downs
+       then draw up to 4 uA into VSS, which a VDD reading misses. Unpowered
+       stages leave nodes floating into powered gates, and a run that starts
+       with EN low never sees where EN's fall during a tone leaves them.
+     - serious
+     - The G pull-downs are released and the G input stages cut in
+       power-down, every gate that a clamp holds is clamped on both sides
+       (the first cut left the VMID buffer's floating control half on,
+       0.4 uA between its two clamps), and benches/off_current.sp meters all
+       current into VSS over the last four periods of a full-scale tone on
+       the 30 dB step after EN has fallen in its middle.
+     - Row off_current at every corner.
    * - 28
      - On the 0 dB step the tap T4 swings 0.91 times the source about
        VMID, so switch S4's junction conducts near 4.8 Vpp differential.

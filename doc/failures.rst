@@ -172,3 +172,46 @@ Distortion fitted at one frequency
    rises from -100 dBc at 200 kHz to -69 dBc at 1.104 MHz. The stage and the
    inverter are now also run at 1.104 MHz, and the model carries a second
    pair of terms on the rate of change of its output, which grows as f^2.
+
+Power-down and wake-up
+----------------------
+
+Start-up kick cancelled by the pull-up's gate
+   With the start-up's weak pull-up gated off by PD, PD's fall coupled
+   through the pull-up's 135 um2 gate as strongly as PDB's rise coupled
+   through the 0.3 pF kick capacitor, so kick reached only 0.44 V on EN's
+   rise and the bias waited about 4 us for the pull-up's 70 nA. The pull-up
+   keeps its gate on VSS and runs in power-down too, where a weak clamp holds
+   kick low against it (66 nA of the off current). The bias now settles
+   within 0.3 to 0.5 us of EN's rise.
+
+Floating node under a switched pull-up
+   A switch in the pull-up's source left a node between two devices that
+   were both off at EN's rise. The 450 um channel drove it to -19 V in the
+   transient, and the time step collapsed on the decoder's EN stage. The
+   switch was removed (see above).
+
+VMID waited on the tap filter
+   After EN's rise the tap charges from 0 V through the string, whose 1%
+   settling took 19 to 20 us at tt, at the wake-up limit. For about 0.4 us
+   after EN rises a divider of two 16 kohm units, switched at both ends,
+   now holds the tap at half the supply. VMID then settles within 1.2 to
+   3.8 us.
+
+Precharge switches opened one after the other
+   The bottom switch of the precharge divider was driven straight from the
+   slow fall of the one-shot's NOR, so it opened long after the top one and
+   pulled the tap 77 mV low. Both switches are now driven through inverters
+   and open on one edge.
+
+Operating point lost through the precharge delay
+   With 300 kohm in the one-shot's delay, ngspice's operating point failed
+   its gmin and source stepping in the gain, function, decoder and offset
+   benches and fell back to a transient one. With 104 kohm and 5 pF (the
+   same 0.52 us) every bench converges again.
+
+Floating control half on in power-down
+   With the VMID buffer's output gates clamped to their rails, the floating
+   class-AB control between them still had its own gates floating, and
+   0.4 uA ran from one clamp to the other. Its gates are now clamped too,
+   and the off current fell from 0.53 uA to 0.07 uA at tt.

@@ -381,6 +381,36 @@ def plot_startup(path):
     save(figure, path, footer(figure, command, netlist, corner_list(runs)))
 
 
+def plot_wake(path):
+    command, runs, netlist = sweep("wake", "wake.txt", ["tt"], [("cpin", [10e-12, 1e-9])])
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=100)
+    for index, ((corner, cpin), data) in enumerate(sorted(runs.items(), key=lambda item: item[0][1])):
+        time, (enable, bias, vmid, output, source) = read_vectors(data, 5)
+        first = measure.wake_times(time, enable, bias, vmid, output, source, 138e3, 0.5)[0]
+        if first["reasons"]:
+            raise PlotError(f"{corner} with {cpin * 1e12:g} pF on VMID: {'; '.join(first['reasons'])}")
+        print(f"plots: wake-up {corner}, {cpin * 1e12:g} pF on VMID: bias {first['bias'] * 1e6:.2f} us, "
+              f"VMID {first['vmid'] * 1e6:.2f} us, gain {first['gain'] * 1e6:.2f} us", flush=True)
+        shown = time <= first["rise"] + 20e-6
+        since = (time[shown] - first["rise"]) * 1e6
+        colour = f"C{index}"
+        label = f"{cpin * 1e12:g} pF on VMID, VMID within 1 % at {first['vmid'] * 1e6:.2f} us"
+        axes[0].plot(since, bias[shown] * 1e6, color=colour, linewidth=1,
+                     label=f"{cpin * 1e12:g} pF, within 1 % at {first['bias'] * 1e6:.2f} us")
+        axes[1].plot(since, vmid[shown], color=colour, linewidth=1, label=label)
+        axes[2].plot(since, output[shown], color=colour, linewidth=0.8,
+                     label=f"{cpin * 1e12:g} pF, gain within 0.1 dB at {first['gain'] * 1e6:.2f} us")
+    axes[0].set_ylabel("core bias (uA)")
+    axes[1].set_ylabel("VMID (V)")
+    axes[2].set_ylabel("OUTP - OUTN (V)")
+    axes[2].set_xlabel("time after EN rises (us)")
+    for axis in axes:
+        axis.legend(fontsize=6.5, loc="lower right")
+        axis.grid(True, linewidth=0.3)
+    axes[2].set_xlim(-2, 20)
+    axes[0].set_title(f"Wake-up from EN, supply up, code 11 to 00 as EN rises, {netlist}", fontsize=9)
+    save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
 def value_at(frequency, values, target):
     # take a figure at a point of the sweep itself, never between points
     nearest = int(np.argmin(np.abs(frequency / target - 1)))
@@ -495,6 +525,7 @@ PLOTS = {
     "thd": lambda: plot_thd(ROOT / "doc/thd_frequency.png"),
     "supply": lambda: plot_supply(ROOT / "doc/psrr.png"),
     "vmid": lambda: plot_vmid(ROOT / "doc/vmid_impedance.png"),
+    "wake": lambda: plot_wake(ROOT / "doc/wake.png"),
 }
 
 

@@ -221,3 +221,120 @@ def test_loop_file_round_trip(tmp_path, capsys):
     printed = capsys.readouterr().out
     value = float(printed.split("pm_deg = ")[1].split()[0])
     assert value == pytest.approx(reference_margin(1e4, 1e3, 60e6), abs=0.3)
+
+
+# wake-up from EN
+
+WAKE_STEP = 5e-9
+WAKE_HZ = 138e3
+
+
+def wake_record(rises=(5e-6,), falls=(), stop=60e-6, bias_tau=0.1e-6, vmid_tau=0.5e-6,
+                gain_tau=0.2e-6, bias_final=10e-6, vmid_final=1.65, amplitude=0.5):
+    # EN as a share of vlogic, the bias, VMID and a tone whose envelope rises after each rise
+    time = np.arange(0, stop, WAKE_STEP)
+    enable = np.zeros_like(time)
+    bias, vmid, envelope = np.zeros_like(time), np.full_like(time, 2.0), np.zeros_like(time)
+    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    for index, (edge, level) in enumerate(edges):
+        later = time >= edge
+        enable[later] = level
+        if level:
+            since = time[later] - edge
+            bias[later] = bias_final * (1 - np.exp(-since / bias_tau))
+            vmid[later] = vmid_final + (2.0 - vmid_final) * np.exp(-since / vmid_tau)
+            envelope[later] = 1 - np.exp(-since / gain_tau)
+        else:
+            bias[later] = 0
+            envelope[later] = 0
+    source = amplitude * np.sin(2 * math.pi * WAKE_HZ * time)
+    output = -2 * amplitude * envelope * np.sin(2 * math.pi * WAKE_HZ * time)
+    return time, enable, bias, vmid, output, source
+
+
+def test_envelope_of_a_steady_tone():
+    time = np.arange(0, 30e-6, WAKE_STEP)
+    signal = 0.3 + 0.5 * np.sin(2 * math.pi * WAKE_HZ * time + 0.7)
+    _, amplitude = measure.envelope(time, signal, WAKE_HZ)
+    assert np.allclose(amplitude, 0.5, rtol=2e-3)
+
+
+def test_envelope_refuses_uneven_steps_and_short_runs():
+    time = np.concatenate([np.arange(0, 10e-6, 5e-9), np.arange(10e-6, 20e-6, 7e-9)])
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time, np.sin(time), WAKE_HZ)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(np.arange(0, 3e-6, WAKE_STEP), np.zeros(600), WAKE_HZ)
+
+
+def test_wake_parts_known_answers():
+    # bias enters 1 % at tau ln 100, VMID (0.35 V away from 1.65 V) at tau ln(35),
+    # and the gain is read over the period ending at each instant
+    entry = measure.wake_times(*wake_record(), WAKE_HZ, 0.5)[0]
+    assert entry["bias"] == pytest.approx(0.1e-6 * math.log(100), rel=0.03)
+    assert entry["vmid"] == pytest.approx(0.5e-6 * math.log(0.35 / 0.0165), rel=0.03)
+    period = 1 / WAKE_HZ
+    assert period < entry["gain"] < period + 1.5e-6
+    assert entry["wake"] == pytest.approx(entry["gain"])
+    assert entry["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_wake_catches_a_vmid_twice_as_slow():
+    fast = measure.wake_times(*wake_record(vmid_tau=2e-6), WAKE_HZ, 0.5)[0]
+    slow = measure.wake_times(*wake_record(vmid_tau=4e-6), WAKE_HZ, 0.5)[0]
+    assert slow["vmid"] == pytest.approx(2 * fast["vmid"], rel=0.03)
+    assert slow["wake"] == pytest.approx(slow["vmid"])
+
+
+def test_wake_takes_each_rise_in_both_orders():
+    slow_first = wake_record(rises=(5e-6,), vmid_tau=3e-6)
+    entries = measure.wake_times(*slow_first, WAKE_HZ, 0.5)
+    assert len(entries) == 1
+    time, enable, bias, vmid, output, source = wake_record(rises=(5e-6, 70e-6), falls=(40e-6,), stop=110e-6)
+    entries = measure.wake_times(time, enable, bias, vmid, output, source, WAKE_HZ, 0.5)
+    assert [round(entry["rise"] * 1e6, 2) for entry in entries] == [5.0, 70.0]
+    assert entries[0]["length"] == pytest.approx(35e-6, rel=1e-3)
+
+
+def test_wake_main_reports_the_slower_rise(tmp_path, capsys):
+    # the second rise has the slower VMID in one record and the first in the other
+    for first_tau, second_tau in ((1e-6, 3e-6), (3e-6, 1e-6)):
+        time, enable, bias, vmid, output, source = wake_record(rises=(5e-6, 60e-6), falls=(40e-6,), stop=100e-6,
+                                                               vmid_tau=first_tau)
+        _, _, _, vmid_second, _, _ = wake_record(rises=(5e-6, 60e-6), falls=(40e-6,), stop=100e-6,
+                                                 vmid_tau=second_tau)
+        vmid = np.where(time >= 60e-6, vmid_second, vmid)
+        columns = [time, enable, time, bias, time, vmid, time, output, time, source]
+        np.savetxt(tmp_path / "wake.txt", np.column_stack(columns))
+        assert measure.main(["wake", "--dir", str(tmp_path)]) == 0
+        printed = capsys.readouterr().out
+        wake = float(printed.split("wake_us = ")[1].split()[0])
+        assert wake == pytest.approx(3 * math.log(0.35 / 0.0165), rel=0.03)
+
+
+def test_wake_dead_bias_gives_a_failing_figure():
+    time, enable, bias, vmid, output, source = wake_record(bias_final=0.2e-6)
+    entry = measure.wake_times(time, enable, bias, vmid, output, source, WAKE_HZ, 0.5)[0]
+    assert entry["reasons"]
+    assert entry["wake"] == pytest.approx(55e-6, rel=1e-3)
+
+
+def test_wake_reversed_bias_meter_fails():
+    time, enable, bias, vmid, output, source = wake_record()
+    entry = measure.wake_times(time, enable, -bias, vmid, output, source, WAKE_HZ, 0.5)[0]
+    assert entry["reasons"] and entry["wake"] == pytest.approx(55e-6, rel=1e-3)
+
+
+def test_wake_without_a_rise_or_a_tone_fails():
+    time, enable, bias, vmid, output, source = wake_record()
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(time, np.zeros_like(time), bias, vmid, output, source, WAKE_HZ, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_times(time, enable, bias, vmid, output, np.zeros_like(time), WAKE_HZ, 0.5)
+
+
+def test_wake_garbled_file_fails(tmp_path):
+    (tmp_path / "wake.txt").write_text("0 0 0 1 0 2 0 3 0 4\n" * 20 + "1e-9 0 1e-9 x 1e-9 2 1e-9 3 1e-9 4\n")
+    assert measure.main(["wake", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "wake.txt").write_text("0 0 0 1\n" * 20)
+    assert measure.main(["wake", "--dir", str(tmp_path)]) == 1

@@ -45,8 +45,8 @@ let off_ua = ioff * 1e6
 echo "pga_off_ua = $&off_ua"
 
 * EN's pull-down, once woken
-meas tran ien find i(ven) at=@STOP@
-meas tran ven_pin find v(en) at=@STOP@
+meas tran ien find i(ven) at=@READ@
+meas tran ven_pin find v(en) at=@READ@
 let pulldown = -ien
 echo "en_pulldown = $&pulldown"
 echo "en_pin = $&ven_pin"
