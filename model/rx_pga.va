@@ -184,7 +184,7 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2, EN);
         // Bias start-up: xdelay times the delay and xbias settles after it. Both empty within a
         // thousandth of their time constants in power-down, as the bias's clamps do.
         I(xdelay) <+ (V(xdelay) - enable) * (1 + 1000 * (1 - enable)) + bias_delay * ddt(V(xdelay));
-        start = 0.5 * (1 + tanh((V(xdelay) - (1 - exp(-1))) / 0.002));
+        start = 0.5 * (1 + tanh((V(xdelay) - (1 - exp(-1))) / 0.05));
         I(xbias) <+ (V(xbias) - start) * (1 + 1000 * (1 - enable)) + bias_tau * ddt(V(xbias));
         on = enable * V(xbias);
 

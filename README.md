@@ -66,7 +66,7 @@ The offset row is the specification's schematic mismatch figure. In CI its 30 sa
 
 `make plots` makes these pictures and the datasheet's (gain at three corners, THD against frequency, noise density, start-up, supply rejection against frequency on every step, and VMID's output impedance and noise). Each comes from `signoff sim` on the extracted core and names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
 
-The Verilog-A model, model/rx_pga.va, holds for each step the gain, one pole, the input resistance, the output offset, white and flicker input noise, and second- and third-order terms, with a second pair on the output's rate so that its distortion rises with frequency as the circuit's does. The inverter has its own pole, VMID is a buffer with its output impedance and current limits, each step has a path from VDD and one from VMID, and the outputs clip where the transistors do (each amplifier's swing, VMID's current and the junction of switch S4). EN is read at the decoder's threshold like G1 and G2. With EN low the model draws only its off current, lets go of OUTP, OUTN and VMID and releases the G pins' pull-downs. After EN rises its bias starts after a delay and settles with a time constant of its own, and VMID follows the divider's tap as it charges from VSS, so a system simulation sees the circuit's wake-up time. The model bench, `model` in signoff/pga.toml, fits it at each corner from the gain stage, the inverter, the VMID buffer and the supply paths simulated apart, fits the off current, the bias's start and the tap's charge from the five blocks off and then woken by EN, compares its gain with a separate run of the whole rx_pga, and bisects the 0 dB step's -40 dBc overload level on both. `make spectra` runs the long multitone records on it.
+The Verilog-A model, model/rx_pga.va, holds for each step the gain, one pole, the input resistance, the output offset, white and flicker input noise, and second- and third-order terms, with a second pair on the output's rate so that its distortion rises with frequency as the circuit's does. The inverter has its own pole, VMID is a buffer with its output impedance and current limits, each step has a path from VDD and one from VMID, and the outputs clip where the transistors do (each amplifier's swing, VMID's current and the junction of switch S4). EN is read at the decoder's threshold like G1 and G2. With EN low the model draws only its off current, lets go of OUTP, OUTN and VMID and releases the G pins' pull-downs. After EN rises its bias starts after a delay and settles with a time constant of its own, and VMID follows the divider's tap, each with the first-order time constant that enters 1% when the circuit's does, so a system simulation sees the circuit's wake-up time. The model bench, `model` in signoff/pga.toml, fits it at each corner from the gain stage, the inverter, the VMID buffer and the supply paths simulated apart, fits the off current, the bias's start and VMID's settling from the five blocks off and then woken by EN, compares its gain with a separate run of the whole rx_pga, and bisects the 0 dB step's -40 dBc overload level on both. `make spectra` runs the long multitone records on it.
 
 Runs outside CI are recorded in doc/results.rst: the crossings of the specified ranges (schematic, and again with the extracted core), the 300-sample offset runs at every corner, the gain steps at ss_cold, the extracted figures set beside the schematic ones, the VMID pin and supply rejection against the design review's cases, the model against the transistors on noise, THD, the band-edge gain, supply rejection and overload, and the long spectra on the model. The reviews of the plan are in doc/design_review.rst and the design failures met on the way are in doc/failures.rst.
 
@@ -76,9 +76,10 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IN | analog input | 100 ohm source referenced to VMID |
-| VMID | analog output | VDD/2, the source's reference and return, stable with 10 pF to 1 nF on the pin |
-| OUTP, OUTN | analog outputs | each 2 pF and 10 kohm to a mid-supply |
-| G1, G2 | digital inputs | 3.3 V CMOS, G1 the high bit |
+| VMID | analog output | VDD/2, the source's reference and return, stable with 10 pF to 1 nF on the pin, high impedance with EN low |
+| OUTP, OUTN | analog outputs | each 2 pF and 10 kohm to a mid-supply, high impedance with EN low |
+| G1, G2 | digital inputs | 3.3 V CMOS, G1 the high bit, weak pull-down inside, so undriven they select 0 dB |
+| EN | digital input | 3.3 V CMOS, high to run, weak pull-down inside, so undriven the IP is off |
 
 | G1 G2 | Closed switch | Gain |
 |---|---|---|
@@ -86,6 +87,8 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 | 0 1 | S2 | 10 dB |
 | 1 0 | S3 | 20 dB |
 | 1 1 | S4 | 30 dB |
+
+With EN low every current stops and the IP draws well under 1 uA (the off-current row). The bias, the VMID buffer and both op-amps are clamped off, the VMID divider is opened, and the decoder reads code 00. When EN rises, the start-up kicks the bias and a divider precharges VMID's tap for about 0.4 us, so the gain is back within 0.1 dB in one period of the 138 kHz test tone. [doc/datasheet.rst](doc/datasheet.rst) gives each pin's state in power-down and the wake-up waveform (doc/wake.png, from `make plots`).
 
 ## Set-up and use
 
