@@ -215,3 +215,11 @@ Floating control half on in power-down
    class-AB control between them still had its own gates floating, and
    0.4 uA ran from one clamp to the other. Its gates are now clamped too,
    and the off current fell from 0.53 uA to 0.07 uA at tt.
+
+Model's start step too sharp for the operating point
+   The model's bias start is a smooth step on its delay timer. With a width
+   of 0.002 of the timer's swing, the fitted model's operating point at
+   ff_hot on the 20 dB step settled with the bias off (gain -1200 dB), and
+   its transient stopped on a time step of 1e-20 s. A width of 0.05 (0.01
+   was not enough) converges at every corner, and delays the gain's half
+   point by about 5%.
