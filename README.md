@@ -22,7 +22,7 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 58232ac with an empty HOME on 2026-12-23, which took 968 s on 8 cores. Run A gave SIGNOFF PASS with 24 of 24 items and 3 of 3 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
+The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 13cdfbe with an empty HOME on 2026-12-23, which took 1537 s on 8 cores. Run A gave SIGNOFF PASS with 30 of 30 items and 5 of 5 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
@@ -50,11 +50,17 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typica
 | VMID block idle current (own row) | at most 500 uA | 360 uA | ff_hot | buffer schematic | A |
 | VDD ripple rejection at 138 kHz, input-referred, every step (own row) | at least 60 dB | 69.8 dB | ff_hot, 0 dB | extracted | A |
 | VDD ripple rejection at 1.104 MHz, input-referred, every step (own row) | at least 50 dB | 51.6 dB | ss_cold, 0 dB | extracted | A |
+| Current into VSS with EN low, G1 and G2 at vlogic, after EN falls during a full-scale tone (own row) | at most 5 uA | 0.103 uA | ff_hot | extracted | A |
+| Wake-up from EN's rise: bias 1%, VMID 1%, gain 0.1 dB, 10 pF on VMID (own row) | at most 20 us | 7.47 us | ss_cold | extracted | A |
+| Gain error from 0 dB with G1 and G2 undriven (own row) | at most 0.5 dB | 0.033 dB | ff_hot | extracted | A |
+| Undriven G1 and G2, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
+| Current into VSS with EN undriven (own row) | at most 5 uA | 0.201 uA | ff_hot | extracted | A |
+| Undriven EN, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
 | Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.0022 dB | ss_cold | model, fitted on the extracted core | A |
 | Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.120 dB | ff_hot | model | A |
 | Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.004 | ff_hot | model and extracted | A |
 
-The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (49 devices and 11 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 881 fF. The planted faults were caught: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot and inverter_feedback_unit_missing by row model_gain_error in run A, and layout_sum_via_missing by LVS in run B.
+The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (50 devices and 12 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 882 fF. The planted faults were caught: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot, inverter_feedback_unit_missing by row model_gain_error, en_pulldown_missing by row en_open and bias_clamp_polarity by row wake in run A, and layout_sum_via_missing by LVS in run B.
 
 The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
 
@@ -64,7 +70,7 @@ The offset row is the specification's schematic mismatch figure. In CI its 30 sa
 
 ![The four codes in one transient at tt](doc/function_tt.png)
 
-`make plots` makes these pictures and the datasheet's (gain at three corners, THD against frequency, noise density, start-up, supply rejection against frequency on every step, and VMID's output impedance and noise). Each comes from `signoff sim` on the extracted core and names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
+`make plots` makes these pictures and the datasheet's (gain at three corners, THD against frequency, noise density, start-up, supply rejection against frequency on every step, VMID's output impedance and noise, and the wake-up from EN). Each comes from `signoff sim` on the extracted core and names its run under the plot. The layout picture is drawn from build/gds/pga_core.gds by doc/layout_png.py.
 
 The Verilog-A model, model/rx_pga.va, holds for each step the gain, one pole, the input resistance, the output offset, white and flicker input noise, and second- and third-order terms, with a second pair on the output's rate so that its distortion rises with frequency as the circuit's does. The inverter has its own pole, VMID is a buffer with its output impedance and current limits, each step has a path from VDD and one from VMID, and the outputs clip where the transistors do (each amplifier's swing, VMID's current and the junction of switch S4). EN is read at the decoder's threshold like G1 and G2. With EN low the model draws only its off current, lets go of OUTP, OUTN and VMID and releases the G pins' pull-downs. After EN rises its bias starts after a delay and settles with a time constant of its own, and VMID follows the divider's tap, each with the first-order time constant that enters 1% when the circuit's does, so a system simulation sees the circuit's wake-up time. The model bench, `model` in signoff/pga.toml, fits it at each corner from the gain stage, the inverter, the VMID buffer and the supply paths simulated apart, fits the off current, the bias's start and VMID's settling from the five blocks off and then woken by EN, compares its gain with a separate run of the whole rx_pga, and bisects the 0 dB step's -40 dBc overload level on both. `make spectra` runs the long multitone records on it.
 
@@ -88,7 +94,7 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 | 1 0 | S3 | 20 dB |
 | 1 1 | S4 | 30 dB |
 
-With EN low every current stops and the IP draws well under 1 uA (the off-current row). The bias, the VMID buffer and both op-amps are clamped off, the VMID divider is opened, and the decoder reads code 00. When EN rises, the start-up kicks the bias and a divider precharges VMID's tap for about 0.4 us, so the gain is back within 0.1 dB in one period of the 138 kHz test tone. [doc/datasheet.rst](doc/datasheet.rst) gives each pin's state in power-down and the wake-up waveform (doc/wake.png, from `make plots`).
+With EN low every current stops and the IP draws well under 1 uA (the off-current row). The bias, the VMID buffer and both op-amps are clamped off, the VMID divider is opened, and the decoder reads code 00. When EN rises, the start-up kicks the bias and a divider precharges VMID's tap for about 0.4 us, so the gain is back within 0.1 dB in one period of the 138 kHz test tone. The wake-up row reads the gain over the tone's period that ends at each instant, so it cannot fall below 7.25 us. The bias settles in 0.3 to 0.5 us and VMID in 1.2 to 3.8 us over the corners (the wake bench run by `signoff sim` at each corner on the circuits of 13cdfbe). [doc/datasheet.rst](doc/datasheet.rst) gives each pin's state in power-down and the wake-up waveform (doc/wake.png, from `make plots`).
 
 ## Set-up and use
 
