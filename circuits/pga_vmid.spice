@@ -25,7 +25,7 @@ xc_tap tap VSS cap_cmim w=70u l=70u $ 7.3 pF on the 600 kohm tap, 36 kHz corner
 
 * tap precharge on wake-up
 * For about 0.4 us after EN rises a divider of 16 kohm units holds the tap at half the supply,
-* so the string's 2.2 us time constant does not set the wake-up time. The delay's resistance
+* so the string's 4.4 us time constant (600 kohm on 7.3 pF) does not set the wake-up time. The delay's resistance
 * is kept near 100 kohm, because with 300 kohm the operating point no longer converged.
 xr_delay1 PDB delay1 VSS rppd w=0.5u l=100u $ 52 kohm
 xr_delay2 delay1 late VSS rppd w=0.5u l=100u $ second unit, 104 kohm in all

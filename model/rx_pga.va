@@ -142,7 +142,8 @@ module rx_pga(VDD, VSS, IN, VMID, OUTP, OUTN, G1, G2, EN);
     parameter real off_conductance = 1e-12 from [0:inf);
 
     // Wake-up. The bias starts bias_delay after EN rises and then settles as a first-order lag of
-    // bias_tau. The divider's tap charges from VSS with tap_tau and VMID follows it.
+    // bias_tau. VMID follows the divider's tap with tap_tau, the first-order time constant that
+    // enters 1 % when the precharged tap does.
     parameter real bias_delay = 3e-6 from (0:inf);
     parameter real bias_tau = 0.1e-6 from (0:inf);
     parameter real tap_tau = 4.4e-6 from (0:inf);
