@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, read_columns, thd_db, tone_fit  # noqa: E402
@@ -31,6 +32,11 @@ SWING_CODE = 3
 JUNCTION_CODE = 0
 PIN_FARAD = 10e-12
 LOAD_MAX = 5e-3
+
+# Independent runs go to a pool of this many workers, each ngspice on one thread in its own
+# folder. At tt the bench took 98 s this way against 258 s with every run in sequence, with the
+# same figures (signoff sim signoff/pga.toml model --corner tt, each way).
+WORKERS = 4
 
 # overload searches on the 0 dB step, bracketed on the source's peak
 MODEL_STEPS = 7
@@ -95,6 +101,20 @@ def simulate(name, deck, fields, folder):
         tail = "\n".join((errors or log.splitlines())[-8:])
         raise BenchError(f"{name}: ngspice failed (exit {result.returncode}) in {folder}\n{tail}")
     return folder, log
+
+
+def in_parallel(jobs):
+    """Run each (function, arguments) of jobs on the pool and return their results in order.
+
+    The first failure is raised once every started run has ended, and runs not yet started are
+    dropped."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
 
 def printed(log, name, where):
@@ -348,12 +368,15 @@ def main():
         print(f"model: core netlist {core_origin(env['netlist'])}", flush=True)
         fields = {"HEADER": env["header"], "NETLIST": env["netlist"], "ROOT": ROOT}
 
-        # blocks apart
-        stages = [simulate_stage(code, fields, folder) for code in CODES]
-        inverter = simulate_inverter(fields, folder, vdd)
-        vmid = simulate_vmid(fields, folder, vdd)
-        paths = simulate_supply(fields, folder)
-        wake = simulate_wake(fields, folder)
+        # The blocks apart, and the whole PGA a separate run for each code, all independent of
+        # one another; the longest go first.
+        whole = [(simulate, (f"whole_code{code}", "whole.sp", dict(fields, CODE=code), folder)) for code in CODES]
+        results = in_parallel([(simulate_stage, (code, fields, folder)) for code in CODES]
+                              + [(simulate_supply, (fields, folder)), (simulate_wake, (fields, folder)),
+                                 (simulate_inverter, (fields, folder, vdd)), (simulate_vmid, (fields, folder, vdd))]
+                              + whole)
+        stages = results[:len(CODES)]
+        paths, wake, inverter, vmid = results[len(CODES):len(CODES) + 4]
         parameters, steps, mirror = compose(stages, inverter, vmid, paths, wake, vdd)
         card = folder / "rx_pga_model.spice"
         card.write_text(f"* rx_pga model fitted at {env['corner']} by benches/model.py\n" + model_card(parameters))
@@ -361,21 +384,20 @@ def main():
             {"corner": env["corner"], "vdd": vdd, "temp": float(env["temp"]),
              "core": core_origin(env["netlist"]), "params": parameters}, indent=1) + "\n")
 
-        # whole PGA, a separate run for each code
         circuit_138k, circuit_1104k, circuit_supply = [], [], []
-        for code in CODES:
-            run, log = simulate(f"whole_code{code}", "whole.sp", dict(fields, CODE=code), folder)
+        for run, log in results[len(CODES) + 4:]:
             circuit_138k.append(printed(log, "pga_gain_138k_db", run))
             circuit_1104k.append(printed(log, "pga_gain_1104k_db", run))
             circuit_supply.append([printed(log, "pga_supply_138k_db", run), printed(log, "pga_supply_1104k_db", run)])
 
         # the model on the same harness
         model_fields = {"MODELCARD": card, "VDD": vdd, "VLOGIC": env["vlogic"], "TEMP": env["temp"]}
+        checks = in_parallel([(simulate, (f"check_code{code}", "check.sp",
+                                          dict(model_fields, CODE=code,
+                                               AMPLITUDE=f"{DIFFERENTIAL_PEAK / 10 ** (10 * code / 20):.6g}"),
+                                          folder)) for code in CODES])
         model_138k, model_1104k, model_supply = [], [], []
-        for code in CODES:
-            amplitude = DIFFERENTIAL_PEAK / 10 ** (10 * code / 20)
-            run, log = simulate(f"check_code{code}", "check.sp",
-                                dict(model_fields, CODE=code, AMPLITUDE=f"{amplitude:.6g}"), folder)
+        for code, (run, log) in zip(CODES, checks):
             model_138k.append(printed(log, "model_gain_138k_db", run))
             expected = model_gain_db(steps[code], mirror, 138e3)
             if abs(model_138k[-1] - expected) > 0.02:
@@ -402,11 +424,10 @@ def main():
         # overload on the 0 dB step, then the model at that peak with each limit taken away
         evaluate = model_run(parameters, model_fields, folder, "fitted")
         base = bisect_crossing(evaluate, 0.1 * vdd, 1.3 * vdd, MODEL_STEPS, OVERLOAD_DB)
-        freed = {}
-        for name, overrides in FREED.items():
-            label = "without_" + name.replace(" ", "_").lower()
-            evaluate = model_run(dict(parameters, **overrides), model_fields, folder, label)
-            freed[name] = evaluate(base["peak"])[1]
+        freed = in_parallel([(model_run(dict(parameters, **overrides), model_fields, folder,
+                                        "without_" + name.replace(" ", "_").lower()), (base["peak"],))
+                             for name, overrides in FREED.items()])
+        freed = {name: thd for name, (_, thd) in zip(FREED, freed)}
         limit, _ = setting_limit(freed)
 
         # the transistors, bracketed about the model's source peak

@@ -2,6 +2,7 @@
 import math
 import pathlib
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -621,3 +622,18 @@ def test_pulldown_refuses_a_reversed_or_missing_reading():
         modelfit.pulldown_current(-1.24e-6, 3.3, 1.4)
     with pytest.raises(modelfit.FitError):
         modelfit.pulldown_current(float("nan"), 3.3, 1.4)
+
+
+def test_in_parallel_keeps_order_and_raises():
+    # results come back in the order the jobs were given, whatever order they end in
+    def late(value, pause):
+        time.sleep(pause)
+        return value
+
+    assert model.in_parallel([(late, (1, 0.2)), (late, (2, 0.0)), (late, (3, 0.1))]) == [1, 2, 3]
+
+    def broken(value):
+        raise model.BenchError(f"run {value} failed")
+
+    with pytest.raises(model.BenchError, match="run 2 failed"):
+        model.in_parallel([(late, (1, 0.0)), (broken, (2,)), (late, (3, 0.0))])
