@@ -22,7 +22,7 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 13cdfbe with an empty HOME on 2026-12-23, which took 1537 s on 8 cores. Run A gave SIGNOFF PASS with 30 of 30 items and 5 of 5 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
+The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 13cdfbe with an empty HOME on 2026-12-23, which took 1537 s on 8 cores. After the model bench moved its independent runs onto four workers, `bash .ci/run` on a clean clone of e77aecb with an empty HOME took 1053 s, with 244 tests passed, SIGNOFF PASS on both configurations, and a datasheet table regenerated from its values.csv that is the same as the one in doc/datasheet_table.rst. Run A gave SIGNOFF PASS with 30 of 30 items and 5 of 5 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
