@@ -203,6 +203,40 @@ def wake_times(time, enable, current, vmid, output, source, frequency, threshold
     return results
 
 
+def code_settling(time, output, codes, first, spacing, band=2e-3, rest=0.5e-6):
+    # One entry a code change, the changes spaced evenly from first: the time from the change
+    # until the output stays within band of the level it rests at over the segment's last
+    # rest seconds, and its largest departure from that level. A change still outside the band
+    # in the last quarter of its segment gets the segment's length and a reason.
+    if len(codes) < 2:
+        raise MeasureError("fewer than two codes")
+    if not 0 < rest < 0.25 * spacing:
+        raise MeasureError("rest window must lie inside the segment's last quarter")
+    if time[-1] < first + (len(codes) - 1) * spacing * (1 - 1e-6):
+        raise MeasureError(f"run ends at {time[-1] * 1e6:.3g} us, before the last segment ends")
+    results = []
+    for index in range(len(codes) - 1):
+        start = first + index * spacing
+        end = start + spacing
+        inside = (time >= start) & (time <= end)
+        tail = inside & (time >= end - rest)
+        if np.count_nonzero(tail) < 8:
+            raise MeasureError(f"change {index + 1} has too few samples at rest")
+        level = float(np.mean(output[tail]))
+        exit_time = last_exit(time[inside], output[inside], level, band)
+        entry = {"from": codes[index], "to": codes[index + 1], "peak": float(np.max(np.abs(output[inside] - level))),
+                 "reason": None}
+        if exit_time is None:
+            entry["settle"] = 0.0
+        elif exit_time > end - 0.25 * spacing:
+            entry["settle"] = spacing
+            entry["reason"] = "still outside its band in the segment's last quarter"
+        else:
+            entry["settle"] = exit_time - start
+        results.append(entry)
+    return results
+
+
 def pair_columns(data):
     # wrdata writes the scale before every vector
     return data[:, 0], [data[:, 2 * k + 1] for k in range(data.shape[1] // 2)]
@@ -210,7 +244,7 @@ def pair_columns(data):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bench measurements on ngspice wrdata files")
-    parser.add_argument("what", choices=["loop", "thd", "settle", "function", "wake"])
+    parser.add_argument("what", choices=["loop", "thd", "settle", "function", "wake", "code_settle"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--frequency", type=float)
@@ -218,6 +252,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=20e-6)
     parser.add_argument("--steps", default="0,10,20,30")
     parser.add_argument("--threshold", type=float)
+    parser.add_argument("--codes", default="0,1,2,3,0,2,1,3,2,0,3,1,0")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
@@ -262,6 +297,21 @@ def main(argv=None):
                 shift = max(abs(entry["gain_db"] - entries[0]["gain_db"]) for entry in entries)
                 print(f"rewake_gain_shift_db = {shift:.6g}")
             print(f"wake_us = {max(entry['wake'] for entry in entries) * 1e6:.6g}")
+        elif args.what == "code_settle":
+            data = read_columns(folder / (args.file or "code_settle.txt"), 2)
+            codes = [int(code) for code in args.codes.split(",")]
+            entries = code_settling(data[:, 0], data[:, 1], codes, args.settle, args.segment)
+            for entry in entries:
+                name = f"{entry['from']}to{entry['to']}"
+                if entry["reason"]:
+                    print(f"measure code_settle: change {name} not settled: {entry['reason']}", file=sys.stderr)
+                print(f"settle_{name}_us = {entry['settle'] * 1e6:.6g}")
+                print(f"peak_{name}_mv = {entry['peak'] * 1e3:.6g}")
+            worst = max(entries, key=lambda entry: entry["settle"])
+            print(f"code_settle_from = {worst['from']}")
+            print(f"code_settle_to = {worst['to']}")
+            print(f"code_settle_peak_mv = {worst['peak'] * 1e3:.6g}")
+            print(f"code_settle_us = {worst['settle'] * 1e6:.6g}")
     except MeasureError as error:
         print(f"measure {args.what}: {error}", file=sys.stderr)
         return 1

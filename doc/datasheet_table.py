@@ -80,6 +80,9 @@ LINES = [
     Line("open_pins_level", "G1 and G2 undriven, 100 nA from vlogic", "Undriven pin level", block="pga_decoder"),
     Line("en_open", "EN undriven, G1 and G2 at vlogic", "Current into VSS, power-down", block="pga_decoder"),
     Line("en_open_level", "EN undriven, 100 nA from vlogic", "Undriven pin level", block="pga_decoder"),
+    *(Line("thd_550k", STEPS[code] + ", 550 kHz, 1 Vpp differential output", "Total harmonic distortion", code=code)
+      for code in range(4)),
+    Line("code_settle", "worst of the 12 code changes, source quiet, to within 2 mV", "Settling after a code change"),
     Line("model_agreement", "138 kHz, worst step", "Model gain against the transistors", model=True),
     Line("model_gain_error", "138 kHz, worst step", "Model gain error from nominal", model=True),
     Line("model_overload", "0 dB step, output level where THD at 200 kHz crosses -40 dBc",

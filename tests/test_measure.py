@@ -338,3 +338,60 @@ def test_wake_garbled_file_fails(tmp_path):
     assert measure.main(["wake", "--dir", str(tmp_path)]) == 1
     (tmp_path / "wake.txt").write_text("0 0 0 1\n" * 20)
     assert measure.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+# settling after code changes
+def code_steps(levels, taus, first=1e-6, spacing=5e-6, step=2e-9):
+    # output resting at levels[0], then moving to each next level with its time constant
+    time = np.arange(0, first + (len(levels) - 1) * spacing + step / 2, step)
+    output = np.full_like(time, levels[0])
+    for index, tau in enumerate(taus):
+        start = first + index * spacing
+        after = time >= start
+        output[after] = levels[index + 1] + (levels[index] - levels[index + 1]) * np.exp(-(time[after] - start) / tau)
+    return time, output
+
+
+def test_code_settling_known_answer():
+    time, output = code_steps([0.0, 0.1, -0.05], [0.2e-6, 0.1e-6])
+    entries = measure.code_settling(time, output, [0, 3, 1], 1e-6, 5e-6)
+    assert entries[0]["settle"] == pytest.approx(0.2e-6 * math.log(0.1 / 2e-3), rel=0.02)
+    assert entries[1]["settle"] == pytest.approx(0.1e-6 * math.log(0.15 / 2e-3), rel=0.02)
+    assert entries[0]["peak"] == pytest.approx(0.1, rel=0.01)
+    assert (entries[1]["from"], entries[1]["to"]) == (3, 1)
+
+
+def test_code_settling_catches_twice_the_time_constant():
+    time, output = code_steps([0.0, 0.1], [0.4e-6])
+    settle = measure.code_settling(time, output, [0, 1], 1e-6, 5e-6)[0]["settle"]
+    assert settle == pytest.approx(0.4e-6 * math.log(0.1 / 2e-3), rel=0.02)
+
+
+def test_code_settling_unsettled_change_gets_its_segment():
+    time, output = code_steps([0.0, 0.1], [0.2e-6])
+    output[(time > 5.2e-6) & (time < 5.3e-6)] += 0.01
+    entry = measure.code_settling(time, output, [0, 1], 1e-6, 5e-6)[0]
+    assert entry["settle"] == 5e-6 and entry["reason"]
+
+
+@pytest.mark.parametrize("taus, worst", [((0.5e-6, 0.1e-6), "0to2"), ((0.1e-6, 0.5e-6), "2to1")])
+def test_code_settle_main_reports_the_slower_change_in_both_orders(tmp_path, capsys, taus, worst):
+    time, output = code_steps([0.0, 0.1, -0.05], taus)
+    np.savetxt(tmp_path / "code_settle.txt", np.column_stack([time, output]))
+    assert measure.main(["code_settle", "--dir", str(tmp_path), "--codes", "0,2,1", "--settle", "1e-6",
+                         "--segment", "5e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert f"{printed['code_settle_from']}to{printed['code_settle_to']}" == worst
+    assert float(printed["code_settle_us"]) == pytest.approx(0.5 * math.log((0.1 if worst == "0to2" else 0.15) / 2e-3),
+                                                             rel=0.02)
+
+
+def test_code_settle_short_or_garbled_run_fails(tmp_path):
+    time, output = code_steps([0.0, 0.1], [0.2e-6])
+    np.savetxt(tmp_path / "code_settle.txt", np.column_stack([time, output]))
+    assert measure.main(["code_settle", "--dir", str(tmp_path), "--codes", "0,2,1", "--settle", "1e-6",
+                         "--segment", "5e-6"]) == 1
+    (tmp_path / "code_settle.txt").write_text("0 0.1\n1e-9 garbled\n")
+    assert measure.main(["code_settle", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "code_settle.txt").unlink()
+    assert measure.main(["code_settle", "--dir", str(tmp_path)]) == 1

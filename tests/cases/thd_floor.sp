@@ -1,5 +1,5 @@
 * THD floor of the bench settings on a linear network
-vsrc src 0 dc 0 sin(0 50m 200k)
+vsrc src 0 dc 0 sin(0 50m @TONE@)
 rsrc src in 100
 e1 amp 0 in 0 -10
 rout amp outp 1k
