@@ -27,6 +27,7 @@ STAGE_GAIN = [10 ** ((10 * code - 6) / 20) for code in CODES]
 STAGE_PEAK = 0.25
 DIFFERENTIAL_PEAK = 0.5
 THD_CODE = 2
+THD_BAND_HZ = 550e3
 NOISE_CODE = 3
 SWING_CODE = 3
 JUNCTION_CODE = 0
@@ -396,7 +397,7 @@ def main():
                                           dict(model_fields, CODE=code,
                                                AMPLITUDE=f"{DIFFERENTIAL_PEAK / 10 ** (10 * code / 20):.6g}"),
                                           folder)) for code in CODES])
-        model_138k, model_1104k, model_supply = [], [], []
+        model_138k, model_1104k, model_supply, model_thd_550k = [], [], [], []
         for code, (run, log) in zip(CODES, checks):
             model_138k.append(printed(log, "model_gain_138k_db", run))
             expected = model_gain_db(steps[code], mirror, 138e3)
@@ -410,6 +411,8 @@ def main():
             if abs(model_supply[-1][0] - expected) > 0.5:
                 raise BenchError(f"code {code}: the compiled model's supply path gives {model_supply[-1][0]:.2f} dB "
                                  f"where its parameters give {expected:.2f} dB")
+            data = read_columns(run / "model_tran_550k.txt", 2)
+            model_thd_550k.append(thd_db(data[:, 0], data[:, 1], THD_BAND_HZ))
             if code == NOISE_CODE:
                 model_noise = printed(log, "model_noise_500k_nv", run)
             if code == THD_CODE:
@@ -449,6 +452,8 @@ def main():
         print(f"model_noise_500k_nv = {model_noise:.6g}")
         print(f"model_thd_20db_db = {model_thd:.6g}")
         print(f"model_thd_20db_1104k_db = {model_thd_edge:.6g}")
+        for code in CODES:
+            print(f"model_thd_550k_code{code}_db = {model_thd_550k[code]:.6g}")
         for name, thd in freed.items():
             print(f"overload_thd_without_{name.replace(' ', '_').lower()}_db = {thd:.6g}")
         print(f"model: overload limit: {limit}")

@@ -62,5 +62,13 @@ tran 2n 7.5290u 3u 2n
 linearize v(outp) v(outn)
 let vdiff = v(outp) - v(outn)
 wrdata model_tran_edge.txt vdiff
+
+* distortion at 550 kHz, four whole periods after three microseconds
+alterparam tone=550k
+reset
+tran 2n 10.2727u 3u 2n
+linearize v(outp) v(outn)
+let vdiff = v(outp) - v(outn)
+wrdata model_tran_550k.txt vdiff
 .endc
 .end
