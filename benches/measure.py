@@ -57,25 +57,63 @@ def thd_db(time, signal, frequency, harmonics=7):
     return 10 * math.log10(max(np.sum(amplitudes[1:] ** 2), 1e-30) / amplitudes[0] ** 2)
 
 
-def phase_margin(frequency, loop_gain):
-    # loop_gain is the return ratio T, near a positive real number at low frequency
+def unity_crossings(frequency, loop_gain):
+    # every unity crossing of the return ratio T, either way, as (frequency, margin) pairs
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 1:
         raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, no crossover above it")
     if abs(phase[0]) > 45:
         raise MeasureError(f"loop phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, the loop is not negative feedback there")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise MeasureError("loop gain never falls below 1 in the sweep")
-    k = below[0]
-    # interpolate in log frequency and log magnitude
-    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
-    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
-    share = y0 / (y0 - y1)
-    crossover = 10 ** (x0 + share * (x1 - x0))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180 + phase_at, crossover
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"loop gain {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz, the end of the sweep")
+    above = magnitude >= 1
+    found = []
+    for k in np.nonzero(above[:-1] != above[1:])[0] + 1:
+        # interpolate in log frequency and log magnitude
+        x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+        y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+        share = y0 / (y0 - y1)
+        crossover = 10 ** (x0 + share * (x1 - x0))
+        phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+        # The phase is followed from the low end, where T is near a positive real number, so a
+        # crossing past -180 deg gives a negative margin and one near +180 deg a small one.
+        found.append((crossover, 180 - abs(phase_at)))
+    return found
+
+
+def phase_margin(frequency, loop_gain):
+    # loop_gain is the return ratio T, near a positive real number at low frequency; the worst
+    # margin over every unity crossing, and the crossover where it falls
+    found = unity_crossings(frequency, loop_gain)
+    crossover, margin = min(found, key=lambda pair: pair[1])
+    return margin, crossover
+
+
+def capacitance(word):
+    # SPICE value with an SI suffix, as in a file name (10p, 2n)
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    try:
+        if word[-1] in scale:
+            return float(word[:-1]) * scale[word[-1]]
+        return float(word)
+    except (ValueError, IndexError):
+        raise MeasureError(f"{word!r} is not a capacitance")
+
+
+def sweep_margins(folder, prefix):
+    # worst margin of each file prefix_CAP.txt, in order of capacitance
+    results = []
+    for path in folder.glob(f"{prefix}_*.txt"):
+        word = path.stem[len(prefix) + 1:]
+        if not word[:1].isdigit():
+            continue
+        data = read_columns(path, 3)
+        margin, crossover = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+        results.append((capacitance(word), word, margin, crossover))
+    if not results:
+        raise MeasureError(f"{folder}: no files {prefix}_CAP.txt")
+    return sorted(results)
 
 
 def settle_time(time, vdd, current, threshold=3.0, band=0.01, low=2.5e-6, high=30e-6):
@@ -210,7 +248,7 @@ def pair_columns(data):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bench measurements on ngspice wrdata files")
-    parser.add_argument("what", choices=["loop", "thd", "settle", "function", "wake"])
+    parser.add_argument("what", choices=["loop", "loop_sweep", "thd", "settle", "function", "wake"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--frequency", type=float)
@@ -218,6 +256,8 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, default=20e-6)
     parser.add_argument("--steps", default="0,10,20,30")
     parser.add_argument("--threshold", type=float)
+    parser.add_argument("--second", action="append", default=[],
+                        help="another break of the same loop, read from loop_NAME.txt")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.dir)
     try:
@@ -226,6 +266,20 @@ def main(argv=None):
             margin, crossover = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
             print(f"crossover_mhz = {crossover / 1e6:.6g}")
             print(f"pm_deg = {margin:.6g}")
+            for name in args.second:
+                data = read_columns(folder / f"loop_{name}.txt", 3)
+                margin, crossover = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+                print(f"crossover_{name}_khz = {crossover / 1e3:.6g}")
+                print(f"pm_{name}_deg = {margin:.6g}")
+        elif args.what == "loop_sweep":
+            for prefix, name in [("loop", "")] + [(f"loop_{second}", f"{second}_") for second in args.second]:
+                results = sweep_margins(folder, prefix)
+                for _, word, margin, _ in results:
+                    print(f"pm_{name}cpin_{word}_deg = {margin:.6g}")
+                value, word, margin, crossover = min(results, key=lambda entry: entry[2])
+                print(f"crossover_{name}khz = {crossover / 1e3:.6g}")
+                print(f"worst_{name}cpin_pf = {value * 1e12:.6g}")
+                print(f"pm_{name}deg = {margin:.6g}")
         elif args.what == "thd":
             data = read_columns(folder / (args.file or "thd.txt"), 2)
             print(f"thd_db = {thd_db(data[:, 0], data[:, 1], args.frequency or 200e3):.6g}")

@@ -4,7 +4,7 @@ xbias ibias_sink ibias_inverter ibias_vmid pd pdb vdd vss pga_bias
 vbias ibias_core ibias_sink dc 0
 xcore in outp outp vmid s1 s2 s3 s4 ibias_core pd vdd vss pga_core
 xinverter outp outn outn vmid ibias_inverter pd vdd vss pga_inverter
-xvmid vmid vmid ibias_vmid pd pdb vdd vss pga_vmid
+xvmid vmid vmid drive drive ibias_vmid pd pdb vdd vss pga_vmid
 xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd vss pga_decoder
 vvss vss 0 dc 0
 

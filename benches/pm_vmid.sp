@@ -5,17 +5,20 @@
 .include ../circuits/pga_bias.spice
 .include ../circuits/pga_decoder.spice
 
-.param code=0 vinj=0 iinj=0 cpin=10p
+.param code=0 vinj=0 iinj=0 vinj_fb=0 iinj_fb=0 cpin=10p
 
 * supply and bias
 vdd vdd 0 {vdd}
 xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 
-* buffer with its feedback input opened by the probe, its supply through a meter
-xvmid vmid fb ibias_vmid pd pdb vdd_vmid 0 pga_vmid
+* buffer opened by a probe at DRIVE, where the fast and slow feedback both pass, and by a
+* second one at its DC sense FB; its supply through a meter
+xvmid vmid fb drive split ibias_vmid pd pdb vdd_vmid 0 pga_vmid
 vmeter vdd vdd_vmid dc 0
-vprobe fb vmid dc 0 ac {vinj}
-iprobe 0 vmid dc 0 ac {iinj}
+vprobe split drive dc 0 ac {vinj}
+iprobe 0 drive dc 0 ac {iinj}
+vprobe_fb fb vmid dc 0 ac {vinj_fb}
+iprobe_fb 0 vmid dc 0 ac {iinj_fb}
 cvmid vmid 0 {cpin}
 
 * gain code
@@ -47,7 +50,7 @@ cln outn 0 2p
 rln outn midb 10k
 
 .control
-save v(fb) v(vmid) i(vprobe) v(vdd) v(ibias_vmid) i(vmeter)
+save v(fb) v(vmid) v(drive) v(split) i(vprobe) i(vprobe_fb) v(vdd) v(ibias_vmid) i(vmeter)
 
 * check the closed-loop operating point
 op
@@ -59,33 +62,47 @@ echo "vmid_v = $&vmid_op"
 * whole block current, its reference branch and divider included
 let vmid_idd_ua = op1.i(vmeter)*1e6
 
-* voltage injection
-* The sweep starts at 1 Hz because with 1 nF or more on the pin the loop crosses over low.
+* voltage and current injection at DRIVE
+* Every sweep starts at 10 mHz, because the buffer's DC gain over the slow string's 36 us puts
+* the slow loop's first pole near 0.3 Hz, and the four share one frequency grid.
 alterparam vinj=1
 reset
-ac dec 20 1 3g
-
-* current injection
+ac dec 20 0.01 3g
 alterparam vinj=0
 alterparam iinj=1
 reset
-ac dec 20 1 3g
+ac dec 20 0.01 3g
 
-* closed-loop output impedance from the same run
+* the same at FB
+alterparam iinj=0
+alterparam vinj_fb=1
+reset
+ac dec 20 0.01 3g
+alterparam vinj_fb=0
+alterparam iinj_fb=1
+reset
+ac dec 20 0.01 3g
+
+* closed-loop output impedance from the current injected into the pin
 meas ac zout_10k_ohm find vm(vmid) at=10k
 meas ac zout_200k_ohm find vm(vmid) at=200k
 meas ac zout_1m_ohm find vm(vmid) at=1meg
 
-* return ratio from both injections
-let tv = -ac1.v(vmid)/ac1.v(fb)
+* return ratios from both injections at each break
+let tv = -ac1.v(drive)/ac1.v(split)
 let ip = -ac2.i(vprobe)
 let ti = (1-ip)/ip
 let t = (tv*ti-1)/(2+tv+ti)
+let tv_fb = -ac3.v(vmid)/ac3.v(fb)
+let ip_fb = -ac4.i(vprobe_fb)
+let ti_fb = (1-ip_fb)/ip_fb
+let t_fb = (tv_fb*ti_fb-1)/(2+tv_fb+ti_fb)
 
 * a dead bias leaves no loop to judge, so no file is written then
 let vsg_check = op1.vsg_vmid
 if vsg_check gt 0.5
   wrdata loop.txt t
+  wrdata loop_fb.txt t_fb
   let idd_check = op1.vmid_idd_ua
   if idd_check > 0
     echo "vmid_idd_ua = $&idd_check"

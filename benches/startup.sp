@@ -15,7 +15,7 @@ xbias ibias_sink ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 vmeas ibias_core ibias_sink dc 0
 xcore in outp outp vmid s1 s2 s3 s4 ibias_core pd vdd 0 pga_core
 xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
-xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
+xvmid vmid vmid drive drive ibias_vmid pd pdb vdd 0 pga_vmid
 xdecoder g1 g2 en s1 s2 s3 s4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f

@@ -1,5 +1,5 @@
 * PGA mid-supply reference
-.subckt pga_vmid VMID FB IBIAS PD PDB VDD VSS
+.subckt pga_vmid VMID FB DRIVE SPLIT IBIAS PD PDB VDD VSS
 
 * divider, eight matched units a side
 * A long string on a small capacitor sets the 36 kHz tap corner. The 600 kohm tap needs 7.3 pF,
@@ -47,26 +47,24 @@ xmn_pre_switch pre_bottom precharge_on VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ 
 
 * bias reference and current sources
 xmp_ref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA, like the amplifiers' reference
-xmp_tail_p source_p IBIAS VDD VDD sg13_hv_pmos w=5u l=2u ng=1 $ 5 uA
-xmp_tail_n source_n IBIAS VDD VDD sg13_hv_pmos w=5u l=2u ng=1 $ 5 uA
+xmp_tail source IBIAS VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA, 5 uA a side
 xmp_feed gate_p IBIAS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 $ 4 uA into the floating control
 xmp_stack_n bias_n IBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ 2 uA
 xmp_copy sink_ref IBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ 2 uA
+xmp_cascode_copy cascode_bias IBIAS VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ 2 uA
 xmn_sink_ref sink_ref sink_ref VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ 2 uA, reference of the sinks
 xmn_sink gate_n sink_ref VSS VSS sg13_hv_nmos w=4u l=2u ng=1 $ 4 uA, returns xmp_feed
 xmn_stack_p bias_p sink_ref VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ 2 uA
+* The diode's length puts the cascode's source 0.19 to 0.33 V over VSS at every corner,
+* above the load's saturation voltage and below the output gate by the cascode's own.
+xmn_cascode_bias cascode_bias cascode_bias VSS VSS sg13_hv_nmos w=1u l=3u ng=1 $ VGS of the cascode plus 0.25 V
 
-* degenerated input pair
-* The pin's range sets GBW near 400 kHz, half the output pole at 1 nF. The 300 kohm between
-* the sources holds Gm near 6 uS, so Cc stays small while each side runs 5 uA.
-* Keep the pair's current above the 4 uA of the floating control: with less, the whole PGA's
-* operating point did not converge and fell back to an unsettled transient one.
-xmp_in_p gate_n tap source_p source_p sg13_hv_pmos w=20u l=1u ng=2 $ gm/ID 12, 61 uS
-xmp_in_n mirror FB source_n source_n sg13_hv_pmos w=20u l=1u ng=2 $ same as xmp_in_p
-xr_degen_p source_p degen VSS rppd w=0.5u l=288u $ 150 kohm, the divider's unit
-xr_degen_n degen source_n VSS rppd w=0.5u l=288u $ 150 kohm
+* input pair, the tap against the sense node
+xmp_in_p gate_n tap source source sg13_hv_pmos w=20u l=1u ng=2 $ gm/ID 12, 61 uS, GBW 3.9 MHz with 2.4 pF
+xmp_in_n mirror sense source source sg13_hv_pmos w=20u l=1u ng=2 $ same as xmp_in_p
 xmn_load_d mirror mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=1 $ 5 uA
-xmn_load gate_n mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=1 $ same as xmn_load_d
+xmn_load cascode mirror VSS VSS sg13_hv_nmos w=10u l=2u ng=1 $ same as xmn_load_d
+xmn_cascode gate_n cascode_bias cascode VSS sg13_hv_nmos w=10u l=0.5u ng=1 $ 96 uS, a low-impedance entry for Cc
 
 * class-AB stacks
 * Each stack and the output device of its side close a translinear loop, so the quiescent
@@ -82,10 +80,10 @@ xmn_float gate_p bias_n gate_n VSS sg13_hv_nmos w=2u l=1u ng=1 $ 2 uA
 xmp_float gate_n bias_p gate_p gate_p sg13_hv_pmos w=4u l=1u ng=1 $ 2 uA
 
 * push-pull output
-* Both devices are driven, so the pin sources and sinks several times the 180 uA quiescent.
+* Both devices are driven, so DRIVE sources and sinks several times the 180 uA quiescent.
 * With the bias off both gates float, so the power-down clamps below hold them.
-xmn_out VMID gate_n VSS VSS sg13_hv_nmos w=144u l=0.5u ng=16 $ gm/ID 15 at 180 uA, 2.7 mS
-xmp_out VMID gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=18 $ gm/ID 12 at 180 uA, 2.1 mS
+xmn_out DRIVE gate_n VSS VSS sg13_hv_nmos w=144u l=0.5u ng=16 $ gm/ID 15 at 180 uA, 2.7 mS
+xmp_out DRIVE gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=18 $ gm/ID 12 at 180 uA, 2.1 mS
 
 xmp_clamp gate_p PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds xmp_out off in power-down
 xmn_clamp gate_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_out off in power-down
@@ -94,14 +92,43 @@ xmn_clamp gate_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_out off i
 xmp_clamp_float bias_p PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds xmp_float off
 xmn_clamp_float bias_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_float off
 
-* Miller compensation
-* Cc goes to gate_n alone, because a second one on gate_p would tie that gate to the pin
-* and let supply ripple through above the loop's crossover.
-xc_comp gate_n VMID cap_cmim w=40u l=40u $ 2.4 pF, GBW 390 kHz with 6 uS
+* cascode compensation
+* Cc returns DRIVE's motion as a current through the cascode's source into gate_n, so the
+* output stage's own loop has a gain of Cc over the gate capacitance and DRIVE's open-loop
+* resistance falls to about 60 ohm near crossover, below the isolation resistor. A second
+* capacitor on gate_p would tie that gate to DRIVE and let supply ripple through.
+xc_comp cascode DRIVE cap_cmim w=40u l=40u $ 2.4 pF, GBW 3.9 MHz with 61 uS
+
+* isolation resistor and dual feedback
+* DRIVE reaches the pin through xr_iso, and SPLIT is tied to DRIVE at the top level so that
+* a loop bench can open it there. The pin is sensed through the slow string from FB, and DRIVE
+* through Cf above 4.4 kHz, so the fast loop never sees the pin's capacitance.
+xr_iso SPLIT VMID VSS rppd w=4u l=1.6u $ 121 ohm, 6 mV at 50 uA
+xc_fast SPLIT sense cap_cmim w=115u l=115u $ 20 pF, with 1.8 Mohm 36 us, 2.5 times 143 ohm on 100 nF
+xr_slow1 FB slow1 VSS rppd w=0.5u l=288u $ 150 kohm unit, the divider's
+xr_slow2 slow1 slow2 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow3 slow2 slow3 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow4 slow3 slow4 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow5 slow4 slow5 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow6 slow5 slow6 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow7 slow6 slow7 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow8 slow7 slow8 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow9 slow8 slow9 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow10 slow9 slow10 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow11 slow10 slow11 VSS rppd w=0.5u l=288u $ 150 kohm unit
+xr_slow12 slow11 sense VSS rppd w=0.5u l=288u $ 150 kohm unit, 1.8 Mohm in all
+
+* sense node equalised during the tap precharge
+* For the one-shot after EN rises the sense node is tied to SPLIT, so Cf starts the run empty
+* and VMID need not wait out the 36 us of the slow string.
+xmn_equalise SPLIT precharge_on sense VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ 20 pF in well under 0.4 us
+xmp_equalise SPLIT precharge_b sense VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ twice the NMOS width
 
 * estimated wire loads
 xcw_vmid VMID VSS cparasitic c=20f
+xcw_drive DRIVE VSS cparasitic c=20f
 xcw_gate_n gate_n VSS cparasitic c=10f
 xcw_gate_p gate_p VSS cparasitic c=10f
 xcw_tap tap VSS cparasitic c=10f
+xcw_sense sense VSS cparasitic c=10f
 .ends pga_vmid

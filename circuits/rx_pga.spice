@@ -14,7 +14,7 @@ xcore IN OUTP OUTP VMID s1 s2 s3 s4 ibias_core pd VDD VSS pga_core
 xinverter OUTP OUTN OUTN VMID ibias_inverter pd VDD VSS pga_inverter
 
 * mid-supply reference and its buffer
-xvmid VMID VMID ibias_vmid pd pdb VDD VSS pga_vmid
+xvmid VMID VMID drive drive ibias_vmid pd pdb VDD VSS pga_vmid
 
 xbias ibias_core ibias_inverter ibias_vmid pd pdb VDD VSS pga_bias
 xdecoder G1 G2 EN s1 s2 s3 s4 pd pdb VDD VSS pga_decoder

@@ -90,6 +90,91 @@ def test_margin_with_no_crossover_fails():
         measure.phase_margin(frequency, two_pole_loop(1e4, 1e3, 60e6, frequency))
 
 
+def notched_loop(phases, frequency):
+    # T whose log magnitude and phase are straight in log frequency between the same knees, so
+    # interpolation between samples is exact; it falls through 1, rises again and falls once more
+    knees = [0.0, 5.53, 6.53, 9.5]
+    log_magnitude = np.interp(np.log10(frequency), knees, [4.0, -0.5, 0.5, -3.0])
+    phase = np.interp(np.log10(frequency), knees, phases)
+    return 10 ** log_magnitude * np.exp(1j * np.radians(phase))
+
+
+def notched_crossings(phases):
+    # the three unity crossings of notched_loop and their margins, worked from its knees
+    knees = [0.0, 5.53, 6.53, 9.5]
+    levels = [4.0, -0.5, 0.5, -3.0]
+    answers = []
+    for k in range(3):
+        x = knees[k] + levels[k] / (levels[k] - levels[k + 1]) * (knees[k + 1] - knees[k])
+        answers.append((10 ** x, 180 - abs(np.interp(x, knees, phases))))
+    return answers
+
+
+# phases at the knees: the worst crossing first, and last
+WORST_FIRST = [0.0, -165.0, -60.0, -90.0]
+WORST_LAST = [0.0, -100.0, -120.0, -295.0]
+
+
+@pytest.mark.parametrize("phases, worst", [(WORST_FIRST, 0), (WORST_LAST, 2)])
+def test_margin_is_the_worst_of_every_crossing(phases, worst):
+    frequency = np.logspace(0, 9.5, 191)
+    answers = notched_crossings(phases)
+    found = measure.unity_crossings(frequency, notched_loop(phases, frequency))
+    assert len(found) == 3
+    for (crossover, margin), (expected_crossover, expected_margin) in zip(found, answers):
+        assert crossover == pytest.approx(expected_crossover, rel=1e-6)
+        assert margin == pytest.approx(expected_margin, abs=1e-6)
+    margin, crossover = measure.phase_margin(frequency, notched_loop(phases, frequency))
+    assert margin == pytest.approx(answers[worst][1], abs=1e-6)
+    assert crossover == pytest.approx(answers[worst][0], rel=1e-6)
+    assert margin < min(answer[1] for index, answer in enumerate(answers) if index != worst) - 10
+
+
+@pytest.mark.parametrize("phases", [WORST_FIRST, WORST_LAST])
+def test_worst_crossing_catches_a_factor_of_two_or_a_sign_slip(phases):
+    # A return ratio taken twice too large, or with its sign reversed, must not pass as the
+    # right one: the first moves the worst margin by several degrees, the second is refused.
+    frequency = np.logspace(0, 9.5, 191)
+    loop = notched_loop(phases, frequency)
+    right, _ = measure.phase_margin(frequency, loop)
+    doubled, _ = measure.phase_margin(frequency, 2 * loop)
+    halved, _ = measure.phase_margin(frequency, loop / 2)
+    assert abs(doubled - right) > 3
+    assert abs(halved - right) > 3
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -loop)
+
+
+def test_margin_past_minus_180_is_negative():
+    frequency = np.logspace(0, 9.5, 191)
+    phases = [0.0, -100.0, -150.0, -500.0]
+    margin, _ = measure.phase_margin(frequency, notched_loop(phases, frequency))
+    assert margin == pytest.approx(notched_crossings(phases)[2][1], abs=1e-6)
+    assert margin < 0
+
+
+def test_margin_of_a_loop_above_unity_at_the_end_fails():
+    frequency = np.logspace(0, 6.53, 132)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, notched_loop(WORST_FIRST, frequency))
+
+
+def test_loop_sweep_reports_the_worst_capacitance(tmp_path, capsys):
+    frequency = np.logspace(0, 9.5, 191)
+    for word, phases in [("10p", WORST_LAST), ("2n", WORST_FIRST), ("100n", [0.0, -90.0, -90.0, -90.0])]:
+        loop = notched_loop(phases, frequency)
+        np.savetxt(tmp_path / f"loop_{word}.txt", np.column_stack([frequency, loop.real, loop.imag]))
+        second = two_pole_loop(1e4, 1e3, 60e6, frequency)
+        np.savetxt(tmp_path / f"loop_fb_{word}.txt", np.column_stack([frequency, second.real, second.imag]))
+    assert measure.main(["loop_sweep", "--dir", str(tmp_path), "--second", "fb"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    worst = min(notched_crossings(WORST_FIRST)[0][1], notched_crossings(WORST_LAST)[2][1])
+    assert float(printed["pm_deg"]) == pytest.approx(worst, abs=1e-4)
+    assert float(printed["worst_cpin_pf"]) == pytest.approx(2000)
+    assert float(printed["pm_fb_deg"]) == pytest.approx(reference_margin(1e4, 1e3, 60e6), abs=0.3)
+    assert "pm_cpin_100n_deg" in printed
+
+
 # start-up settling
 
 def ramp_supply(time):
@@ -211,6 +296,18 @@ def test_garbled_file_fails(tmp_path):
 def test_wrong_column_count_fails(tmp_path):
     (tmp_path / "startup.txt").write_text("0 1 2\n" * 20)
     assert measure.main(["settle", "--dir", str(tmp_path)]) == 1
+
+
+def test_loop_second_break_is_printed_apart(tmp_path, capsys):
+    frequency = np.logspace(-1, 9.5, 211)
+    fast = two_pole_loop(1e4, 1e3, 60e6, frequency)
+    slow = two_pole_loop(1e2, 1e1, 1e5, frequency)
+    np.savetxt(tmp_path / "loop.txt", np.column_stack([frequency, fast.real, fast.imag]))
+    np.savetxt(tmp_path / "loop_fb.txt", np.column_stack([frequency, slow.real, slow.imag]))
+    assert measure.main(["loop", "--dir", str(tmp_path), "--second", "fb"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(reference_margin(1e4, 1e3, 60e6), abs=0.3)
+    assert float(printed["pm_fb_deg"]) == pytest.approx(reference_margin(1e2, 1e1, 1e5), abs=0.3)
 
 
 def test_loop_file_round_trip(tmp_path, capsys):

@@ -5,7 +5,7 @@
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
 xbias ibias_core ibias_inverter ibias_vmid 0 vdd vdd 0 pga_bias
-xvmid vmid vmid ibias_vmid 0 vdd vdd 0 pga_vmid
+xvmid vmid vmid vmid_drive vmid_drive ibias_vmid 0 vdd vdd 0 pga_vmid
 cvmid vmid 0 10p
 vsink_core vdd ibias_core dc 0
 

@@ -6,7 +6,7 @@
 * supply, bias and mid-supply reference
 vdd vdd 0 {vdd}
 xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
-xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
+xvmid vmid vmid drive drive ibias_vmid pd pdb vdd 0 pga_vmid
 cvmid vmid 0 10p
 
 * gain code

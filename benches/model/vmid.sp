@@ -8,7 +8,7 @@ vsink_core vdd ibias_core dc 0
 vsink_inverter vdd ibias_inverter dc 0
 
 * buffer with its pin capacitance, loaded by a current into the pin
-xvmid vmid vmid ibias_vmid 0 vdd vdd 0 pga_vmid
+xvmid vmid vmid drive drive ibias_vmid 0 vdd vdd 0 pga_vmid
 cvmid vmid 0 @PINCAP@
 iload 0 vmid dc 0 ac 1
 

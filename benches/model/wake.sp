@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 dc 0
 xbias ibias_core ibias_inverter ibias_vmid pd pdb vdd vss pga_bias
-xvmid vmid vmid ibias_vmid pd pdb vdd vss pga_vmid
+xvmid vmid vmid drive drive ibias_vmid pd pdb vdd vss pga_vmid
 cvmid vmid 0 10p
 
 * G pins held high, EN low until rise
