@@ -68,6 +68,8 @@ LINES = [
          block="pga_vmid", unit="times"),
     Line("pm_vmid_100p", "own loop, 100 pF on VMID", "Phase margin, VMID buffer", block="pga_vmid"),
     Line("pm_vmid_1n", "own loop, 1 nF on VMID", "Phase margin, VMID buffer", block="pga_vmid"),
+    Line("pm_vmid_any", "own loop, least over 10 pF to 100 nF on VMID", "Phase margin, VMID buffer",
+         block="pga_vmid"),
     Line("vmid_current", "idle, divider and reference branch included", "Supply current, VMID buffer",
          block="pga_vmid"),
     Line("thd_full_scale_0db", "0 dB step, 200 kHz, 2.4 Vpp differential output", "Total harmonic distortion"),
