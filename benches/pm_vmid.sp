@@ -84,9 +84,12 @@ reset
 ac dec 20 0.01 3g
 
 * closed-loop output impedance from the current injected into the pin
+meas ac zout_1k_ohm find vm(vmid) at=1k
 meas ac zout_10k_ohm find vm(vmid) at=10k
+meas ac zout_100k_ohm find vm(vmid) at=100k
 meas ac zout_200k_ohm find vm(vmid) at=200k
 meas ac zout_1m_ohm find vm(vmid) at=1meg
+meas ac zout_10m_ohm find vm(vmid) at=10meg
 
 * return ratios from both injections at each break
 let tv = -ac1.v(drive)/ac1.v(split)

@@ -64,7 +64,7 @@ Pins
    * - VMID
      - analog output
      - VDD/2, the reference and return of the source. Stable with 10 pF to
-       1 nF on the pin.
+       100 nF on the pin.
    * - OUTP
      - analog output
      - gain-stage output, inverted with respect to IN, loaded by 2 pF and
@@ -153,7 +153,12 @@ VMID
    VMID is an output at VDD/2. It comes from a divider of 16 matched rppd
    units of 150 kohm (2.4 Mohm, 1.4 uA), whose tap carries 7.3 pF and so
    has a 36 kHz corner, and from a two-stage buffer with a class-AB
-   push-pull output. The source's return current flows into VMID. At the
+   push-pull output that drives the pin through an isolation resistor of
+   121 ohm. The buffer senses the pin through a string of 1.8 Mohm and its
+   own output through 20 pF, so below about 4.4 kHz it holds the pin at the
+   tap and above that it holds its own output there, and its fast loop
+   never sees the pin's capacitance. The source's return current flows
+   into VMID. At the
    0 dB step the source sees about 13.1 kohm (10.5 kohm with bcs
    resistors), so a full scale of 2.4 Vpp differential returns up to
    115 uA. The buffer sources and sinks 150 uA with no limit reached: the
@@ -161,20 +166,51 @@ VMID
    50 uA and the ratio of its excursion at 150 uA to that at 50 uA, which
    stays near 3 for a linear output.
 
-   You can place from 10 pF (the bare pin, used in every bench) to 1 nF
-   (pad, package, board and a small filter capacitor) on VMID. The phase
-   margin lines of the table give the buffer's loop at 10 pF, 100 pF and
-   1 nF. A decoupling capacitor of 100 nF is not supported: the buffer's
-   margin falls to 37.1 degrees at tt, 36.1 at ss_cold and 44.8 at ff_hot
-   with it (``signoff sim signoff/pga.toml pm_vmid --corner
-   tt,ss_cold,ff_hot --at cpin=100n`` on commit cd5d46e), and no row covers
-   that load.
+   You can place any capacitance from 10 pF (the bare pin, used in every
+   bench) to 100 nF (pad, package, board, a filter or a decoupling
+   capacitor) on VMID. The phase margin lines of the table give the
+   buffer's loop at 10 pF, 100 pF and 1 nF, and the least margin over
+   10 pF to 100 nF in 1-2-5 steps. Each is taken with the loop opened at
+   the buffer's output, where both feedback paths pass. The least margin
+   falls at 500 pF at every corner, where the pin's pole and zero sit near
+   the fast loop's crossover.
 
-   VMID's output impedance is 16 ohm at 1 kHz, 56 ohm at 100 kHz and
-   205 ohm at 1 MHz at tt, and its noise density at 500 kHz is 240 nV/rtHz
+   .. list-table:: VMID output impedance at tt
+      :header-rows: 1
+
+      * - On the pin
+        - 1 kHz
+        - 10 kHz
+        - 100 kHz
+        - 200 kHz
+        - 1 MHz
+        - 10 MHz
+      * - 10 pF
+        - 26 ohm
+        - 112 ohm
+        - 123 ohm
+        - 123 ohm
+        - 128 ohm
+        - 185 ohm
+      * - 100 nF
+        - 27 ohm
+        - 117 ohm
+        - 16 ohm
+        - 8.0 ohm
+        - 1.6 ohm
+        - 0.16 ohm
+
+   From about 4 kHz up to the fast loop's crossover near 4 MHz the pin
+   sees the isolation resistor, which is linear, and little of the output
+   stage. A decoupling capacitor takes over above its corner with that
+   resistor (13 kHz with 100 nF). These figures come from
+   ``signoff sim signoff/pga.toml pm_vmid --corner tt --at cpin=10p,100n``
+   on the circuits of commit 0522d4f. The VMID plot below and its noise
+   densities are from the buffer of commit cd5d46e and have not been run
+   again: its output impedance was 16 ohm at 1 kHz, 56 ohm at 100 kHz and
+   205 ohm at 1 MHz at tt, and its noise density at 500 kHz 240 nV/rtHz
    at tt, 197 at ss_cold and 295 at ff_hot (``signoff sim doc/plots.toml
-   plot_vmid_sweep --corner tt,ss_cold,ff_hot`` on commit cd5d46e, the VMID
-   plot below). That noise is common to the source and to both amplifiers'
+   plot_vmid_sweep --corner tt,ss_cold,ff_hot`` on commit cd5d46e). That noise is common to the source and to both amplifiers'
    references and cancels for a source returned to VMID. A source returned anywhere else
    takes it in at the PGA's input. Do not drive VMID from outside, and
    keep other loads off it.
@@ -184,13 +220,17 @@ Supply ripple
    own supply rejection, and through VMID, which the source and both
    amplifiers take as their reference. The divider's 36 kHz tap filter and
    an output stage whose gates are held to their own rails keep VMID at
-   -19.3 dB of VDD at 138 kHz and -29.3 dB at 1.104 MHz (tt, ``signoff sim
-   doc/plots.toml plot_supply_sweep --corner tt,ss_cold --at
-   code=0,1,2,3`` on commit cd5d46e). The supply rejection lines of the
-   table give the ripple on VDD referred to the input, on every step. Ripple on VSS is rejected by 72.3 dB at 138 kHz
-   and 53.5 dB at 1.104 MHz on the 0 dB step at tt, and VMID follows VSS
-   at 0 dB above the tap's corner, because the tap's filter capacitor
-   returns to VSS. The supply plot below gives both against frequency.
+   -18.0 dB of VDD at 138 kHz and -41.8 dB at 1.104 MHz at tt, and at
+   -16.4 and -39.8 dB at ff_hot, the worst corner (``signoff sim
+   signoff/pga.toml psrr --corner tt,ss_cold,ff_hot`` on the circuits of
+   commit 0522d4f). The supply rejection lines of the table give the ripple
+   on VDD referred to the input, on every step. Ripple on VSS is rejected
+   by 72.3 dB at 138 kHz and 53.5 dB at 1.104 MHz on the 0 dB step at tt,
+   and VMID follows VSS at 0 dB above the tap's corner, because the tap's
+   filter capacitor returns to VSS (``signoff sim doc/plots.toml
+   plot_supply_sweep --corner tt,ss_cold --at code=0,1,2,3`` on commit
+   cd5d46e, the buffer before the isolation resistor). The supply plot
+   below gives both against frequency.
 
 Outputs
    OUTP and OUTN each drive 2 pF and 10 kohm to a mid-supply, which is the
@@ -257,9 +297,12 @@ Power-down and undriven pins
 Wake-up
    When EN rises, the start-up capacitor kicks the bias, which settles
    within 1% in 0.3 to 0.5 us. For about 0.4 us a low-resistance divider
-   precharges VMID's tap filter, so VMID settles within 1% in 1.2 to 3.8 us
-   with 10 pF on the pin over the corners, and in 2.1 us at tt with 1 nF
-   (the wake-up plot's run). The wake-up line
+   precharges VMID's tap filter and the buffer's sense node is tied to its
+   output, so the 36 us of the sense string do not delay the start. VMID
+   settles within 1% in 0.29 to 4.6 us with 10 pF on the pin over the
+   corners, and in 0.64 us at tt with 1 nF (``signoff sim
+   signoff/pga.toml wake --corner tt --at cpin=1n`` on the circuits of
+   commit 0522d4f; the wake-up plot is from the buffer of commit cd5d46e). The wake-up line
    of the table is the latest of three times after EN's rise: the bias
    within 1% of its final current, VMID within 1% of its final level, and
    the gain at 138 kHz within 0.1 dB of its final value. The gain is read
@@ -538,8 +581,9 @@ lists what changed and why.
      - Vmid terminal as the middle voltage of the two outputs
        (section 3.1), its source not described
      - Divider of 16 matched 150 kohm rppd units with a 36 kHz tap filter,
-       and a two-stage buffer with a class-AB push-pull output that sources
-       and sinks 150 uA and is stable with 10 pF to 1 nF on the pin
+       and a two-stage buffer with a class-AB push-pull output behind a
+       121 ohm isolation resistor with dual feedback, that sources and sinks
+       150 uA and is stable with 10 pF to 100 nF on the pin
      - The source returns its current through VMID, up to 115 uA peak at
        the 0 dB step with 2.4 Vpp differential output, and the pin carries
        the board's capacitance. VMID is the reference of both amplifiers,
@@ -554,7 +598,7 @@ lists what changed and why.
    * - Verification
      - Gain from AC and transient runs at one condition (section 3.1)
      - Gain, flatness, phase margin of each amplifier (the VMID buffer at
-       10 pF, 100 pF and 1 nF), offset with 30 mismatch samples, noise, THD
+       10 pF, 100 pF and 1 nF, and its least over 10 pF to 100 nF), offset with 30 mismatch samples, noise, THD
        at 1 Vpp and at full scale, power, start-up, a transient through the
        four codes, the decoder, the VMID drive at 50 and 150 uA and the
        supply rejection on every step, at three corners

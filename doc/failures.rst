@@ -223,3 +223,40 @@ Model's start step too sharp for the operating point
    its transient stopped on a time step of 1e-20 s. A width of 0.05 (0.01
    was not enough) converges at every corner, and delays the gain's half
    point by about 5%.
+
+VMID pin with any decoupling
+----------------------------
+
+Miller output behind the isolation resistor
+   The first cut kept the Miller capacitor on gate_n and added the 121 ohm
+   isolation resistor with its dual feedback. The fast loop kept
+   82.8 degrees with 10 pF but only 57.9 degrees with 200 pF at tt. With
+   the loop opened at DRIVE, the amplifier's own output resistance read 219
+   to 265 ohm near crossover (tt and ss_cold), about twice the resistor, so
+   the pin's capacitor still made a pole and zero near crossover. Cc now
+   enters gate_n through a cascode, which brings that resistance to 72 to
+   75 ohm, and the least margin over 10 pF to 100 nF is 80.5 degrees
+   (ff_hot, 500 pF).
+
+Miller capacitor on the PMOS gate
+   A second Miller capacitor from DRIVE to gate_p raised the least margin
+   of the first cut to 64 degrees, but VMID over VDD at 1.104 MHz rose from
+   -41.8 to -18.4 dB at tt, past the -22 dB that the supply-rejection rows
+   need. The capacitor ties the PMOS gate to DRIVE and no longer to its own
+   rail. It was removed.
+
+Cascode in triode at ff_hot
+   With a 1/8 um diode setting the cascode's gate, the cascode ran at
+   0.05 V of VDS against 0.18 V of saturation voltage at ff_hot, and the
+   margin with 500 pF was 67.9 degrees there. A 1/3 um diode puts the
+   cascode's source 0.19 to 0.33 V over VSS at every corner, with both the
+   cascode and the mirror device saturated, and the margin at ff_hot is now
+   80.5 degrees.
+
+Slow loop's break read from 1 Hz
+   The buffer's DC gain over the slow string's 36 us puts the first pole
+   of the loop opened at FB near 0.3 Hz, so at 1 Hz its phase was already
+   -74.5 degrees and the loop measure refused it. Starting only the FB
+   sweeps at 10 mHz then wrote the DRIVE figures against the wrong
+   frequencies, because ngspice's wrdata writes the scale of the current
+   plot. Every sweep of the loop benches now starts at 10 mHz.

@@ -82,7 +82,7 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | IN | analog input | 100 ohm source referenced to VMID |
-| VMID | analog output | VDD/2, the source's reference and return, stable with 10 pF to 1 nF on the pin, high impedance with EN low |
+| VMID | analog output | VDD/2, the source's reference and return, stable with 10 pF to 100 nF on the pin, high impedance with EN low |
 | OUTP, OUTN | analog outputs | each 2 pF and 10 kohm to a mid-supply, high impedance with EN low |
 | G1, G2 | digital inputs | 3.3 V CMOS, G1 the high bit, weak pull-down inside, so undriven they select 0 dB |
 | EN | digital input | 3.3 V CMOS, high to run, weak pull-down inside, so undriven the IP is off |
@@ -94,7 +94,7 @@ Runs outside CI are recorded in doc/results.rst: the crossings of the specified 
 | 1 0 | S3 | 20 dB |
 | 1 1 | S4 | 30 dB |
 
-With EN low every current stops and the IP draws well under 1 uA (the off-current row). The bias, the VMID buffer and both op-amps are clamped off, the VMID divider is opened, and the decoder reads code 00. When EN rises, the start-up kicks the bias and a divider precharges VMID's tap for about 0.4 us, so the gain is back within 0.1 dB in one period of the 138 kHz test tone. The wake-up row reads the gain over the tone's period that ends at each instant, so it cannot fall below 7.25 us. The bias settles in 0.3 to 0.5 us and VMID in 1.2 to 3.8 us over the corners (the wake bench run by `signoff sim` at each corner on the circuits of 13cdfbe). [doc/datasheet.rst](doc/datasheet.rst) gives each pin's state in power-down and the wake-up waveform (doc/wake.png, from `make plots`).
+With EN low every current stops and the IP draws well under 1 uA (the off-current row). The bias, the VMID buffer and both op-amps are clamped off, the VMID divider is opened, and the decoder reads code 00. When EN rises, the start-up kicks the bias, and for about 0.4 us a divider precharges VMID's tap while the buffer's sense node is tied to its output, so the gain is back within 0.1 dB in one period of the 138 kHz test tone. The wake-up row reads the gain over the tone's period that ends at each instant, so it cannot fall below 7.25 us. The bias settles in 0.3 to 0.5 us and VMID in 0.29 to 4.6 us over the corners (the wake bench run by `signoff sim` at each corner on the circuits of 0522d4f). [doc/datasheet.rst](doc/datasheet.rst) gives each pin's state in power-down and the wake-up waveform (doc/wake.png, from `make plots`).
 
 ## Set-up and use
 
