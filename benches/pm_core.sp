@@ -1,4 +1,4 @@
-* Gain stage loop, 0 dB step
+* Gain stage loop, 0 dB step unless code is set
 .include ../circuits/pga_core.spice
 .include ../circuits/pga_inverter.spice
 .include ../circuits/pga_vmid.spice

@@ -1,5 +1,5 @@
 * Gain code decoder
-.subckt pga_decoder G1 G2 EN S1 S2 S3 S4 PD PDB VDD VSS
+.subckt pga_decoder G1 G2 EN S1 S2 S3 S4 CC2 CC3 CC4 PD PDB VDD VSS
 
 * read G1, its pull-up kept weak and stacked
 * The pins come from a 3.3 V domain of their own, so a high input can sit 0.6 V below VDD.
@@ -54,26 +54,39 @@ xcw_g2b g2_bar VSS cparasitic c=10f
 * decode S1 (code 00)
 * Each output is a NAND and an inverter, both fast to close a switch and slow to open one.
 * The old switch therefore opens only after the new one has closed, and the summing node is never left floating.
+* S1, S2 and S3 also wait for the compensation lines that their steps need (see below).
 xmn_s1a s1_nand_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
-xmn_s1b s1_nand g2_bar s1_nand_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
+xmn_s1b s1_nand g2_bar s1_gate_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
+xmn_s1c s1_gate_mid cc4_late s1_gate_mid2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for CC4
+xmn_s1f s1_gate_mid2 cc3_late s1_gate_mid3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for CC3
+xmn_s1g s1_gate_mid3 cc2_late s1_nand_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for CC2
 xmp_s1a s1_nand g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
 xmp_s1b s1_nand g2_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
+xmp_s1c s1_nand cc4_late VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_s1a
+xmp_s1e s1_nand cc3_late VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_s1a
+xmp_s1f s1_nand cc2_late VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_s1a
 xmp_s1d S1 s1_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 110 fF up in a few ns
 xmn_s1d S1 s1_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns of overlap at the slowest corner
 
 * decode S2 (code 01)
 xmn_s2a s2_nand_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
-xmn_s2b s2_nand g2_true s2_nand_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
+xmn_s2b s2_nand g2_true s2_gate_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
+xmn_s2c s2_gate_mid cc3_late s2_gate_mid2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for CC3
+xmn_s2e s2_gate_mid2 cc2_late s2_nand_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for CC2
 xmp_s2a s2_nand g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
 xmp_s2b s2_nand g2_true VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
+xmp_s2c s2_nand cc3_late VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_s2a
+xmp_s2e s2_nand cc2_late VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_s2a
 xmp_s2d S2 s2_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 110 fF up in a few ns
 xmn_s2d S2 s2_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns of overlap at the slowest corner
 
 * decode S3 (code 10)
 xmn_s3a s3_nand_mid g1_true VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
-xmn_s3b s3_nand g2_bar s3_nand_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
+xmn_s3b s3_nand g2_bar s3_gate_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall turns the switch on
+xmn_s3e s3_gate_mid cc2_late s3_nand_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ waits for CC2
 xmp_s3a s3_nand g1_true VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
 xmp_s3b s3_nand g2_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
+xmp_s3e s3_nand cc2_late VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_s3a
 xmp_s3d S3 s3_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 110 fF up in a few ns
 xmn_s3d S3 s3_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns of overlap at the slowest corner
 
@@ -84,4 +97,55 @@ xmp_s4a s4_nand g1_true VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays
 xmp_s4b s4_nand g2_true VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise delays the switch turning off
 xmp_s4d S4 s4_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 110 fF up in a few ns
 xmn_s4d S4 s4_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns of overlap at the slowest corner
+
+* compensation lines
+* A line is high while its step wants the unit or while a tap that needs the unit is still
+* closed: CC4 for code 00 or S1, CC3 for codes 00 and 01 or CC4 or S2, CC2 for every code but
+* 11 or CC3 or S3. The taps above wait for the lines they need, so a unit is added before the tap
+* moves down the gain and removed only after the tap has moved up. Lines rise fast and fall weakly.
+xmn_c4a c4_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, code 00 wants the unit
+xmn_c4b cc4_bar g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
+xmn_c4c cc4_bar S1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while S1 is closed
+xmp_c4a c4_up g1_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ weak, the unit leaves only after the tap
+xmp_c4b c4_up g2_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c4c cc4_bar S1 c4_up VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c4_drive CC4 cc4_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 60 fF up in a few ns
+xmn_c4_drive CC4 cc4_bar VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, same as the taps'
+
+xmn_c3a cc3_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ codes 00 and 01 want the unit
+xmn_c3b cc3_bar CC4 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while CC4 is on
+xmn_c3c cc3_bar S2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while S2 is closed
+xmp_c3a c3_up1 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c3b c3_up2 CC4 c3_up1 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c3c cc3_bar S2 c3_up2 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c3_drive CC3 cc3_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
+xmn_c3_drive CC3 cc3_bar VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ same as xmn_c4_drive
+
+xmn_c2a cc2_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ every code but 11 wants the unit
+xmn_c2b cc2_bar g2_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ every code but 11 wants the unit
+xmn_c2c cc2_bar CC3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while CC3 is on
+xmn_c2d cc2_bar S3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while S3 is closed
+xmp_c2a c2_up1 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c2b c2_up2 g2_bar c2_up1 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c2c c2_up3 CC3 c2_up2 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c2d cc2_bar S3 c2_up3 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmp_c2_drive CC2 cc2_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
+xmn_c2_drive CC2 cc2_bar VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ same as xmn_c4_drive
+
+* late copies of the lines for the taps
+* A tap reads its lines through a slow rising edge, so that each unit switch has conducted for
+* about 3 ns before the tap that needs it closes. The delay lies outside the taps' own series
+* stacks, so the make-before-break overlap loses only what the lead gains on a step down.
+xmn_c2_delay cc2_delay CC2 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ weak fall, the 3 ns that the unit leads its tap
+xmp_c2_delay cc2_delay CC2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ fast rise, the late copy falls with its line
+xmn_c2_late cc2_late cc2_delay VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ restores the edge
+xmp_c2_late cc2_late cc2_delay VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ restores the edge
+xmn_c3_delay cc3_delay CC3 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ same as xmn_c2_delay
+xmp_c3_delay cc3_delay CC3 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ same as xmp_c2_delay
+xmn_c3_late cc3_late cc3_delay VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same as xmn_c2_late
+xmp_c3_late cc3_late cc3_delay VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ same as xmp_c2_late
+xmn_c4_delay cc4_delay CC4 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ same as xmn_c2_delay
+xmp_c4_delay cc4_delay CC4 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ same as xmp_c2_delay
+xmn_c4_late cc4_late cc4_delay VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same as xmn_c2_late
+xmp_c4_late cc4_late cc4_delay VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ same as xmp_c2_late
 .ends pga_decoder

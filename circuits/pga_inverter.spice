@@ -3,7 +3,14 @@
 
 .subckt pga_inverter IN FB OUT VMID IBIAS PD VDD VSS
 
-xamp VMID SUM OUT IBIAS PD VDD VSS pga_opamp
+xamp VMID SUM OUT COMP IBIAS PD VDD VSS pga_opamp
+
+* three more compensation units, fixed
+* The inverter keeps the whole 3.3 pF on every step, because a faster inverter would raise the
+* 0 dB step's supply-rejection residue.
+xcc2 COMP OUT cap_cmim w=23.475u l=23.475u $ same unit as the op-amp's own
+xcc3 COMP OUT cap_cmim w=23.475u l=23.475u $ same unit
+xcc4 COMP OUT cap_cmim w=23.475u l=23.475u $ same unit
 
 * input resistor, four 2.5 kohm units in series
 xri1 IN ri1 VSS rppd w=2u l=19.1u $ 2.5 kohm unit, 38 um2, 0.017 dB gain sigma against Rf

@@ -1,6 +1,6 @@
 * Two-stage Miller op-amp
 
-.subckt pga_opamp INP INN OUT IBIAS PD VDD VSS
+.subckt pga_opamp INP INN OUT COMP IBIAS PD VDD VSS
 
 * bias reference and current sources
 xmref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=1u ng=1 $ unit 10 uA, gm/ID 7
@@ -27,7 +27,9 @@ xm_off x PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ 1.7 fF on x beside 0.9 pF o
 
 * Miller compensation with nulling resistor
 * The resistor is set well above 1/gm6, so its left-half-plane zero near 100 MHz
-* restores the phase lost at the mirror and summing-node poles.
-xrz x z VSS rppd w=1u l=2.5u $ 720 ohm
-xcc z OUT cap_cmim w=47u l=47u $ 3.3 pF, GBW 55 MHz
+* restores the phase lost at the mirror and summing-node poles. COMP is the node between
+* the resistor and the capacitor. The instance adds equal units there to make up its Cc,
+* four units in all (3.3 pF, GBW 55 MHz) where the loop needs the whole of it.
+xrz x COMP VSS rppd w=1u l=2.5u $ 720 ohm
+xcc COMP OUT cap_cmim w=23.475u l=23.475u $ one unit, 0.83 pF; four match the former 47 um square within 0.02 %
 .ends pga_opamp

@@ -38,7 +38,7 @@ DEVICES = {
     "second": ("nmos", 360, 1.0, 100),
     "source": ("pmos", 1000, 1.0, 100),
 }
-MILLER_SIDE_UM = 47
+MILLER_SIDE_UM = 47  # four units of 23.475 um, the 0 dB step's whole Cc
 
 
 def size(corner):
@@ -92,7 +92,10 @@ vdd vdd 0 {vdd}
 ibias ib 0 {bias}
 vin inp cm dc 0 ac 1
 vcm cm 0 {mid}
-xop inp inn out ib vdd 0 pga_opamp
+xop inp inn out comp ib 0 vdd 0 pga_opamp
+xcc2 comp out cap_cmim w=23.475u l=23.475u
+xcc3 comp out cap_cmim w=23.475u l=23.475u
+xcc4 comp out cap_cmim w=23.475u l=23.475u
 rservo out inn 1g
 cservo inn 0 1
 rload out mid 3.9k
