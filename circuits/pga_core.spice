@@ -18,9 +18,9 @@ xcc4 p4 OUT cap_cmim w=23.475u l=23.475u $ same unit
 xk2 COMP CC2 p2 VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ 108 ohm at ff_hot, 15 % of Rz in its unit's branch
 xk3 COMP CC3 p3 VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ same switch
 xk4 COMP CC4 p4 VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ same switch
-xt2 p2 CC2 OUT VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds the free plate at DC only
-xt3 p3 CC3 OUT VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ same tie
-xt4 p4 CC4 OUT VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ same tie
+xt2 p2 CC2 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ holds the free plate at DC only
+xt3 p3 CC3 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ same tie
+xt4 p4 CC4 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ same tie
 
 * tapped ladder of one rppd unit
 * Parallel groups set the fractional segments, so every step lands within 0.1 dB of its ratio.

@@ -260,6 +260,7 @@ for tap_x, slot in ((XL - 2.2, 0), (LADDER_RIGHT + 1.2, 36)):
 YN = 19.1  # lower end of the NMOS fingers
 XM, X6 = 12.7, 68.4
 XP, YP = 16.0, YN + 15.5  # lower left corner of the input pair, above the mirror
+YA, YB = YN + 70.5, YN + 83.5  # lower ends of the PMOS rows
 mirror = Mos("nmosHV", XM, YN, 10.0, 2.0, 22)  # fingers 1..20 are m3 and m4, 0 and 21 dummies
 m6 = Mos("nmosHV", X6, YN, 10.0, 1.0, 36)
 
@@ -395,11 +396,20 @@ rect(METAL[1], sw_ring[2] + 0.08, ring_top + 0.23, RING_L + 0.92, ring_top + 0.7
 rect(TGO, sw_ring[0] - 0.3, sw_ring[1] - 0.3, sw_ring[2] + 1.3, sw_ring[3] + 1.3)
 rect(TGO, RING_L - 0.3, ring_bottom - 0.3, RING_R + 1.3, ring_top + 1.3)
 
-# Miller capacitor above m6 (Metal5 bottom plate on OUT, TopMetal1 top plate on z) and Rz to its left
+# Miller capacitor above m6: four equal cmim units in a 2 x 2 array, their Metal5 bottom plates
+# merged on OUT. The lower left unit is the op-amp's own on COMP, fed by Rz from the left. The
+# others are the switched units, whose TopMetal1 plates leave by their free sides: upper left
+# (p2) to the left, lower right (p3) under the array, upper right (p4) over it.
 XC, YC = 70.0, YN + 17.0
-place(pcell("cmim", w="47u", l="47u"), XC, YC)
-for y0, y1 in ((YC - 2.6, YC - 0.6), (YC + 47.6, YC + 49.6)):  # Metal5 tabs where OUT arrives
-    rect(METAL[5], XC - 0.6, y0, XC + 47.6, y1)
+UNIT_SIDE = 23.475
+CAP_PITCH = UNIT_SIDE + 1.0  # plates 1.79 um apart, over the 1.64 um TopMetal1 space
+ARRAY = CAP_PITCH + UNIT_SIDE
+unit = pcell("cmim", w=f"{UNIT_SIDE:g}u", l=f"{UNIT_SIDE:g}u")
+for dx in (0, CAP_PITCH):
+    for dy in (0, CAP_PITCH):
+        place(unit, XC + dx, YC + dy)
+for y0, y1 in ((YC - 2.6, YC - 0.6), (YC + ARRAY + 0.6, YC + ARRAY + 2.6)):  # Metal5 tabs where OUT arrives
+    rect(METAL[5], XC - 0.6, y0, XC + ARRAY + 0.6, y1)
 OUT_X = [m6.stripe(k) for k in range(3, 36, 5)]
 for x in OUT_X:
     vwire(3, x, YN + 7.5 - 0.4, YC - 1.6)
@@ -413,10 +423,90 @@ vwire(2, XR + 0.5, X_LINE, YR - 0.28, 0.4)
 stack(XR + 0.5, YR + 2.78, 1, 6)
 rect(METAL[6], XR - 0.5, YC + 2.0, XC + 2.0, YC + 4.0)  # enters the top plate across the MIM edge
 
+# Unit switches: one nmosHV of 6 fingers, 10 um each, l = 0.45 um, left of the array and far
+# from SUM. Stripes 0, 2, 4, 6 are COMP; 1, 3, 5 are p2, p3, p4; fingers 2k and 2k+1 are the
+# switch on stripe 2k+1, gated by CC2, CC3 and CC4.
+XK, YK = 44.0, YN + 36.9
+unit_switch = Mos("nmosHV", XK, YK, 10.0, 0.45, 6)
+COMP_X = XR + 0.5
+unit_switch.strap([0, 2, 4, 6], 5.3, 9.7, x1=COMP_X + 0.2)
+vwire(3, COMP_X, YR + 2.78, YK + 7.5)  # COMP up from Rz's head
+land(COMP_X, YK + 7.5, 2, 3)
+plate_x = {}
+for k, net in enumerate(("p2", "p3", "p4")):
+    sx = unit_switch.stripe(2 * k + 1)
+    plate_x[net] = sx
+    unit_switch.strap([2 * k + 1], 0.3, 4.5, x0=sx - 0.2, x1=sx + 0.2)
+    land(sx, YK + 2.4, 2, 3)
+k_ring = (XK - 2.2, YK - 2.2, unit_switch.right + 1.2, YK + 11.6)  # outer left, bottom; inner right, top
+tap_ring(k_ring[0], k_ring[1], k_ring[2] + 1, k_ring[3] + 1)
+rect(TGO, k_ring[0] - 0.3, k_ring[1] - 0.3, k_ring[2] + 1.3, k_ring[3] + 1.3)
+via(1, k_ring[0] + 0.5, k_ring[1] + 0.5)  # the ring joins the NMOS ring in Metal2
+via(1, k_ring[0] + 0.5, ring_top + 0.5)
+vwire(2, k_ring[0] + 0.5, ring_top + 0.5, k_ring[1] + 0.5)
+
+# Plate ties: three pmosHV of 2 um, l = 0.45 um, in a spur of the VDD well above the switches.
+# Stripe 0 is the plate and stripe 1 is OUT; each gate is its unit's line.
+YT = YK + 18.0
+ties = {net: Mos("pmosHV", x - 0.15, YT, 2.0, 0.45, 1) for net, x in (("p2", 41.5), ("p3", 39.0), ("p4", 36.5))}
+for tie in ties.values():
+    tie.strap([1], 0.15, 0.75, x0=ties["p4"].stripe(1) - 0.3, x1=ties["p2"].stripe(1) + 0.3)
+TIE_WELL = (35.5, YT - 1.0, 44.0, YA - 2.9)
+rect(NWELL, *TIE_WELL)
+rect(TGO, *TIE_WELL)
+
+# plates and lines up to the ties, each on its own level so that no two cross
+for level, (net, line) in enumerate((("p2", "CC2"), ("p3", "CC3"), ("p4", "CC4"))):
+    tie, sx = ties[net], plate_x[net]
+    jog = YT + 3.5 + level
+    vwire(3, sx, YK + 2.4, jog)
+    hwire(3, tie.stripe(0) - 0.15, sx + 0.15, jog)
+    vwire(3, tie.stripe(0), YT + 1.5, jog + 0.15)
+    via(1, tie.stripe(0), YT + 1.5)
+    via(2, tie.stripe(0), YT + 1.5)
+    k = level
+    cx = sum(unit_switch.gates(2 * k, 2 * k + 1)) / 2
+    via(1, cx, unit_switch.bar_y)
+    vwire(2, cx, unit_switch.bar_y - 0.2, jog + 0.15)
+    label(2, line, cx, YK + 13.5)
+    gx = tie.gates(0, 0)[0]
+    via(1, gx, tie.bar_y)
+    hwire(2, gx - 0.15, cx + 0.15, jog)
+    vwire(2, gx, tie.bar_y - 0.2, jog + 0.15)
+
+# OUT to the ties in Metal4, from a Metal5 spur of the bottom plates
+out_y = YT + 0.45
+stack(ties["p2"].stripe(1), out_y, 2, 4)
+hwire(4, ties["p2"].stripe(1), 66.5, out_y, 0.4)
+stack(66.5, out_y, 4, 5)
+rect(METAL[5], 66.2, out_y - 0.35, XC, out_y + 0.35)
+
+# plates down to the TopMetal1 landings beside the switches
+p2_land, p3_land, p4_land = (57.5, YK + 7.6), (55.0, YK + 2.0), (53.0, YK + 13.0)
+vwire(3, plate_x["p2"], YK - 4.5, YK + 2.4)
+hwire(3, plate_x["p2"] - 0.15, p2_land[0] + 0.15, YK - 4.5)
+vwire(3, p2_land[0], YK - 4.5, p2_land[1])
+vwire(3, plate_x["p3"], YK - 3.5, YK + 2.4)
+hwire(3, plate_x["p3"] - 0.15, p3_land[0] + 0.15, YK - 3.5)
+vwire(3, p3_land[0], YK - 3.5, p3_land[1])
+hwire(3, plate_x["p4"] - 0.15, p4_land[0] + 0.15, p4_land[1])
+for x, y in (p2_land, p3_land, p4_land):
+    stack(x, y, 3, 6)
+
+# TopMetal1 from each landing to its unit's plate
+TM = 1.64
+rect(METAL[6], p2_land[0] - 0.8, p2_land[1] - 1.0, XC + 2.0, p2_land[1] + 1.0)
+low = YC - 1.26 - TM  # under the lower units, 1.66 um from their plates
+rect(METAL[6], p3_land[0] - TM / 2, low, p3_land[0] + TM / 2, p3_land[1] + 0.8)
+rect(METAL[6], p3_land[0] - TM / 2, low, XC + CAP_PITCH + 4.0, low + TM)
+rect(METAL[6], XC + CAP_PITCH + 2.0, low, XC + CAP_PITCH + 4.0, YC + 2.0)
+high = YC + ARRAY + 1.35  # over the upper units, 1.74 um from their plates
+rect(METAL[6], p4_land[0] - TM / 2, p4_land[1] - 0.8, p4_land[0] + TM / 2, high + TM)
+rect(METAL[6], p4_land[0] - TM / 2, high, XC + CAP_PITCH + 4.0, high + TM)
+rect(METAL[6], XC + CAP_PITCH + 2.0, YC + ARRAY - 2.0, XC + CAP_PITCH + 4.0, high + TM)
+
 # PMOS in the VDD well. Row A: m5 (two halves of 14 fingers) with mref between them, then
 # half of m7 (50 fingers); row B: the other half of m7. Gate bars face each other (IBIAS).
-YA = YN + 70.5
-YB = YA + 13.0
 m5a = Mos("pmosHV", 2.0, YA, 10.0, 1.0, 14)
 mref = Mos("pmosHV", m5a.right + 2.0, YA, 10.0, 1.0, 1)
 m5b = Mos("pmosHV", mref.right + 2.0, YA, 10.0, 1.0, 14)
@@ -464,11 +554,11 @@ for x in (XP + 0.15, lower.stripe(14)):
 
 # OUT: m7's drains down to the capacitor's upper tab
 for x in [m7a.stripe(k) for k in range(1, 50, 6)]:
-    if XC < x < XC + 47.0:  # above the tab
-        vwire(3, x, YC + 48.6, YB + 2.45 + 0.4)
+    if XC < x < XC + ARRAY - 1.0:  # above the tab
+        vwire(3, x, YC + ARRAY + 1.6, YB + 2.45 + 0.4)
         land(x, YB + 2.45, 2, 3)
         land(x, YA + 7.55, 2, 3)
-        stack(x, YC + 48.6, 3, 5)
+        stack(x, YC + ARRAY + 1.6, 3, 5)
 
 out = Path(args.out)
 out.parent.mkdir(parents=True, exist_ok=True)
