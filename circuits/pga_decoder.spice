@@ -99,38 +99,29 @@ xmp_s4d S4 s4_nand VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 110 fF up in 
 xmn_s4d S4 s4_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns of overlap at the slowest corner
 
 * compensation lines
-* A line is high while its step wants the unit or while a tap that needs the unit is still
-* closed: CC4 for code 00 or S1, CC3 for codes 00 and 01 or CC4 or S2, CC2 for every code but
-* 11 or CC3 or S3. The taps above wait for the lines they need, so a unit is added before the tap
-* moves down the gain and removed only after the tap has moved up. Lines rise fast and fall weakly.
-xmn_c4a c4_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, code 00 wants the unit
-xmn_c4b cc4_bar g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair
-xmn_c4c cc4_bar S1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while S1 is closed
-xmp_c4a c4_up g1_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ weak, the unit leaves only after the tap
-xmp_c4b c4_up g2_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
-xmp_c4c cc4_bar S1 c4_up VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+* CC4 is high for code 00, CC3 for codes 00 and 01, CC2 for every code but 11. Each line rises
+* fast, and the taps above wait for it, so a unit is added before the tap moves down the gain.
+* Each line falls through a pull-down 2.5 times weaker than a tap's into half its load, so a
+* unit is removed only after the tap has moved up. The lines hold no state: a line that also
+* waited for the taps would close a loop through them, which lost the operating point.
+xmn_c4a c4_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
+xmn_c4b cc4_bar g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
+xmp_c4a cc4_bar g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
+xmp_c4b cc4_bar g2_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
 xmp_c4_drive CC4 cc4_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 60 fF up in a few ns
-xmn_c4_drive CC4 cc4_bar VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, same as the taps'
+xmn_c4_drive CC4 cc4_bar VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ 2.5 times weaker than a tap's pull-down
 
-xmn_c3a cc3_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ codes 00 and 01 want the unit
-xmn_c3b cc3_bar CC4 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while CC4 is on
-xmn_c3c cc3_bar S2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while S2 is closed
-xmp_c3a c3_up1 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
-xmp_c3b c3_up2 CC4 c3_up1 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
-xmp_c3c cc3_bar S2 c3_up2 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmn_c3a cc3_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
+xmp_c3a cc3_bar g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
 xmp_c3_drive CC3 cc3_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
-xmn_c3_drive CC3 cc3_bar VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ same as xmn_c4_drive
+xmn_c3_drive CC3 cc3_bar VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
 
-xmn_c2a cc2_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ every code but 11 wants the unit
-xmn_c2b cc2_bar g2_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ every code but 11 wants the unit
-xmn_c2c cc2_bar CC3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while CC3 is on
-xmn_c2d cc2_bar S3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the unit while S3 is closed
-xmp_c2a c2_up1 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
-xmp_c2b c2_up2 g2_bar c2_up1 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
-xmp_c2c c2_up3 CC3 c2_up2 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
-xmp_c2d cc2_bar S3 c2_up3 VDD sg13_hv_pmos w=0.3u l=2u ng=1 $ same as xmp_c4a
+xmn_c2a cc2_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
+xmn_c2b cc2_bar g2_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
+xmp_c2a c2_up g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
+xmp_c2b cc2_bar g2_bar c2_up VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
 xmp_c2_drive CC2 cc2_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
-xmn_c2_drive CC2 cc2_bar VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ same as xmn_c4_drive
+xmn_c2_drive CC2 cc2_bar VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
 
 * late copies of the lines for the taps
 * A tap reads its lines through a slow rising edge, so that each unit switch has conducted for
