@@ -302,28 +302,40 @@ def tighter_side(source, sink):
 def fit_output_impedance(frequency, impedance, capacitance, top=BAND_HZ * 1.05):
     """Buffer impedance Z = R + j w L / (1 + j f / fp) from a current injected on its pin.
 
-    The pin's own capacitance is taken out first. With R from the lowest frequency,
-    1/(Z - R) = 1/(j w L) + 1/(wp L) is linear in 1/(j w) and 1.
+    The pin's own capacitance is taken out first. Z (1 + j f / fp) = R + j f (R / fp + 2 pi L)
+    is linear in R, R / fp + 2 pi L and 1 / fp, so all three come from a least-squares fit,
+    each point weighted by 1/|Z (1 + j f / fp)| with the last pass's fp. R is not read at the lowest frequency, because a pole near it
+    (a buffer whose DC loop is slow) puts part of the inductive term into the real part there.
     """
     frequency = np.asarray(frequency, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     buffer = 1 / (1 / impedance - 2j * math.pi * frequency * capacitance)
-    resistance = float(buffer[0].real)
+    band = frequency <= top
+    if np.count_nonzero(band) < 4:
+        raise FitError("output impedance fit needs at least four points in its band")
+    low = float(buffer[0].real)
+    if not low > 0:
+        raise FitError(f"buffer resistance {low:g} ohm")
+    if np.all(np.abs(buffer[band] - low) <= 0.05 * low):
+        return low, 0.0, 1e12
+    f, z = frequency[band], buffer[band]
+
+    # reweight by the last fit's denominator, so that the points above the pole do not dominate
+    inverse_pole = 0.0
+    for _ in range(8):
+        weight = 1 / (np.abs(z) * np.abs(1 + 1j * f * inverse_pole))
+        basis = np.column_stack([np.ones_like(f), 1j * f, -1j * f * z]) * weight[:, None]
+        target = z * weight
+        (resistance, slope, inverse_pole), *_ = np.linalg.lstsq(
+            np.vstack([basis.real, basis.imag]), np.concatenate([target.real, target.imag]), rcond=None)
+        inverse_pole = max(inverse_pole, 0.0)
     if not resistance > 0:
         raise FitError(f"buffer resistance {resistance:g} ohm")
-    band = (frequency <= top) & (np.abs(buffer - resistance) > 0.05 * resistance)
-    if np.count_nonzero(band) < 3:
-        return resistance, 0.0, 1e12
-    omega = 2 * math.pi * frequency[band]
-    excess = buffer[band] - resistance
-    basis = np.column_stack([1 / (1j * omega), np.ones_like(omega)]) * np.abs(excess)[:, None]
-    target = np.abs(excess) / excess
-    (inverse_l, inverse_pole), *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
-                                                  np.concatenate([target.real, target.imag]), rcond=None)
-    if inverse_l <= 0:
+    inductance = (slope - resistance * inverse_pole) / (2 * math.pi)
+    if inductance <= 0:
         raise FitError("buffer impedance does not rise with frequency")
-    pole = inverse_l / inverse_pole / (2 * math.pi) if inverse_pole > 0 else 1e12
-    return resistance, float(1 / inverse_l), float(min(pole, 1e12))
+    pole = 1 / inverse_pole if inverse_pole > 1e-12 else 1e12
+    return float(resistance), float(inductance), float(min(pole, 1e12))
 
 
 def fit_tap_filter(frequency, response, ratio, top=2e6):

@@ -302,7 +302,14 @@ Wake-up
    settles within 1% in 0.29 to 4.6 us with 10 pF on the pin over the
    corners, and in 0.64 us at tt with 1 nF (``signoff sim
    signoff/pga.toml wake --corner tt --at cpin=1n`` on the circuits of
-   commit 0522d4f; the wake-up plot is from the buffer of commit cd5d46e). The wake-up line
+   commit 0522d4f; the wake-up plot is from the buffer of commit cd5d46e).
+   With 100 nF the wake-up bench reads VMID within 1% from the start,
+   because the output loads hold the pin near VDD/2 through the ladder
+   while EN is low and the capacitor keeps that level. A 100 nF pin that
+   starts at 0 V is charged in about 30 us by the buffer's output current,
+   overshoots to 1.89 V while the sense string catches up, and is within 1%
+   of 1.646 V 117 us after EN's rise (the same deck at tt with the pin
+   started at 0 V and a 300 us run). The wake-up line
    of the table is the latest of three times after EN's rise: the bias
    within 1% of its final current, VMID within 1% of its final level, and
    the gain at 138 kHz within 0.1 dB of its final value. The gain is read

@@ -354,6 +354,16 @@ def test_output_impedance_recovered():
     assert pole == pytest.approx(4.7e6, rel=0.05)
 
 
+def test_isolated_output_recovered():
+    # An isolation resistor behind a slow DC loop: a few ohm at 1 kHz, rising to the resistor
+    # above the slow loop's corner, is the same shape with the pole at that corner.
+    frequency, impedance = pin_impedance(6.7, 121 / (2 * math.pi * 4.8e3), 4.8e3)
+    resistance, inductance, pole = modelfit.fit_output_impedance(frequency, impedance, 10e-12)
+    assert resistance == pytest.approx(6.7, rel=0.05)
+    assert 2 * math.pi * inductance * pole == pytest.approx(121, rel=0.03)
+    assert pole == pytest.approx(4.8e3, rel=0.05)
+
+
 def test_capacitive_output_fails():
     frequency = np.logspace(3, 7, 41)
     impedance = 1 / (1 / 9.3 + 2j * math.pi * frequency * 10e-9)
