@@ -15,7 +15,11 @@ inverting gain stage. Its feedback ladder runs from IN to OUTP and is tapped
 at four points (T1 to T4), and the gain code closes exactly one of the
 switches S1 to S4, which connect the taps to the op-amp's inverting input
 (SUM). The second instance is a unity inverter that mirrors OUTP about VMID
-into OUTN, so the differential gain is the stage gain plus 6.02 dB. VMID
+into OUTN, so the differential gain is the stage gain plus 6.02 dB. The
+op-amp's Miller capacitor is four equal units. The inverter keeps all four,
+and the gain stage runs with four, three, two and one of them on the 0, 10,
+20 and 30 dB steps, because a step of higher noise gain needs less
+compensation and gains loop gain in the band from it. VMID
 comes from an rppd divider and its own class-AB buffer. A constant-gm bias sends
 10 uA to each amplifier, and a static decoder turns G1 and G2 into the four
 switch gates. Every transistor is a thick-oxide sg13_hv device, every
@@ -552,11 +556,15 @@ lists what changed and why.
        missed the 20 dB step.
    * - Compensation
      - Not described in the text
-     - 3.3 pF Miller capacitor with a 720 ohm nulling resistor in series,
-       its left-half-plane zero near 100 MHz
+     - Four equal cmim units of 0.83 pF (3.3 pF) behind a 720 ohm nulling
+       resistor. The gain stage switches three of them on its compensation
+       node, so it runs with four, three, two and one on the 0, 10, 20 and
+       30 dB steps. The inverter keeps all four.
      - The mirror and summing-node poles cost most of the phase margin at
        ff_hot. The nulling resistor is set well above 1/gm of the second
-       stage, so its zero gives that phase back.
+       stage, so its zero gives that phase back. One capacitor sized for
+       the 0 dB step left the 30 dB step about 14 dB of loop gain at
+       550 kHz and THD there near -64 dBc at ss_cold.
    * - Switches
      - Switching transistors S1 to S4, set by the gain-control table
        (figure 5), which holds one of the four lines at 0 and the other

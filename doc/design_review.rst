@@ -9,7 +9,11 @@ and a review of the plan for the drawn core and the model added findings 10
 to 14. Findings 15 and 16 were met while the model was built. A review of
 the whole design with the core extracted added findings 17 to 23, each case
 run again on the circuit before it was accepted, and a review of the plan for
-the VMID pin and the power-down added findings 24 to 28.
+the VMID pin and the power-down added findings 24 to 28. A review of the VMID
+pin as built, with the core extracted and every case run at ss_cold with
+1 Vpp differential output and 10 pF on VMID, added findings 29 to 31, and a
+review of the plan for band linearity and the VMID pin added findings 32 to
+35.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +329,92 @@ the VMID pin and the power-down added findings 24 to 28.
        transistors reads 1.003 at tt, 1.002 at ss_cold and 1.004 at ff_hot
        (4.73, 4.60 and 4.81 Vpp on the transistors).
      - Row model_overload at every corner.
+   * - 29
+     - VMID carries the source's return current, and its motion reaches
+       OUTP minus OUTN at f/GBW. The class-AB output's nonlinear impedance
+       gave THD at 550 kHz of -85.2, -74.4 and -64.3 dBc on the 10, 20 and
+       30 dB steps, against -91.2, -77.1 and -66.3 with the earlier class-A
+       buffer on the same extracted core.
+     - serious
+     - The redesigned buffer (finding 33) keeps the pin's impedance linear
+       in the band. With it, and the gain stage still on one Cc, THD at
+       550 kHz on the 20 and 30 dB steps at ss_cold lay within 0.2 dB of
+       that with an ideal source on VMID (a copy of benches/thd.sp with a
+       550 kHz tone, not committed).
+     - Row thd_550k at every corner, with 10 pF on VMID.
+   * - 30
+     - One Miller capacitor sized for the 0 dB step's noise gain of 1.5
+       also serves the 30 dB step's 16.8, so the loop gain at 550 kHz is
+       about 14 dB there. THD at 550 kHz, whose second harmonic lands at the
+       band edge, was -74.4 dBc on the 20 dB step and -64.3 on the 30 dB
+       step, and the 30 dB step drooped 0.578 dB at 1.104 MHz.
+     - serious
+     - Cc is four equal cmim units on the op-amp's compensation node COMP.
+       The 0, 10, 20 and 30 dB steps run with four, three, two and one of
+       them (sizing/comp_sizing.py, budgeted at ff_hot). Three units are
+       switched by NMOS switches on COMP, driven by decoder lines, and never
+       by a switch in series with OUT. The inverter keeps all four.
+     - Rows thd_550k, pm_core_steps and code_settle, and the stretch
+       flatness row.
+   * - 31
+     - The VMID buffer kept 32.8 degrees with 10 nF on the pin and 36.1
+       with 100 nF at ss_cold, so a board that decouples its mid-supply
+       reference would make it ring.
+     - serious
+     - A 121 ohm rppd isolation resistor between the buffer and the pin,
+       with dual feedback: DC from the pin through FB and a slow string, AC
+       from the amplifier's own output through 20 pF. The resistor's drop
+       counts in the drive row.
+     - Row pm_vmid_any (10 pF to 100 nF in 1-2-5 steps) beside pm_vmid,
+       pm_vmid_100p and pm_vmid_1n.
+   * - 32
+     - With dual feedback the fast path never passes FB, so a loop opened
+       at FB sees only the slow loop, which crosses with about 90 degrees
+       whatever the fast loop does. The loop measure also took only the
+       first unity crossing.
+     - serious
+     - pga_vmid brings the amplifier's output out as DRIVE and the point
+       where the two feedback paths leave it as SPLIT, tied at the top
+       level. The loop benches break the loop there and print the break at
+       FB as a second figure. benches/measure.py reports the worst margin
+       over every unity crossing.
+     - The VMID margin rows, and tests of the loop measure with three
+       crossings, the worst first and last.
+   * - 33
+     - A resistor small enough for the drive row (about 60 ohm beside the
+       buffer's own drop) leaves the amplifier's open-loop output resistance
+       of about 200 ohm to see the pin's capacitor as a pole and a zero 4.3
+       apart, which costs up to 38 degrees near 3 nF. Tripling the output
+       stage's gm breaks the 0.5 mA row at ff_hot.
+     - serious
+     - Cc enters the output stage's gate through an NMOS cascode, whose
+       local loop brings the amplifier's output resistance near crossover
+       to 72 to 75 ohm, below the 121 ohm resistor, within the block's
+       current (sizing/vmid_sizing.py). The first cut with a plain Miller
+       output kept only 57.9 degrees with 200 pF.
+     - Row pm_vmid_any.
+   * - 34
+     - At ff_hot the 0 dB step's margin leans on the nulling zero near
+       80 MHz. With a quarter of Cc on the 20 dB step the zero moves to
+       about 320 MHz, the second pole falls from about 270 to 160 MHz, and
+       the margin is about 53 degrees. Raising Rz brings the Rz-C1 pole down
+       to about 40 MHz.
+     - serious
+     - Rz stays at 720 ohm, and each step takes the fewest units whose
+       budget at ff_hot reaches 65 degrees (five above the 60 designed for,
+       the budget's excess over the simulated 0 dB loop): three units on
+       the 10 dB step, two on the 20 dB step and one on the 30 dB step.
+     - Row pm_core_steps at every corner.
+   * - 35
+     - With capacitance removed before the tap moves up, the 0 dB step runs
+       for the decoder's skew with a quarter of its Cc and a crossover above
+       its other poles. It recovers in well under 2 us, so a settling row
+       passes.
+     - serious
+     - The decoder's compensation lines rise fast and fall through a weaker
+       pull-down than the taps' lines, so a unit is added before a tap
+       moves down the gain and removed after a tap has moved up. The
+       decoder bench measures that order on every code change that changes
+       the units, and the fault comp_order_reversed swaps it.
+     - Row comp_order and the fault comp_order_reversed. Row code_settle
+       prints each change's peak excursion.
