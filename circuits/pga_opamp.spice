@@ -31,5 +31,5 @@ xm_off x PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ 1.7 fF on x beside 0.9 pF o
 * the resistor and the capacitor. The instance adds equal units there to make up its Cc,
 * four units in all (3.3 pF, GBW 55 MHz) where the loop needs the whole of it.
 xrz x COMP VSS rppd w=1u l=2.5u $ 720 ohm
-xcc COMP OUT cap_cmim w=23.475u l=23.475u $ one unit, 0.83 pF; four match the former 47 um square within 0.02 %
+xcc COMP OUT cap_cmim w=23.475u l=23.475u $ one unit, 0.83 pF; four make 3.32 pF, as one 47 um square does, within 0.02 %
 .ends pga_opamp

@@ -502,11 +502,16 @@ lists what changed and why.
        missed the 20 dB step.
    * - Compensation
      - Not described in the text
-     - 3.3 pF Miller capacitor with a 720 ohm nulling resistor in series,
-       its left-half-plane zero near 100 MHz
+     - Four equal 0.83 pF cmim units behind a 720 ohm nulling resistor.
+       The gain stage uses four, three, two and one of them on the 0, 10,
+       20 and 30 dB steps, switched by NMOS on the node between the
+       resistor and the units, and the inverter keeps all four.
      - The mirror and summing-node poles cost most of the phase margin at
        ff_hot. The nulling resistor is set well above 1/gm of the second
-       stage, so its zero gives that phase back.
+       stage, so its zero gives that phase back. A step of higher noise
+       gain crosses over lower, so it can run with less capacitance and
+       more loop gain in the band. The switches sit where the voltage is
+       quiet, never in series with the output.
    * - Switches
      - Switching transistors S1 to S4, set by the gain-control table
        (figure 5), which holds one of the four lines at 0 and the other
@@ -522,11 +527,16 @@ lists what changed and why.
      - Static decoder of sg13_hv gates. Each switch gate comes from a NAND
        and a driver with long turn-off devices (0.3/8 um), so a switch
        closes fast and opens slowly. Each input is read by a long NMOS
-       against a stack of two long PMOS.
+       against a stack of two long PMOS. Three more lines switch the
+       compensation units. A tap waits for a delayed copy of the lines
+       that its step needs, and a line falls more slowly than a tap opens.
      - The new switch closes before the old one opens, so the summing node
        never floats while the code changes. G1 and G2 come from a logic
        supply of their own, so a high input can sit 0.6 V below VDD, and
-       the stack keeps the current that then flows small.
+       the stack keeps the current that then flows small. The loop never
+       runs with less compensation than its step needs, because a unit is
+       added before a tap moves down the gain and removed after it has
+       moved up.
    * - Unity inverter
      - Second basic op-amp, giving the output 180 degrees apart
        (section 3.1)

@@ -223,3 +223,38 @@ Model's start step too sharp for the operating point
    its transient stopped on a time step of 1e-20 s. A width of 0.05 (0.01
    was not enough) converges at every corner, and delays the gain's half
    point by about 5%.
+
+Compensation that follows the gain step
+---------------------------------------
+
+Unit switches read at the wrong threshold
+   In the first cut each tap's NAND read its compensation lines directly.
+   The NAND's NMOS turns on near 1 V, while a unit switch conducts only
+   once its gate is a threshold above COMP (about 1.8 V), so on a step down
+   the unit led its tap by only 0.48 to 0.55 ns (decoder bench, 3 to 2,
+   all three corners). Lengthening the gating NMOS to 8 um gave 3 ns of
+   lead but cut the make-before-break overlap to 2 ns at ss_cold. The taps
+   now read a late copy of each line through an inverter pair whose first
+   stage falls weakly, which gives 2.5 to 3.0 ns of lead and costs about
+   2.5 ns of overlap.
+
+Hold loops lost the operating point
+   Each line was first held on by the taps and lines that needed its unit,
+   and each tap waited for its lines, so the decoder held loops through
+   its outputs. With the extracted core, pm_core at ss_cold on the 30 dB
+   step failed its gmin, source-stepping and transient operating points,
+   and at tt on the 20 dB step it fell back to a transient one. The lines
+   now hold no state. A unit leaves after its tap because its line falls
+   through a pull-down 2.5 times weaker than a tap's into about half the
+   load, which leaves at least 16 ns of lag, and every operating point
+   converges again.
+
+One code missing from the decoder bench
+   The first sequence of 12 code changes left out a G1 pulse, so the bench
+   read a 300 ns lag and a lead of -500 ns from edges of the next code. The
+   G1 source now follows the sequence.
+
+NWell notches at the plate ties
+   The VDD-well spur over the three plate ties began 0.02 um above the
+   bottom of each tie's own NWell, which DRC flagged as NWell and
+   ThickGateOx notches (NW.b, TGO.e). The spur now starts 0.4 um lower.
