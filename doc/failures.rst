@@ -254,6 +254,18 @@ One code missing from the decoder bench
    read a 300 ns lag and a lead of -500 ns from edges of the next code. The
    G1 source now follows the sequence.
 
+Supply ripple through the unit switches' gates
+   With the units switched, the 0 dB step's supply rejection at 1.104 MHz
+   fell from 52.0 to 46.6 dB at tt (psrr bench, extracted core), and at
+   138 kHz from 69.8 to 64.8 dB. The three closed unit switches hold their
+   gates at VDD, and their channel capacitance couples its ripple into
+   COMP. Driving the lines from a quiet source in the same deck gave
+   52.1 dB back. The inverter's three fixed units now reach its COMP through
+   NMOS held on by VDD and 1.5 times as wide, so its injection cancels the
+   core's in OUTP minus OUTN (noise gains 1.5 and 2). The 0 dB step reads
+   51.8 to 52.7 dB at 1.104 MHz and 70.0 to 70.1 dB at 138 kHz over the
+   corners.
+
 NWell notches at the plate ties
    The VDD-well spur over the three plate ties began 0.02 um above the
    bottom of each tie's own NWell, which DRC flagged as NWell and
