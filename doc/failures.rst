@@ -260,3 +260,50 @@ Slow loop's break read from 1 Hz
    sweeps at 10 mHz then wrote the DRIVE figures against the wrong
    frequencies, because ngspice's wrdata writes the scale of the current
    plot. Every sweep of the loop benches now starts at 10 mHz.
+
+Compensation that follows the gain step
+---------------------------------------
+
+Unit switches read at the wrong threshold
+   In the first cut each tap's NAND read its compensation lines directly.
+   The NAND's NMOS turns on near 1 V, while a unit switch conducts only
+   once its gate is a threshold above COMP (about 1.8 V), so on a step down
+   the unit led its tap by only 0.48 to 0.55 ns (decoder bench, 3 to 2,
+   all three corners). Lengthening the gating NMOS to 8 um gave 3 ns of
+   lead but cut the make-before-break overlap to 2 ns at ss_cold. The taps
+   now read a late copy of each line through an inverter pair whose first
+   stage falls weakly, which gives 2.5 to 3.0 ns of lead and costs about
+   2.5 ns of overlap.
+
+Hold loops lost the operating point
+   Each line was first held on by the taps and lines that needed its unit,
+   and each tap waited for its lines, so the decoder held loops through
+   its outputs. With the extracted core, pm_core at ss_cold on the 30 dB
+   step failed its gmin, source-stepping and transient operating points,
+   and at tt on the 20 dB step it fell back to a transient one. The lines
+   now hold no state. A unit leaves after its tap because its line falls
+   through a pull-down 2.5 times weaker than a tap's into about half the
+   load, which leaves at least 16 ns of lag, and every operating point
+   converges again.
+
+One code missing from the decoder bench
+   The first sequence of 12 code changes left out a G1 pulse, so the bench
+   read a 300 ns lag and a lead of -500 ns from edges of the next code. The
+   G1 source now follows the sequence.
+
+Supply ripple through the unit switches' gates
+   With the units switched, the 0 dB step's supply rejection at 1.104 MHz
+   fell from 52.0 to 46.6 dB at tt (psrr bench, extracted core), and at
+   138 kHz from 69.8 to 64.8 dB. The three closed unit switches hold their
+   gates at VDD, and their channel capacitance couples its ripple into
+   COMP. Driving the lines from a quiet source in the same deck gave
+   52.1 dB back. The inverter's three fixed units now reach its COMP through
+   NMOS held on by VDD and 1.5 times as wide, so its injection cancels the
+   core's in OUTP minus OUTN (noise gains 1.5 and 2). The 0 dB step reads
+   51.8 to 52.7 dB at 1.104 MHz and 70.0 to 70.1 dB at 138 kHz over the
+   corners.
+
+NWell notches at the plate ties
+   The VDD-well spur over the three plate ties began 0.02 um above the
+   bottom of each tie's own NWell, which DRC flagged as NWell and
+   ThickGateOx notches (NW.b, TGO.e). The spur now starts 0.4 um lower.
