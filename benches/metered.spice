@@ -2,10 +2,10 @@
 * The wiring follows circuits/rx_pga.spice, with an ammeter in the core's bias line and one in VSS.
 xbias ibias_sink ibias_inverter ibias_vmid pd pdb vdd vss pga_bias
 vbias ibias_core ibias_sink dc 0
-xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 ibias_core pd vdd vss pga_core
+xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 ibias_core pd vdd vss pga_core
 xinverter outp outn outn vmid ibias_inverter pd vdd vss pga_inverter
 xvmid vmid vmid ibias_vmid pd pdb vdd vss pga_vmid
-xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 pd pdb vdd vss pga_decoder
+xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 pd pdb vdd vss pga_decoder
 vvss vss 0 dc 0
 
 * estimated wire loads of the top level
@@ -16,6 +16,9 @@ xcw_s4 s4 vss cparasitic c=10f
 xcw_cc2 cc2 vss cparasitic c=10f
 xcw_cc3 cc3 vss cparasitic c=10f
 xcw_cc4 cc4 vss cparasitic c=10f
+xcw_cb2 cb2 vss cparasitic c=10f
+xcw_cb3 cb3 vss cparasitic c=10f
+xcw_cb4 cb4 vss cparasitic c=10f
 xcw_pd pd vss cparasitic c=40f
 xcw_pdb pdb vss cparasitic c=40f
 

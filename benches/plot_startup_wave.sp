@@ -13,10 +13,10 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 * blocks of rx_pga, an ammeter in the core's bias line
 xbias ibias_sink ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 vmeas ibias_core ibias_sink dc 0
-xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 ibias_core pd vdd 0 pga_core
+xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 ibias_core pd vdd 0 pga_core
 xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 xvmid vmid vmid ibias_vmid pd pdb vdd 0 pga_vmid
-xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 pd pdb vdd 0 pga_decoder
+xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -24,6 +24,9 @@ xcw_s4 s4 0 cparasitic c=10f
 xcw_cc2 cc2 0 cparasitic c=10f
 xcw_cc3 cc3 0 cparasitic c=10f
 xcw_cc4 cc4 0 cparasitic c=10f
+xcw_cb2 cb2 0 cparasitic c=10f
+xcw_cb3 cb3 0 cparasitic c=10f
+xcw_cb4 cb4 0 cparasitic c=10f
 
 * source and VMID pin
 vsrc src vmid dc 0

@@ -25,7 +25,7 @@ rg1 g1d g1 1k
 rg2 g2d g2 1k
 ven end 0 dc {vlogic}
 ren end en 1k
-xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 pd pdb vdd 0 pga_decoder
+xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -33,13 +33,16 @@ xcw_s4 s4 0 cparasitic c=10f
 xcw_cc2 cc2 0 cparasitic c=10f
 xcw_cc3 cc3 0 cparasitic c=10f
 xcw_cc4 cc4 0 cparasitic c=10f
+xcw_cb2 cb2 0 cparasitic c=10f
+xcw_cb3 cb3 0 cparasitic c=10f
+xcw_cb4 cb4 0 cparasitic c=10f
 
 * source held quiet, it returns to VMID through 100 ohm
 vsrc src vmid dc 0 ac 0
 rsrc src in 100
 
 * gain stage and inverter, both closed
-xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 ibias_core pd vdd 0 pga_core
+xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 ibias_core pd vdd 0 pga_core
 xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 
 * output loads

@@ -1,5 +1,5 @@
 * Gain code decoder
-.subckt pga_decoder G1 G2 EN S1 S2 S3 S4 CC2 CC3 CC4 PD PDB VDD VSS
+.subckt pga_decoder G1 G2 EN S1 S2 S3 S4 CC2 CC3 CC4 CB2 CB3 CB4 PD PDB VDD VSS
 
 * read G1, its pull-up kept weak and stacked
 * The pins come from a 3.3 V domain of their own, so a high input can sit 0.6 V below VDD.
@@ -105,23 +105,23 @@ xmn_s4d S4 s4_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns 
 * unit is removed only after the tap has moved up. The lines hold no state: a line that also
 * waited for the taps would close a loop through them, which lost the operating point.
 xmn_c4a c4_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
-xmn_c4b cc4_bar g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
-xmp_c4a cc4_bar g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
-xmp_c4b cc4_bar g2_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
-xmp_c4_drive CC4 cc4_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 60 fF up in a few ns
-xmn_c4_drive CC4 cc4_bar VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ 2.5 times weaker than a tap's pull-down
+xmn_c4b CB4 g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
+xmp_c4a CB4 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
+xmp_c4b CB4 g2_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
+xmp_c4_drive CC4 CB4 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 60 fF up in a few ns
+xmn_c4_drive CC4 CB4 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ 2.5 times weaker than a tap's pull-down
 
-xmn_c3a cc3_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
-xmp_c3a cc3_bar g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
-xmp_c3_drive CC3 cc3_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
-xmn_c3_drive CC3 cc3_bar VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
+xmn_c3a CB3 g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
+xmp_c3a CB3 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
+xmp_c3_drive CC3 CB3 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
+xmn_c3_drive CC3 CB3 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
 
-xmn_c2a cc2_bar g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
-xmn_c2b cc2_bar g2_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
+xmn_c2a CB2 g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
+xmn_c2b CB2 g2_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
 xmp_c2a c2_up g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
-xmp_c2b cc2_bar g2_bar c2_up VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
-xmp_c2_drive CC2 cc2_bar VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
-xmn_c2_drive CC2 cc2_bar VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
+xmp_c2b CB2 g2_bar c2_up VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
+xmp_c2_drive CC2 CB2 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
+xmn_c2_drive CC2 CB2 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
 
 * late copies of the lines for the taps
 * A tap reads its lines through a slow rising edge, so that each unit switch has conducted for

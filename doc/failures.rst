@@ -266,6 +266,15 @@ Supply ripple through the unit switches' gates
    51.8 to 52.7 dB at 1.104 MHz and 70.0 to 70.1 dB at 138 kHz over the
    corners.
 
+Free plates left floating at low output
+   The first plate ties were PMOS alone, gated by each unit's line. Below
+   the PMOS threshold (OUT under about 0.8 V) a tie turns off and the
+   plate floats. The model bench's DC sweep of the 10 dB stage, which
+   drives OUT far past its swing, then stopped at tt on a time step too
+   small. Each tie is now a transmission gate, its NMOS half on the line's
+   complement, which the decoder brings out as CB2 to CB4. The model bench
+   runs again at tt and ss_cold.
+
 NWell notches at the plate ties
    The VDD-well spur over the three plate ties began 0.02 um above the
    bottom of each tie's own NWell, which DRC flagged as NWell and

@@ -455,6 +455,18 @@ TIE_WELL = (35.5, YT - 1.0, 44.0, YA - 2.9)
 rect(NWELL, *TIE_WELL)
 rect(TGO, *TIE_WELL)
 
+# NMOS halves of the ties below the well, gate bars facing down (CB2, CB3, CB4); Metal1 joins
+# their plate and OUT stripes to the PMOS halves'
+YTN = YT - 3.6
+for (net, tie), line in zip(ties.items(), ("CB2", "CB3", "CB4")):
+    half = Mos("nmosHV", tie.x, YTN, 1.0, 0.45, 1, flip=True)
+    for k in (0, 1):
+        vwire(1, half.stripe(k), YTN + 0.5, YT + 0.5, 0.16)
+    gx = half.gates(0, 0)[0]
+    via(1, gx, half.bar_y)
+    label(2, line, gx, half.bar_y)
+rect(TGO, 35.8, k_ring[3] + 1.3, 43.8, YTN + 1.6)
+
 # plates and lines up to the ties, each on its own level so that no two cross
 for level, (net, line) in enumerate((("p2", "CC2"), ("p3", "CC3"), ("p4", "CC4"))):
     tie, sx = ties[net], plate_x[net]

@@ -16,7 +16,7 @@ rg1 g1d g1 1k
 rg2 g2d g2 1k
 ven end 0 dc {vlogic}
 ren end en 1k
-xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 pd pdb vdd 0 pga_decoder
+xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 pd pdb vdd 0 pga_decoder
 xcw_s1 s1 0 cparasitic c=10f
 xcw_s2 s2 0 cparasitic c=10f
 xcw_s3 s3 0 cparasitic c=10f
@@ -24,12 +24,15 @@ xcw_s4 s4 0 cparasitic c=10f
 xcw_cc2 cc2 0 cparasitic c=10f
 xcw_cc3 cc3 0 cparasitic c=10f
 xcw_cc4 cc4 0 cparasitic c=10f
+xcw_cb2 cb2 0 cparasitic c=10f
+xcw_cb3 cb3 0 cparasitic c=10f
+xcw_cb4 cb4 0 cparasitic c=10f
 
 * source at zero, gain stage and inverter as in the stage run
 * The mid-supply of the loads is a DC source, so the ripple reaches only the blocks.
 vsrc src vmid dc 0
 rsrc src in 100
-xcore in out out vmid s1 s2 s3 s4 cc2 cc3 cc4 ibias_core pd vdd 0 pga_core
+xcore in out out vmid s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 ibias_core pd vdd 0 pga_core
 xinverter out outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p

@@ -16,7 +16,7 @@ rg1 g1d g1 1k
 rg2 g2d g2 1k
 ven end 0 dc 0 pwl(0 0 @RISE@ 0 @EDGE@ {vlogic})
 ren end en 1k
-xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 pd pdb vdd vss pga_decoder
+xdecoder g1 g2 en s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 pd pdb vdd vss pga_decoder
 xcw_s1 s1 vss cparasitic c=10f
 xcw_s2 s2 vss cparasitic c=10f
 xcw_s3 s3 vss cparasitic c=10f
@@ -24,12 +24,15 @@ xcw_s4 s4 vss cparasitic c=10f
 xcw_cc2 cc2 vss cparasitic c=10f
 xcw_cc3 cc3 vss cparasitic c=10f
 xcw_cc4 cc4 vss cparasitic c=10f
+xcw_cb2 cb2 vss cparasitic c=10f
+xcw_cb3 cb3 vss cparasitic c=10f
+xcw_cb4 cb4 vss cparasitic c=10f
 
 * gain stage and inverter with their loads, the core's bias line metered
 vsrc src vmid dc 0
 rsrc src in 100
 vbias_core ibias_meter ibias_core dc 0
-xcore in out out vmid s1 s2 s3 s4 cc2 cc3 cc4 ibias_meter pd vdd vss pga_core
+xcore in out out vmid s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 ibias_meter pd vdd vss pga_core
 xinverter out outn outn vmid ibias_inverter pd vdd vss pga_inverter
 vmidb midb 0 {vdd/2}
 cload out 0 2p
