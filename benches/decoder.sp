@@ -1,4 +1,4 @@
-* Gain decoder through the four codes
+* Gain decoder through every code change
 .include ../circuits/rx_pga.spice
 .include harness.spice
 
