@@ -22,7 +22,7 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 13cdfbe with an empty HOME on 2026-12-23, which took 1537 s on 8 cores. After the model bench moved its independent runs onto four workers, `bash .ci/run` on a clean clone of e77aecb with an empty HOME took 1053 s, with 244 tests passed, SIGNOFF PASS on both configurations, and a datasheet table regenerated from its values.csv that is the same as the one in doc/datasheet_table.rst. Run A gave SIGNOFF PASS with 30 of 30 items and 5 of 5 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
+The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 13cdfbe with an empty HOME on 2026-12-23, which took 1537 s on 8 cores. After the model bench moved its independent runs onto four workers, `bash .ci/run` on a clean clone of e77aecb with an empty HOME took 1053 s, with 244 tests passed, SIGNOFF PASS on both configurations, and a datasheet table regenerated from its values.csv that matched the one from run A. Run C is `signoff run signoff/pga.toml` inside `bash .ci/run` on a clean clone of commit fd4b25c with an empty HOME on 2026-12-23, which added the rows on THD at 550 kHz and on settling after code changes. It gave SIGNOFF OPEN with 31 of 32 items and 5 of 5 faults, open only on thd_550k, which signoff/pending lists, and every other figure in it equals run A's. doc/datasheet_table.rst is generated from run C. Run A gave SIGNOFF PASS with 30 of 30 items and 5 of 5 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
@@ -56,6 +56,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typica
 | Undriven G1 and G2, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
 | Current into VSS with EN undriven (own row) | at most 5 uA | 0.201 uA | ff_hot | extracted | A |
 | Undriven EN, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
+| THD, 1 Vpp differential, 550 kHz, 0, 10 and 20 dB steps (own row) | at most -70 dBc | -74.4 dBc | ss_cold, 20 dB | extracted | C |
+| THD, 1 Vpp differential, 550 kHz, 30 dB step (own row, not met, on signoff/pending) | at most -70 dBc | -64.3 dBc | ss_cold | extracted | C |
+| Settling to 2 mV after each of the 12 code changes, source quiet (own row) | at most 2 us | 0.172 us | ff_hot, 0 to 3 | extracted | C |
 | Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.0022 dB | ss_cold | model, fitted on the extracted core | A |
 | Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.120 dB | ff_hot | model | A |
 | Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.004 | ff_hot | model and extracted | A |
