@@ -58,8 +58,8 @@ offset-300: model
 	done
 
 # each block's shortest bench at the crossings of the specified ranges, as config:bench
-CROSSING_BENCHES := pga:gain pga:pm_core pga:pm_inverter pga:pm_vmid pga:vmid_drive pga:startup \
-  pga:decoder pga_core:core_loop
+CROSSING_BENCHES := pga:gain pga:pm_core pga:pm_inverter pga:pm_vmid pga:pm_vmid_any pga:vmid_drive \
+  pga:startup pga:decoder pga:thd_550k pga_core:core_loop
 CROSSINGS := "ss_cold --at temp=125" "ff_hot --at vdd=3.0" "ff_hot --at vdd=3.0 --at temp=-40"
 crossings: layout model
 	@mkdir -p build

@@ -366,6 +366,10 @@ def main(argv=None):
             print(f"code_settle_to = {worst['to']}")
             print(f"code_settle_peak_mv = {worst['peak'] * 1e3:.6g}")
             print(f"code_settle_us = {worst['settle'] * 1e6:.6g}")
+            largest = max(entries, key=lambda entry: entry["peak"])
+            print(f"code_peak_from = {largest['from']}")
+            print(f"code_peak_to = {largest['to']}")
+            print(f"code_peak_mv = {largest['peak'] * 1e3:.6g}")
     except MeasureError as error:
         print(f"measure {args.what}: {error}", file=sys.stderr)
         return 1

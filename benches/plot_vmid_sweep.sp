@@ -1,12 +1,15 @@
 * VMID output impedance and noise against frequency
 .include ../circuits/rx_pga.spice
 .include harness.spice
-.param code=0
+.param code=0 cpin=10p
 
 vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}
 vdd vdd 0 dc {vdd}
 vsrc src vmid dc 0
+
+* the pin's capacitance beyond the harness's 10 pF, as a board's decoupling
+cvmid_more vmid 0 {max(cpin-10p, 1f)}
 
 * test current into the pin, beside the harness's 10 pF
 iprobe 0 vmid dc 0 ac 1
@@ -18,7 +21,7 @@ op
 let vsg_core = op1.v(vdd)-op1.v(xdut.ibias_core)
 echo "vsg_core = $&vsg_core"
 
-* Impedance of the pin, 10 pF included. Nothing is saved by name, because .noise then writes
+* Impedance of the pin, its capacitance included. Nothing is saved by name, because .noise then writes
 * no data.
 ac dec 20 10 100Meg
 let impedance = mag(v(vmid))

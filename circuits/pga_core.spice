@@ -3,28 +3,26 @@
 
 .subckt pga_core IN FB OUT VMID S1 S2 S3 S4 CC2 CC3 CC4 CB2 CB3 CB4 IBIAS PD VDD VSS
 
-xamp VMID SUM OUT COMP IBIAS PD VDD VSS pga_opamp
+xamp VMID SUM OUT COMP REP IBIAS PD VDD VSS pga_opamp
 
 * switched compensation units
 * Each unit's bottom plate is on OUT and its top plate reaches COMP through an NMOS switch, whose
 * channel sits at the second stage's VGS, so no switch carries the output swing. A line high adds
 * its unit: CC2 on the 0, 10 and 20 dB steps, CC3 on the 0 and 10 dB steps, CC4 on the 0 dB step.
-* While a line is low a transmission gate ties the free plate to OUT, so the unit carries no
-* charge, loads nothing and its junctions stay inside the rails. Its NMOS half, on the line's
-* complement, holds the plate where OUT is below the PMOS threshold. In power-down the decoder
-* reads code 00 and every unit is on.
+* While a line is low an NMOS on its complement holds the free plate on the op-amp's replica REP,
+* which sits at COMP's DC level, so an idle unit carries the same charge as the units on COMP and
+* a code change moves no charge between them. The plate stays near 0.8 to 1 V, inside the rails,
+* and an idle unit loads OUT as a capacitor to REP. In power-down the decoder reads code 00 and
+* every unit is on.
 xcc2 p2 OUT cap_cmim w=23.475u l=23.475u $ same unit as the op-amp's own
 xcc3 p3 OUT cap_cmim w=23.475u l=23.475u $ same unit
 xcc4 p4 OUT cap_cmim w=23.475u l=23.475u $ same unit
 xk2 COMP CC2 p2 VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ 108 ohm at ff_hot, 15 % of Rz in its unit's branch
 xk3 COMP CC3 p3 VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ same switch
 xk4 COMP CC4 p4 VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ same switch
-xt2 p2 CC2 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ holds the free plate at DC only
-xt3 p3 CC3 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ same tie
-xt4 p4 CC4 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ same tie
-xn2 p2 CB2 OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the free plate at DC only
-xn3 p3 CB3 OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same tie
-xn4 p4 CB4 OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same tie
+xn2 p2 CB2 REP VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ a few kohm beside REP's 6 kohm, gate 2 V over the plate
+xn3 p3 CB3 REP VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same tie
+xn4 p4 CB4 REP VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same tie
 
 * tapped ladder of one rppd unit
 * Parallel groups set the fractional segments, so every step lands within 0.1 dB of its ratio.

@@ -3,7 +3,9 @@
 
 .subckt pga_inverter IN FB OUT VMID IBIAS PD VDD VSS
 
-xamp VMID SUM OUT COMP IBIAS PD VDD VSS pga_opamp
+* The op-amp's replica REP holds idle compensation units in the gain stage. Here every unit stays
+* on, so REP only carries its 20 uA, taken out of the second stage's.
+xamp VMID SUM OUT COMP rep IBIAS PD VDD VSS pga_opamp
 
 * three more compensation units, fixed
 * The inverter keeps the whole 3.3 pF on every step, because a faster inverter would raise the

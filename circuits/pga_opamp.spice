@@ -1,11 +1,12 @@
 * Two-stage Miller op-amp
 
-.subckt pga_opamp INP INN OUT COMP IBIAS PD VDD VSS
+.subckt pga_opamp INP INN OUT COMP REP IBIAS PD VDD VSS
 
 * bias reference and current sources
 xmref IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=1u ng=1 $ unit 10 uA, gm/ID 7
 xm5 tail IBIAS VDD VDD sg13_hv_pmos w=280u l=1u ng=28 $ 28 units, 280 uA tail
-xm7 OUT IBIAS VDD VDD sg13_hv_pmos w=1000u l=1u ng=100 $ 100 units, 1.0 mA second stage
+xm7 OUT IBIAS VDD VDD sg13_hv_pmos w=980u l=1u ng=98 $ 98 units, 0.98 mA second stage
+xm7r REP IBIAS VDD VDD sg13_hv_pmos w=20u l=1u ng=2 $ the other 2 of M7's 100 units feed the replica
 
 * input pair, bodies on the tail
 xm1 n1 INN tail tail sg13_hv_pmos w=180u l=0.7u ng=12 $ gm/ID 9, 126 um2 for offset and flicker
@@ -19,6 +20,11 @@ xm4 x n1 VSS VSS sg13_hv_nmos w=100u l=2u ng=10 $ gm/ID 8, 200 um2 for offset
 
 * second stage
 xm6 OUT x VSS VSS sg13_hv_nmos w=360u l=1u ng=36 $ gm/ID 8, 8 mS at 1 mA, 6.4 mS at 0.6 mA
+
+* replica of the second stage's input
+* REP sits at xm6's VGS, the DC level of x and COMP, from 20 uA taken out of M7 and not added,
+* so a compensation unit held on REP while it is off carries the charge of the units on COMP.
+xm6r REP REP VSS VSS sg13_hv_nmos w=7.2u l=1u ng=2 $ xm6's density at 20 uA, 6 kohm
 
 * power-down
 * With IBIAS at VDD the mirror no longer holds x, which would float into xm6 and let the output

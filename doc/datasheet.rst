@@ -19,10 +19,14 @@ into OUTN, so the differential gain is the stage gain plus 6.02 dB. The
 op-amp's Miller capacitor is four equal units. The inverter keeps all four,
 and the gain stage runs with four, three, two and one of them on the 0, 10,
 20 and 30 dB steps, because a step of higher noise gain needs less
-compensation and gains loop gain in the band from it. VMID
+compensation and gains loop gain in the band from it. An idle unit's free
+plate is held on REP, a replica of the second stage's gate voltage fed by 2
+of the 100 units of the second stage's current source, so idle units carry
+the same charge as those on the compensation node and a code change moves
+no charge between them. VMID
 comes from an rppd divider and its own class-AB buffer. A constant-gm bias sends
 10 uA to each amplifier, and a static decoder turns G1 and G2 into the four
-switch gates. Every transistor is a thick-oxide sg13_hv device, every
+switch gates and the three compensation lines. Every transistor is a thick-oxide sg13_hv device, every
 resistor is rppd and every capacitor is cmim.
 
 ::
@@ -559,12 +563,16 @@ lists what changed and why.
      - Four equal cmim units of 0.83 pF (3.3 pF) behind a 720 ohm nulling
        resistor. The gain stage switches three of them on its compensation
        node, so it runs with four, three, two and one on the 0, 10, 20 and
-       30 dB steps. The inverter keeps all four.
+       30 dB steps. An idle unit's free plate is held by an NMOS on REP, a
+       diode replica of the second stage carrying 20 uA out of the second
+       stage's 1 mA. The inverter keeps all four.
      - The mirror and summing-node poles cost most of the phase margin at
        ff_hot. The nulling resistor is set well above 1/gm of the second
        stage, so its zero gives that phase back. One capacitor sized for
        the 0 dB step left the 30 dB step about 14 dB of loop gain at
-       550 kHz and THD there near -64 dBc at ss_cold.
+       550 kHz and THD there near -64 dBc at ss_cold. Idle units tied to
+       OUT carried no charge, and a code change then moved OUTP minus OUTN
+       by up to 1.6 V.
    * - Switches
      - Switching transistors S1 to S4, set by the gain-control table
        (figure 5), which holds one of the four lines at 0 and the other
@@ -613,10 +621,13 @@ lists what changed and why.
    * - Verification
      - Gain from AC and transient runs at one condition (section 3.1)
      - Gain, flatness, phase margin of each amplifier (the VMID buffer at
-       10 pF, 100 pF and 1 nF, and its least over 10 pF to 100 nF), offset with 30 mismatch samples, noise, THD
-       at 1 Vpp and at full scale, power, start-up, a transient through the
-       four codes, the decoder, the VMID drive at 50 and 150 uA and the
-       supply rejection on every step, at three corners
+       10 pF, 100 pF and 1 nF, and its least over 10 pF to 100 nF), offset
+       with 30 mismatch samples, noise, THD at 1 Vpp and at full scale, THD
+       at 550 kHz on every step, power, start-up, a transient through the
+       four codes, settling and excursion after each of the 12 code
+       changes, the decoder with the order of its compensation lines, the
+       VMID drive at 50 and 150 uA and the supply rejection on every step,
+       at three corners
      - A production block must meet every figure at the ends of its
        ranges and with mismatch.
    * - Layout

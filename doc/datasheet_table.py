@@ -88,6 +88,8 @@ LINES = [
     *(Line("thd_550k", STEPS[code] + ", 550 kHz, 1 Vpp differential output", "Total harmonic distortion", code=code)
       for code in range(4)),
     Line("code_settle", "worst of the 12 code changes, source quiet, to within 2 mV", "Settling after a code change"),
+    Line("code_glitch", "largest of the 12 code changes, source quiet, OUTP minus OUTN",
+         "Excursion after a code change"),
     Line("model_agreement", "138 kHz, worst step", "Model gain against the transistors", model=True),
     Line("model_gain_error", "138 kHz, worst step", "Model gain error from nominal", model=True),
     Line("model_overload", "0 dB step, output level where THD at 200 kHz crosses -40 dBc",

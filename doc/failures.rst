@@ -316,3 +316,39 @@ NWell notches at the plate ties
    The VDD-well spur over the three plate ties began 0.02 um above the
    bottom of each tie's own NWell, which DRC flagged as NWell and
    ThickGateOx notches (NW.b, TGO.e). The spur now starts 0.4 um lower.
+
+A 1.6 V glitch on every code change
+   With the free plates tied to OUT, an idle unit carried no charge while
+   the units on COMP carried COMP minus OUT, about -1 V. Adding a unit
+   shared that charge and pulled COMP towards OUT; removing one let the
+   NMOS half of its tie, on the complement line that rises first, join
+   COMP to OUT through the still-closed switch for about 80 ns. Either way
+   the output stage pulled OUTP down: with the source quiet, OUTP minus
+   OUTN left its rest level by 303 to 1631 mV on the 12 code changes at
+   ff_hot and 192 to 903 mV at ss_cold, against 42 to 75 mV before the
+   units were switched (code_settle bench, extracted core; it still
+   settled within 0.204 us, so the row was met). An idle unit's free
+   plate is now held by an NMOS on REP, a replica diode of the second
+   stage that carries 20 uA taken out of M7 (M7 keeps 98 of its 100
+   units), so REP sits at COMP's DC level and a unit carries the same
+   charge on and off. The plate stays near 0.8 to 1 V, and a tie that
+   overlaps its switch joins COMP to a node at its own level. With the
+   extracted core the largest excursion is now 166 mV at ff_hot, 113 mV at
+   tt and 77 mV at ss_cold, each on the change from 11 to 00, and the
+   changes that add no unit stay at 33 to 73 mV (``signoff sim
+   signoff/pga.toml code_settle --corner tt,ss_cold,ff_hot``). What is
+   left on the changes that add units is the charge that a closing unit
+   switch draws from COMP. The new row code_glitch holds the largest
+   excursion to 240 mV, a tenth of the 2.4 Vpp full scale.
+
+Slower unit lines made the glitch worse
+   To spread the closing switch's charge, the lines' pull-up was weakened
+   from 4/0.45 um to 0.3/2 um and then 0.3/6 um. The first cut the
+   largest excursion at ff_hot from 166 to 133 mV. The second raised it to
+   1766 mV (3 to 2 at ff_hot, 940 mV at tt), while comp_order read a lead
+   of 7 to 24 ns: the taps read each line at an inverter's threshold,
+   where a slowly rising switch still has several kohm, so the tap moved
+   before its unit had closed and the loop rang. Lengthening the taps'
+   delay instead (0.3/30 um in place of 0.3/10 um on the late copies' pull
+   down) left the excursion at 172 mV, so what remains is injected charge
+   and not order. The lines keep their fast rise.

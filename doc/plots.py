@@ -26,6 +26,9 @@ SUPPLY_SPOTS = (138e3, 1.104e6)
 SUPPLY_LIMITS = ((138e3, 60), (1.104e6, 50))
 VMID_NOISE_SPOT = 500e3
 IMPEDANCE_SPOTS = (1e3, 100e3, 1e6)
+VMID_PINS = (10e-12, 100e-9)
+WAKE_PINS = (10e-12, 1e-9, 100e-9)
+THD_CORNERS = ("tt", "ss_cold")
 SUPPLY_CORNERS = ("tt", "ss_cold")
 JOBS = 3
 
@@ -303,22 +306,27 @@ def thd_point(data, frequency):
 
 
 def plot_thd(path):
-    command, runs, netlist = sweep("plot_thd_sweep", "plot_thd_sweep.txt", ("tt",),
+    command, runs, netlist = sweep("plot_thd_sweep", "plot_thd_sweep.txt", THD_CORNERS,
                                    [("code", CODES), ("frequency", THD_FREQUENCIES)])
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for code in CODES:
-        points = sorted((frequency, data) for (_, run_code, frequency), data in runs.items() if run_code == code)
-        frequencies = [frequency for frequency, _ in points]
-        values = [thd_point(data, frequency) for frequency, data in points]
-        print(f"plots: THD code {code:02b}: " + ", ".join(f"{value:.1f}" for value in values) + " dBc", flush=True)
-        axis.semilogx(frequencies, values, "o-", markersize=3.5, linewidth=1, label=f"code {code:02b} ({10 * code} dB)")
-    axis.axhline(-60, color="grey", linewidth=0.8, linestyle=":")
-    axis.text(THD_FREQUENCIES[0], -59, "limit at 200 kHz and 20 dB", fontsize=7, color="dimgrey")
+    figure, axis = plt.subplots(figsize=(6, 4.4), dpi=100)
+    styles = {"tt": "o-", "ss_cold": "s--"}
+    for corner in THD_CORNERS:
+        for code in CODES:
+            points = sorted((frequency, data) for (run_corner, run_code, frequency), data in runs.items()
+                            if run_corner == corner and run_code == code)
+            frequencies = [frequency for frequency, _ in points]
+            values = [thd_point(data, frequency) for frequency, data in points]
+            print(f"plots: THD {corner} code {code:02b}: " + ", ".join(f"{value:.1f}" for value in values) + " dBc",
+                  flush=True)
+            axis.semilogx(frequencies, values, styles[corner], color=f"C{code}", markersize=3, linewidth=0.9,
+                          label=f"code {code:02b} ({10 * code} dB), {corner}")
+    axis.plot([200e3], [-60], "v", color="black", markersize=6, label="limit, 20 dB step at 200 kHz")
+    axis.plot([550e3], [-70], "v", color="dimgrey", markersize=6, label="limit, every step at 550 kHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("THD, harmonics 2 to 7 (dBc)")
-    axis.set_title(f"THD at 1 Vpp differential output, {netlist}, tt")
+    axis.set_title(f"THD at 1 Vpp differential output, 10 pF on VMID\n{netlist}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, ncol=2)
     save(figure, path, footer(figure, command, netlist, corner_list(runs)))
 
 
@@ -382,24 +390,24 @@ def plot_startup(path):
 
 
 def plot_wake(path):
-    command, runs, netlist = sweep("wake", "wake.txt", ["tt"], [("cpin", [10e-12, 1e-9])])
+    command, runs, netlist = sweep("wake", "wake.txt", ["tt"], [("cpin", WAKE_PINS)])
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=100)
     for index, ((corner, cpin), data) in enumerate(sorted(runs.items(), key=lambda item: item[0][1])):
         time, (enable, bias, vmid, output, source) = read_vectors(data, 5)
         first = measure.wake_times(time, enable, bias, vmid, output, source, 138e3, 0.5)[0]
         if first["reasons"]:
-            raise PlotError(f"{corner} with {cpin * 1e12:g} pF on VMID: {'; '.join(first['reasons'])}")
-        print(f"plots: wake-up {corner}, {cpin * 1e12:g} pF on VMID: bias {first['bias'] * 1e6:.2f} us, "
+            raise PlotError(f"{corner} with {capacitance_text(cpin)} on VMID: {'; '.join(first['reasons'])}")
+        print(f"plots: wake-up {corner}, {capacitance_text(cpin)} on VMID: bias {first['bias'] * 1e6:.2f} us, "
               f"VMID {first['vmid'] * 1e6:.2f} us, gain {first['gain'] * 1e6:.2f} us", flush=True)
         shown = time <= first["rise"] + 20e-6
         since = (time[shown] - first["rise"]) * 1e6
         colour = f"C{index}"
-        label = f"{cpin * 1e12:g} pF on VMID, VMID within 1 % at {first['vmid'] * 1e6:.2f} us"
+        label = f"{capacitance_text(cpin)} on VMID, VMID within 1 % at {first['vmid'] * 1e6:.2f} us"
         axes[0].plot(since, bias[shown] * 1e6, color=colour, linewidth=1,
-                     label=f"{cpin * 1e12:g} pF, within 1 % at {first['bias'] * 1e6:.2f} us")
+                     label=f"{capacitance_text(cpin)}, within 1 % at {first['bias'] * 1e6:.2f} us")
         axes[1].plot(since, vmid[shown], color=colour, linewidth=1, label=label)
         axes[2].plot(since, output[shown], color=colour, linewidth=0.8,
-                     label=f"{cpin * 1e12:g} pF, gain within 0.1 dB at {first['gain'] * 1e6:.2f} us")
+                     label=f"{capacitance_text(cpin)}, gain within 0.1 dB at {first['gain'] * 1e6:.2f} us")
     axes[0].set_ylabel("core bias (uA)")
     axes[1].set_ylabel("VMID (V)")
     axes[2].set_ylabel("OUTP - OUTN (V)")
@@ -490,29 +498,39 @@ def vmid_figures(data):
 
 
 def plot_vmid(path):
-    command, runs, netlist = sweep("plot_vmid_sweep", "plot_vmid_impedance.txt", CORNERS)
+    command, runs, netlist = sweep("plot_vmid_sweep", "plot_vmid_impedance.txt", CORNERS, [("cpin", VMID_PINS)])
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 6), dpi=100)
-    for index, corner in enumerate(CORNERS):
-        data = runs[(corner,)]
+    for (corner, cpin), data in sorted(runs.items(), key=lambda item: (item[0][1], CORNERS.index(item[0][0]))):
         (frequency, impedance), (noise_frequency, density), spots, noise = vmid_figures(data)
-        print(f"plots: VMID impedance {corner}: " + ", ".join(
+        pin = capacitance_text(cpin)
+        print(f"plots: VMID impedance {corner}, {pin} on the pin: " + ", ".join(
             f"{value:.4g} ohm at {spot:g} Hz" for spot, value in zip(IMPEDANCE_SPOTS, spots)), flush=True)
-        print(f"plots: VMID noise at 500 kHz, {corner}: {noise * 1e9:.2f} nV/rtHz", flush=True)
+        print(f"plots: VMID noise at 500 kHz, {corner}, {pin} on the pin: {noise * 1e9:.2f} nV/rtHz", flush=True)
 
-        colour = f"C{index}"
-        axes[0].loglog(frequency, impedance, color=colour, linewidth=1, label=corner)
-        axes[1].loglog(noise_frequency, density * 1e9, color=colour, linewidth=1,
-                       label=f"{corner}, {noise * 1e9:.1f} nV/rtHz at 500 kHz")
+        colour = f"C{CORNERS.index(corner)}"
+        style = "-" if cpin < 1e-9 else "--"
+        axes[0].loglog(frequency, impedance, style, color=colour, linewidth=1, label=f"{corner}, {pin}")
+        axes[1].loglog(noise_frequency, density * 1e9, style, color=colour, linewidth=1,
+                       label=f"{corner}, {pin}, {noise * 1e9:.1f} nV/rtHz at 500 kHz")
     axes[0].set_ylabel("VMID impedance (ohm)")
-    axes[0].set_title(f"VMID pin with 10 pF, code 00, {netlist}")
-    axes[0].legend(fontsize=7)
+    axes[0].set_title(f"VMID pin with {capacitance_text(VMID_PINS[0])} and with "
+                      f"{capacitance_text(VMID_PINS[1])}, code 00\n{netlist}", fontsize=9)
+    axes[0].legend(fontsize=6.5, ncol=2)
     axes[1].axvline(VMID_NOISE_SPOT, color="grey", linewidth=0.8, linestyle=":")
     axes[1].set_ylabel("VMID noise (nV/rtHz)")
     axes[1].set_xlabel("frequency (Hz)")
-    axes[1].legend(fontsize=7)
+    axes[1].legend(fontsize=6.5)
     for axis in axes:
         axis.grid(True, which="both", linewidth=0.3)
     save(figure, path, footer(figure, command, netlist, corner_list(runs)))
+
+
+def capacitance_text(value):
+    # a pin capacitance as a designer writes it
+    for scale, unit in ((1e-9, "nF"), (1e-12, "pF")):
+        if value >= scale * 0.999:
+            return f"{value / scale:.3g} {unit}"
+    raise PlotError(f"pin capacitance {value:g} F is below 1 pF")
 
 
 # each named plot and its picture

@@ -445,29 +445,24 @@ via(1, k_ring[0] + 0.5, k_ring[1] + 0.5)  # the ring joins the NMOS ring in Meta
 via(1, k_ring[0] + 0.5, ring_top + 0.5)
 vwire(2, k_ring[0] + 0.5, ring_top + 0.5, k_ring[1] + 0.5)
 
-# Plate ties: three pmosHV of 2 um, l = 0.45 um, in a spur of the VDD well above the switches.
-# Stripe 0 is the plate and stripe 1 is OUT; each gate is its unit's line.
-YT = YK + 18.0
-ties = {net: Mos("pmosHV", x - 0.15, YT, 2.0, 0.45, 1) for net, x in (("p2", 41.5), ("p3", 39.0), ("p4", 36.5))}
-for tie in ties.values():
-    tie.strap([1], 0.15, 0.75, x0=ties["p4"].stripe(1) - 0.3, x1=ties["p2"].stripe(1) + 0.3)
-TIE_WELL = (35.5, YT - 1.0, 44.0, YA - 2.9)
-rect(NWELL, *TIE_WELL)
-rect(TGO, *TIE_WELL)
-
-# NMOS halves of the ties below the well, gate bars facing down (CB2, CB3, CB4); Metal1 joins
-# their plate and OUT stripes to the PMOS halves'
+# Plate ties: three nmosHV of 1 um, l = 0.45 um, above the switches' ring, gate bars facing down
+# (CB2, CB3, CB4). Stripe 0 is the plate and stripe 1 is REP, the op-amp's replica.
+YT = YK + 18.0  # level of the REP band and of the plates' drops
 YTN = YT - 3.6
-for (net, tie), line in zip(ties.items(), ("CB2", "CB3", "CB4")):
-    half = Mos("nmosHV", tie.x, YTN, 1.0, 0.45, 1, flip=True)
-    for k in (0, 1):
-        vwire(1, half.stripe(k), YTN + 0.5, YT + 0.5, 0.16)
-    gx = half.gates(0, 0)[0]
-    via(1, gx, half.bar_y)
-    label(2, line, gx, half.bar_y)
+ties = {}
+for net, x, line in (("p2", 41.5, "CB2"), ("p3", 39.0, "CB3"), ("p4", 36.5, "CB4")):
+    tie = Mos("nmosHV", x - 0.15, YTN, 1.0, 0.45, 1, flip=True)
+    ties[net] = tie
+    vwire(1, tie.stripe(0), YTN + 0.5, YT + 1.7, 0.16)  # plate up to its drop
+    vwire(1, tie.stripe(1), YTN + 0.5, YT + 0.5, 0.16)  # REP up to the band
+    gx = tie.gates(0, 0)[0]
+    via(1, gx, tie.bar_y)
+    label(2, line, gx, tie.bar_y)
+for tie in ties.values():
+    tie.strap([1], YT - YTN + 0.15, YT - YTN + 0.75, x0=ties["p4"].stripe(1) - 0.3, x1=ties["p2"].stripe(1) + 0.3)
 rect(TGO, 35.8, k_ring[3] + 1.3, 43.8, YTN + 1.6)
 
-# plates and lines up to the ties, each on its own level so that no two cross
+# plates up to the ties and the lines to their switches, each plate on its own level
 for level, (net, line) in enumerate((("p2", "CC2"), ("p3", "CC3"), ("p4", "CC4"))):
     tie, sx = ties[net], plate_x[net]
     jog = YT + 3.5 + level
@@ -476,22 +471,30 @@ for level, (net, line) in enumerate((("p2", "CC2"), ("p3", "CC3"), ("p4", "CC4")
     vwire(3, tie.stripe(0), YT + 1.5, jog + 0.15)
     via(1, tie.stripe(0), YT + 1.5)
     via(2, tie.stripe(0), YT + 1.5)
-    k = level
-    cx = sum(unit_switch.gates(2 * k, 2 * k + 1)) / 2
+    cx = sum(unit_switch.gates(2 * level, 2 * level + 1)) / 2
     via(1, cx, unit_switch.bar_y)
-    vwire(2, cx, unit_switch.bar_y - 0.2, jog + 0.15)
+    vwire(2, cx, unit_switch.bar_y - 0.2, YK + 14.0)
     label(2, line, cx, YK + 13.5)
-    gx = tie.gates(0, 0)[0]
-    via(1, gx, tie.bar_y)
-    hwire(2, gx - 0.15, cx + 0.15, jog)
-    vwire(2, gx, tie.bar_y - 0.2, jog + 0.15)
 
-# OUT to the ties in Metal4, from a Metal5 spur of the bottom plates
-out_y = YT + 0.45
-stack(ties["p2"].stripe(1), out_y, 2, 4)
-hwire(4, ties["p2"].stripe(1), 66.5, out_y, 0.4)
-stack(66.5, out_y, 4, 5)
-rect(METAL[5], 66.2, out_y - 0.35, XC, out_y + 0.35)
+# REP: the replica diode of the op-amp's second stage (xm6r), two fingers of 3.6 um, l = 1 um,
+# above the plates' jogs, with a substrate tap on its left joined to the switches' ring. Its
+# drain and gates are REP, which runs in Metal4 down to the ties' band and up to M7's first
+# drain stripe in row A, the replica's 20 uA.
+XRP, YRP = 38.0, YT + 6.8
+rep = Mos("nmosHV", XRP, YRP, 3.6, 1.0, 2)
+rep.gates(0, 1)
+rep.stripe_to_bar(1)
+rep_tap = tap_strip("ptap1", XRP - 2.0, YRP, 3.6, horizontal=False)
+rep.strap([0, 2], 0.3, 1.6, x0=rep_tap[0] + 0.2)  # sources to the tap (VSS)
+via(1, rep_tap[0] + 0.5, YRP + 0.95)
+vwire(1, rep_tap[0] - 0.7, k_ring[3] + 0.5, YRP + 1.0)  # the tap down to the ring's top strip
+hwire(1, rep_tap[0] - 0.85, rep_tap[0] + 0.3, YRP + 0.85, 0.3)
+hwire(1, rep_tap[0] - 0.85, k_ring[0] + 0.5, k_ring[3] + 0.5, 0.3)
+rect(TGO, rep_tap[0] - 0.5, YRP - 0.5, rep.right + 0.5, rep.top + 1.2)
+rep_x, rep_y = rep.stripe(1), YRP + 2.7
+stack(rep_x, rep_y, 1, 4)
+vwire(4, rep_x, YT + 0.45, rep_y)
+stack(rep_x, YT + 0.45, 2, 4)
 
 # plates down to the TopMetal1 landings beside the switches
 p2_land, p3_land, p4_land = (57.5, YK + 7.6), (55.0, YK + 2.0), (53.0, YK + 13.0)
@@ -529,7 +532,8 @@ for dev in (m5a, m5b, m7a):
 for dev in (m5a, m5b):
     dev.strap(range(1, dev.ng + 1, 2), 5.4, 9.7, x0=m5a.x - 0.2, x1=m5b.right + 0.2)  # tail
 mref.strap([0], 0.3, 4.6)  # its drain, stripe 1, passes under the tail band without a via
-m7a.strap(range(1, 50, 2), 5.4, 9.7)  # OUT
+m7a.strap(range(3, 50, 2), 5.4, 9.7)  # OUT
+m7a.strap([1], 5.4, 9.7, x0=m7a.stripe(1) - 0.3, x1=m7a.stripe(1) + 0.3)  # REP, fingers 0 and 1 (xm7r)
 m7b.strap(range(1, 50, 2), 0.3, 4.6)  # OUT
 m7b.strap(range(0, 51, 2), 5.4, 9.7, x1=m7a.right + 1.0)  # VDD
 for dev in (m5a, mref, m5b, m7a, m7b):
@@ -571,6 +575,11 @@ for x in [m7a.stripe(k) for k in range(1, 50, 6)]:
         land(x, YB + 2.45, 2, 3)
         land(x, YA + 7.55, 2, 3)
         stack(x, YC + ARRAY + 1.6, 3, 5)
+
+# REP from M7's first drain stripe down to the replica in Metal4
+land(m7a.stripe(1), YA + 7.55, 2, 4)
+vwire(4, m7a.stripe(1), rep_y, YA + 7.55 + 0.4)
+hwire(4, rep_x - 0.15, m7a.stripe(1) + 0.15, rep_y)
 
 out = Path(args.out)
 out.parent.mkdir(parents=True, exist_ok=True)

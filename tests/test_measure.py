@@ -483,6 +483,18 @@ def test_code_settle_main_reports_the_slower_change_in_both_orders(tmp_path, cap
                                                              rel=0.02)
 
 
+@pytest.mark.parametrize("levels, largest, peak", [((0.0, 0.1, -0.05), "2to1", 150), ((0.0, 0.15, 0.05), "0to2", 150),
+                                                   ((0.0, -0.02, 0.06), "2to1", 80)])
+def test_code_settle_main_reports_the_largest_excursion_in_both_orders(tmp_path, capsys, levels, largest, peak):
+    time, output = code_steps(list(levels), (0.2e-6, 0.2e-6))
+    np.savetxt(tmp_path / "code_settle.txt", np.column_stack([time, output]))
+    assert measure.main(["code_settle", "--dir", str(tmp_path), "--codes", "0,2,1", "--settle", "1e-6",
+                         "--segment", "5e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert f"{printed['code_peak_from']}to{printed['code_peak_to']}" == largest
+    assert float(printed["code_peak_mv"]) == pytest.approx(peak, rel=0.01)
+
+
 def test_code_settle_short_or_garbled_run_fails(tmp_path):
     time, output = code_steps([0.0, 0.1], [0.2e-6])
     np.savetxt(tmp_path / "code_settle.txt", np.column_stack([time, output]))

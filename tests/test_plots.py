@@ -180,6 +180,15 @@ def test_number_text_keeps_whole_numbers_whole():
     assert plots.number_text(0.25) == "0.25"
 
 
+def test_capacitance_text_names_the_unit():
+    assert plots.capacitance_text(10e-12) == "10 pF"
+    assert plots.capacitance_text(1e-9) == "1 nF"
+    assert plots.capacitance_text(100e-9) == "100 nF"
+    assert plots.capacitance_text(500e-12) == "500 pF"
+    with pytest.raises(plots.PlotError, match="below 1 pF"):
+        plots.capacitance_text(0.5e-12)
+
+
 # supply and VMID sweeps
 
 def test_value_at_takes_the_sweep_point():
