@@ -3,7 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain pm_core pm_inverter pm_vmid offset noise thd power startup function decoder vmid_drive psrr model
+BENCHES := gain pm_core pm_inverter pm_vmid pm_vmid_any offset noise thd thd_550k power startup function \
+  decoder code_settle vmid_drive psrr wake off_current open_pins model
 
 .PHONY: all deps gmid layout model typical check test signoff offset-300 crossings plots spectra datasheet clean
 

@@ -56,7 +56,9 @@ PULLDOWN_KNEE = 1.4
 FREED = {
     "output swing": {"headroom_high": 0.0, "headroom_low": 0.0, "inverter_headroom_high": 0.0,
                      "inverter_headroom_low": 0.0},
-    "VMID current": {"vmid_source": 1.0, "vmid_sink": 1.0},
+    # 100 mA is twenty times the fitted limit and far past what the pin carries; with 1 A the
+    # operating point of the 0 dB step at ss_cold went unsolved when the inverter lost a unit.
+    "VMID current": {"vmid_source": 0.1, "vmid_sink": 0.1},
     "tap junction": {"junction_current": 0.0},
 }
 

@@ -3,7 +3,7 @@
 
 * The harness's lines, with the PGA's VSS on a node of its own so that the ground return can
 * carry ripple. Loads, the VMID capacitor and the G drivers stay on the bench ground.
-xdut vdd vss in vmid outp outn g1 g2 rx_pga
+xdut vdd vss in vmid outp outn g1 g2 en rx_pga
 rsrc src in 100
 cvmid vmid 0 10p
 vmidb midb 0 {vdd/2}
@@ -13,6 +13,8 @@ cloadn outn 0 2p
 rloadn outn midb 10k
 rg1 g1d g1 1k
 rg2 g2d g2 1k
+ven end 0 dc {vlogic}
+ren end en 1k
 
 vg1 g1d 0 dc {vlogic*floor(code/2)}
 vg2 g2d 0 dc {vlogic*(code-2*floor(code/2))}

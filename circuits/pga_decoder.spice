@@ -104,6 +104,9 @@ xmn_s4d S4 s4_nand VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 $ weak pull-down, 8 ns 
 * Each line falls through a pull-down 2.5 times weaker than a tap's into half its load, so a
 * unit is removed only after the tap has moved up. The lines hold no state: a line that also
 * waited for the taps would close a loop through them, which lost the operating point.
+* CB2 to CB4, each line's driver input, are its complements: they gate the NMOS that holds an
+* idle unit's free plate on the op-amp's replica REP. The fast rise stays: a slower one spread the
+* switch's charge but let the taps move before their units had closed.
 xmn_c4a c4_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
 xmn_c4b CB4 g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
 xmp_c4a CB4 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs

@@ -183,42 +183,46 @@ VMID
    falls at 500 pF at every corner, where the pin's pole and zero sit near
    the fast loop's crossover.
 
-   .. list-table:: VMID output impedance at tt
+   .. list-table:: VMID output impedance
       :header-rows: 1
 
       * - On the pin
+        - Corner
         - 1 kHz
-        - 10 kHz
         - 100 kHz
-        - 200 kHz
         - 1 MHz
-        - 10 MHz
       * - 10 pF
+        - tt
         - 26 ohm
-        - 112 ohm
-        - 123 ohm
         - 123 ohm
         - 128 ohm
-        - 185 ohm
-      * - 100 nF
-        - 27 ohm
+      * - 10 pF
+        - ss_cold
+        - 34 ohm
+        - 133 ohm
+        - 140 ohm
+      * - 10 pF
+        - ff_hot
+        - 20 ohm
+        - 113 ohm
         - 117 ohm
+      * - 100 nF
+        - tt
+        - 27 ohm
         - 16 ohm
-        - 8.0 ohm
         - 1.6 ohm
-        - 0.16 ohm
 
    From about 4 kHz up to the fast loop's crossover near 4 MHz the pin
    sees the isolation resistor, which is linear, and little of the output
    stage. A decoupling capacitor takes over above its corner with that
-   resistor (13 kHz with 100 nF). These figures come from
-   ``signoff sim signoff/pga.toml pm_vmid --corner tt --at cpin=10p,100n``
-   on the circuits of commit 0522d4f. The VMID plot below and its noise
-   densities are from the buffer of commit cd5d46e and have not been run
-   again: its output impedance was 16 ohm at 1 kHz, 56 ohm at 100 kHz and
-   205 ohm at 1 MHz at tt, and its noise density at 500 kHz 240 nV/rtHz
-   at tt, 197 at ss_cold and 295 at ff_hot (``signoff sim doc/plots.toml
-   plot_vmid_sweep --corner tt,ss_cold,ff_hot`` on commit cd5d46e). That noise is common to the source and to both amplifiers'
+   resistor (13 kHz with 100 nF). These figures and the VMID plot below
+   come from ``signoff sim doc/plots.toml plot_vmid_sweep --corner
+   tt,ss_cold,ff_hot --at cpin=1e-11,1e-07`` (``make plots``) on the
+   circuits of commit 1a26f07. With 100 nF the pin reads 34 and 20 ohm at 1 kHz at ss_cold
+   and ff_hot, and the same 16 ohm and 1.6 ohm at 100 kHz and 1 MHz. The
+   noise density of VMID at 500 kHz with 10 pF is 44.0 nV/rtHz at tt, 38.9
+   at ss_cold and 50.7 at ff_hot, and about 1 nV/rtHz with 100 nF.
+   That noise is common to the source and to both amplifiers'
    references and cancels for a source returned to VMID. A source returned anywhere else
    takes it in at the PGA's input. Do not drive VMID from outside, and
    keep other loads off it.
@@ -229,15 +233,16 @@ Supply ripple
    amplifiers take as their reference. The divider's 36 kHz tap filter and
    an output stage whose gates are held to their own rails keep VMID at
    -18.0 dB of VDD at 138 kHz and -41.8 dB at 1.104 MHz at tt, and at
-   -16.4 and -39.8 dB at ff_hot, the worst corner (``signoff sim
-   signoff/pga.toml psrr --corner tt,ss_cold,ff_hot`` on the circuits of
-   commit 0522d4f). The supply rejection lines of the table give the ripple
-   on VDD referred to the input, on every step. Ripple on VSS is rejected
-   by 72.3 dB at 138 kHz and 53.5 dB at 1.104 MHz on the 0 dB step at tt,
-   and VMID follows VSS at 0 dB above the tap's corner, because the tap's
-   filter capacitor returns to VSS (``signoff sim doc/plots.toml
-   plot_supply_sweep --corner tt,ss_cold --at code=0,1,2,3`` on commit
-   cd5d46e, the buffer before the isolation resistor). The supply plot
+   -19.5 and -42.3 dB at ss_cold (``signoff sim doc/plots.toml
+   plot_supply_sweep --corner tt,ss_cold --at code=0,1,2,3``, ``make
+   plots`` on the circuits of commit 1a26f07). The same buffer gave -16.4 and -39.8 dB at
+   ff_hot on the circuits of commit 0522d4f (``signoff sim
+   signoff/pga.toml psrr``); that corner was not run again. The supply
+   rejection lines of the table give the ripple on VDD referred to the
+   input, on every step. Ripple on VSS is rejected by 70.9 dB at 138 kHz
+   and 56.1 dB at 1.104 MHz on the 0 dB step at tt, and VMID follows VSS
+   at 0 dB above the tap's corner, because the tap's filter capacitor
+   returns to VSS (the same plot run). The supply plot
    below gives both against frequency.
 
 Outputs
@@ -260,6 +265,25 @@ Gain switching
    closes before the old one opens and the summing node is never left
    floating. The transient gain error line steps through the four codes in
    one run and measures each code's gain from 20 us after its change.
+
+   Three lines of the decoder, CC2 to CC4, switch the gain stage's
+   compensation units. A unit is added before its tap moves down the gain
+   and removed only after its tap has moved up: the compensation order
+   line of the table gives the least lead or lag over the 12 code changes,
+   at least 2.5 ns. An idle unit's free plate is held on REP, a replica of
+   the second stage's gate voltage, so it carries the charge of the units
+   in use and a code change moves almost no charge between them.
+
+   With the source quiet, OUTP minus OUTN is back within 2 mV of its new
+   rest level 0.15 to 0.19 us after any of the 12 code changes, and leaves
+   that level by at most 166 mV (at ff_hot on the change from 11 to 00;
+   113 mV at tt and 77 mV at ss_cold, both from 11 to 01) for about
+   20 ns. The changes that add units move it most, because each closing
+   unit switch draws charge from the compensation node. The changes that
+   raise the gain move it by 26 to 73 mV, the charge of the tap switches
+   on the summing node. These are the settling
+   and excursion lines of the table. The excursion with a tone present
+   was not measured.
 
 Power-down and undriven pins
    Drive EN low to turn the IP off. Every current then stops: the bias holds
@@ -307,16 +331,18 @@ Wake-up
    within 1% in 0.3 to 0.5 us. For about 0.4 us a low-resistance divider
    precharges VMID's tap filter and the buffer's sense node is tied to its
    output, so the 36 us of the sense string do not delay the start. VMID
-   settles within 1% in 0.29 to 4.6 us with 10 pF on the pin over the
-   corners, and in 0.64 us at tt with 1 nF (``signoff sim
-   signoff/pga.toml wake --corner tt --at cpin=1n`` on the circuits of
-   commit 0522d4f; the wake-up plot is from the buffer of commit cd5d46e).
-   With 100 nF the wake-up bench reads VMID within 1% from the start,
-   because the output loads hold the pin near VDD/2 through the ladder
-   while EN is low and the capacitor keeps that level. A 100 nF pin that
-   starts at 0 V is charged in about 30 us by the buffer's output current,
-   overshoots to 1.89 V while the sense string catches up, and is within 1%
-   of 1.646 V 117 us after EN's rise (the same deck at tt with the pin
+   settles within 1% in 0.28 to 4.6 us with 10 pF on the pin over the
+   corners (the wake-up line's run, run A of the README), and at tt in
+   0.40 us with 10 pF and 0.64 us with 1 nF (``signoff sim doc/plots.toml
+   wake --corner tt --at cpin=1e-11,1e-09,1e-07``, ``make plots`` on the
+   circuits of commit 1a26f07, the wake-up plot below). With 100 nF the same run reads VMID
+   within 1% from the start, because the output loads hold the pin near
+   VDD/2 through the ladder while EN is low and the capacitor keeps that
+   level, and the gain is within 0.1 dB 7.37 us after EN's rise. A 100 nF
+   pin that starts at 0 V is charged in about 30 us by the buffer's output
+   current, overshoots to 1.89 V while the sense string catches up, and is
+   within 1% of 1.646 V 117 us after EN's rise (the same deck at tt on the
+   circuits of commit 0522d4f, with the pin
    started at 0 V and a 300 us run). The wake-up line
    of the table is the latest of three times after EN's rise: the bias
    within 1% of its final current, VMID within 1% of its final level, and
@@ -405,9 +431,11 @@ names except the layout, which is drawn from build/gds/pga_core.gds.
 
 .. figure:: thd_frequency.png
 
-   THD against frequency on every step, transistors. The -60 dBc line is
-   the specification's limit, which holds at 200 kHz on the 20 dB step.
-   At 1.104 MHz the 30 dB step reaches -59.2 dBc, which no row covers.
+   THD against frequency on every step at tt and ss_cold, extracted core,
+   10 pF on VMID. The markers are the specification's limit at 200 kHz on
+   the 20 dB step and the THD-at-550-kHz row's limit on every step. At
+   1.104 MHz the 30 dB step reaches -69.7 dBc at tt and -65.7 dBc at
+   ss_cold, which no row covers.
 
 .. figure:: noise_30db.png
 
@@ -422,7 +450,7 @@ names except the layout, which is drawn from build/gds/pga_core.gds.
 .. figure:: vmid_impedance.png
 
    Output impedance and noise density of VMID at tt, ss_cold and ff_hot,
-   10 pF on the pin.
+   with 10 pF and with 100 nF on the pin.
 
 .. figure:: startup.png
 
@@ -430,8 +458,8 @@ names except the layout, which is drawn from build/gds/pga_core.gds.
 
 .. figure:: wake.png
 
-   Wake-up from EN at tt with 10 pF and with 1 nF on VMID, supply up, the
-   code changing from 11 to 00 as EN rises, extracted core.
+   Wake-up from EN at tt with 10 pF, 1 nF and 100 nF on VMID, supply up,
+   the code changing from 11 to 00 as EN rises, extracted core.
 
 .. figure:: pga_core_layout.png
 

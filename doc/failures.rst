@@ -333,10 +333,11 @@ A 1.6 V glitch on every code change
    units), so REP sits at COMP's DC level and a unit carries the same
    charge on and off. The plate stays near 0.8 to 1 V, and a tie that
    overlaps its switch joins COMP to a node at its own level. With the
-   extracted core the largest excursion is now 166 mV at ff_hot, 113 mV at
-   tt and 77 mV at ss_cold, each on the change from 11 to 00, and the
-   changes that add no unit stay at 33 to 73 mV (``signoff sim
-   signoff/pga.toml code_settle --corner tt,ss_cold,ff_hot``). What is
+   extracted core the largest excursion is now 166 mV at ff_hot (11 to
+   00), 113 mV at tt and 77 mV at ss_cold (11 to 01), and the changes
+   that add no unit stay at 26 to 73 mV (``signoff sim signoff/pga.toml
+   code_settle --corner tt,ss_cold,ff_hot``, and the same figures in the
+   whole sign-off run of commit 1a26f07). What is
    left on the changes that add units is the charge that a closing unit
    switch draws from COMP. The new row code_glitch holds the largest
    excursion to 240 mV, a tenth of the 2.4 Vpp full scale.
@@ -352,3 +353,20 @@ Slower unit lines made the glitch worse
    delay instead (0.3/30 um in place of 0.3/10 um on the late copies' pull
    down) left the excursion at 172 mV, so what remains is injected charge
    and not order. The lines keep their fast rise.
+
+Model bench with a planted fault at ss_cold
+   In the whole sign-off run of commit 1a26f07 the planted fault
+   inverter_feedback_unit_missing went uncaught: at ss_cold the model
+   bench's overload run with VMID's current limit freed to 1 A found no
+   operating point (VMID at -4e14 V, time step too small at the first
+   point), so the bench gave no value at all. The freed limit is now
+   100 mA, twenty times the fitted one. With the fault applied to a copy,
+   ``signoff sim signoff/pga.toml model --corner ss_cold`` then ran and
+   read model_gain_error 1.23 dB against 0.5 dB allowed.
+
+Supply plot without the EN pin
+   benches/plot_supply_sweep.sp places rx_pga with its own VSS node and so
+   does not use the harness. It kept the pin list from before EN was
+   added, so ``make plots`` stopped at the supply plot with too few
+   parameters for rx_pga. The deck now drives EN through 1 kohm as the
+   harness does.

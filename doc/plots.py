@@ -324,6 +324,7 @@ def plot_thd(path):
     axis.plot([550e3], [-70], "v", color="dimgrey", markersize=6, label="limit, every step at 550 kHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("THD, harmonics 2 to 7 (dBc)")
+    axis.set_ylim(top=-55)
     axis.set_title(f"THD at 1 Vpp differential output, 10 pF on VMID\n{netlist}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)

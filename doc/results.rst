@@ -446,10 +446,75 @@ those stacks take their current from the bias, so the block's current
 follows the bias over the corners. The split of the spread between the
 bias and the loop's matching was not measured.
 
-A decoupling capacitor of 100 nF on VMID leaves the buffer 37.1 degrees at
+A decoupling capacitor of 100 nF on VMID left that buffer 37.1 degrees at
 tt, 36.1 at ss_cold and 44.8 at ff_hot (``signoff sim signoff/pga.toml
-pm_vmid --corner tt,ss_cold,ff_hot --at cpin=100n``). No row covers it, and
-the datasheet says that VMID must not be decoupled.
+pm_vmid --corner tt,ss_cold,ff_hot --at cpin=100n`` on the circuits of
+cd5d46e). The buffer was then given an isolation resistor with dual
+feedback, and row pm_vmid_any now holds the least margin over 10 pF to
+100 nF (see the section on the band-linearity and VMID work below).
+
+Band linearity and VMID decoupling
+----------------------------------
+
+These runs are on the circuits of commit 1a26f07: the gain stage with
+four, three, two and one compensation units on the 0, 10, 20 and 30 dB
+steps, idle units held on the replica REP, and the VMID buffer with its
+121 ohm isolation resistor and dual feedback. pga_core is extracted in
+every run.
+
+THD at 1 Vpp differential output and 550 kHz (dBc), from the whole
+sign-off run of commit 1a26f07 inside CI (10 pF on VMID, row thd_550k)
+and from ``signoff sim signoff/pga.toml thd_550k --corner
+tt,ss_cold,ff_hot --at cpin=100n`` (100 nF on VMID):
+
+::
+
+    Corner    VMID      0 dB      10 dB     20 dB     30 dB
+    tt        10 pF     -94.8     -96.4     -88.6     -84.0
+    ss_cold   10 pF     -91.7     -91.8     -84.0     -78.8
+    ff_hot    10 pF     -98.3    -102.8     -95.7     -91.9
+    tt        100 nF    -94.7     -97.2     -89.1     -84.4
+    ss_cold   100 nF    -91.9     -92.6     -84.4     -79.1
+    ff_hot    100 nF    -97.8    -103.4     -96.3     -92.6
+
+With 100 nF on VMID every figure is within 0.8 dB of that with 10 pF, so
+the pin's motion no longer sets the distortion at 550 kHz.
+
+Before the compensation followed the step, the extracted core read -85.2,
+-74.4 and -64.3 dBc on the 10, 20 and 30 dB steps at ss_cold with 10 pF
+(doc/design_review.rst, findings 29 and 30). THD against frequency on
+every step at tt and ss_cold is plotted in doc/thd_frequency.png (``make
+plots``); at 1.104 MHz the 30 dB step reads -69.7 dBc at tt and -65.7 dBc
+at ss_cold.
+
+The model's THD at 550 kHz, from the model bench of the same CI run, is
+given beside the transistors' (dBc). The model is lower than the
+transistors on every step and corner: by 0.6 to 2.5 dB on the 20 and
+30 dB steps, and by 2.3 to 13.5 dB on the 0 and 10 dB steps, whose
+harmonics lie near -100 dBc.
+
+::
+
+    Corner    0 dB             10 dB            20 dB            30 dB
+              pga    model     pga    model     pga    model     pga    model
+    tt        -94.8  -102.7    -96.4  -99.0     -88.6  -91.1     -84.0  -85.3
+    ss_cold   -91.7  -100.7    -91.8  -94.1     -84.0  -84.6     -78.8  -80.7
+    ff_hot    -98.3  -106.0   -102.8  -116.3    -95.7  -97.3     -91.9  -94.2
+
+With the source quiet, the code_settle bench of the same run reads the
+excursion of OUTP minus OUTN from its new rest level on each of the 12
+code changes (mV):
+
+::
+
+    Corner    0-1   1-2   2-3   3-0    0-2   2-1    1-3   3-2    2-0    0-3   3-1    1-0
+    tt        45.3  48.6  34.9  112.6  31.4   91.7  31.1   99.9  85.5   56.3  113.2  67.5
+    ss_cold   35.6  37.4  26.1   74.9  30.3   64.2  34.5   70.0  60.2   49.5   76.9  50.2
+    ff_hot    56.4  62.9  47.0  166.3  39.4  127.4  32.8  139.7  122.9  73.1  160.4  88.9
+
+The changes that lower the gain add compensation units and move most.
+With idle units tied to OUT instead of REP (the circuits of commit
+dfefc95), the same bench read 303 to 1631 mV at ff_hot (doc/failures.rst).
 
 Model against the transistors
 -----------------------------

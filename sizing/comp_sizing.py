@@ -3,20 +3,14 @@
 import argparse
 import cmath
 import math
-import os
 import pathlib
 import re
 import subprocess
 import tempfile
 
-from tables import at_density, load
+from tables import MODELS, OSDI, at_density, load
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
-if not PDK_ROOT.rstrip("/").endswith("ihp-sg13g2"):
-    PDK_ROOT = os.path.join(PDK_ROOT, "ihp-sg13g2")
-MODELS = f"{PDK_ROOT}/libs.tech/ngspice/models"
-OSDI = f"{PDK_ROOT}/libs.tech/ngspice/osdi"
 
 # ff_hot, where GBW is highest: bias against typical as simulated with pga_bias, rppd and cmim
 CORNER = "ff_hot"

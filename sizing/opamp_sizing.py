@@ -2,20 +2,14 @@
 # Sizing of pga_opamp from the gm/ID tables, with an optional check in ngspice
 import argparse
 import math
-import os
 import pathlib
 import re
 import subprocess
 import tempfile
 
-from tables import at_density, load
+from tables import MODELS, OSDI, at_density, load
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
-if not PDK_ROOT.rstrip("/").endswith("ihp-sg13g2"):
-    PDK_ROOT = os.path.join(PDK_ROOT, "ihp-sg13g2")
-MODELS = f"{PDK_ROOT}/libs.tech/ngspice/models"
-OSDI = f"{PDK_ROOT}/libs.tech/ngspice/osdi"
 
 # corner, bias current against typical, supply, temperature, kit sections
 CORNERS = {
@@ -35,8 +29,9 @@ DEVICES = {
     "pair": ("pmos", 180, 0.7, 14),
     "mirror": ("nmos", 100, 2.0, 14),
     "tail": ("pmos", 280, 1.0, 28),
-    "second": ("nmos", 360, 1.0, 100),
-    "source": ("pmos", 1000, 1.0, 100),
+    "second": ("nmos", 360, 1.0, 98),
+    "source": ("pmos", 980, 1.0, 98),
+    "replica": ("nmos", 7.2, 1.0, 2),
 }
 MILLER_SIDE_UM = 47  # four units of 23.475 um, the 0 dB step's whole Cc
 
@@ -72,6 +67,11 @@ def report_tables():
         print(f"{corner:8} {p['pair']['gm_id']:8.1f} {gm1 * 1e3:7.2f} {gbw / 1e6:8.1f} "
               f"{p['second']['gm'] * 1e3:7.2f} {first:6.0f} {second:6.1f} "
               f"{20 * math.log10(first * second):6.1f} {headroom:9.2f} {mirror_pole:10.0f}")
+    # the replica REP holds idle compensation units at the second stage's gate voltage
+    for corner in CORNERS:
+        p = size(corner)
+        print(f"{corner:8} replica VGS {p['replica']['vgs']:.3f} V against the second stage's "
+              f"{p['second']['vgs']:.3f} V")
     pair_area = DEVICES["pair"][1] * DEVICES["pair"][2]
     mirror_area = DEVICES["mirror"][1] * DEVICES["mirror"][2]
     p = size("tt")
@@ -92,7 +92,7 @@ vdd vdd 0 {vdd}
 ibias ib 0 {bias}
 vin inp cm dc 0 ac 1
 vcm cm 0 {mid}
-xop inp inn out comp ib 0 vdd 0 pga_opamp
+xop inp inn out comp rep ib 0 vdd 0 pga_opamp
 xcc2 comp out cap_cmim w=23.475u l=23.475u
 xcc3 comp out cap_cmim w=23.475u l=23.475u
 xcc4 comp out cap_cmim w=23.475u l=23.475u

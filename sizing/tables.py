@@ -1,9 +1,17 @@
 # gm/ID table look-up
 import csv
 import math
+import os
 import pathlib
 
 TABLES = pathlib.Path(__file__).resolve().parent.parent / "build" / "gmid"
+
+# the kit's ngspice models and compiled devices; PDK_ROOT may name the kit or the folder holding it
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2").rstrip("/")
+if not KIT.endswith("ihp-sg13g2"):
+    KIT = os.path.join(KIT, "ihp-sg13g2")
+MODELS = f"{KIT}/libs.tech/ngspice/models"
+OSDI = f"{KIT}/libs.tech/ngspice/osdi"
 
 
 def load(device, corner):

@@ -22,48 +22,51 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder and the four switches) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 13cdfbe with an empty HOME on 2026-12-23, which took 1537 s on 8 cores. After the model bench moved its independent runs onto four workers, `bash .ci/run` on a clean clone of e77aecb with an empty HOME took 1053 s, with 244 tests passed, SIGNOFF PASS on both configurations, and a datasheet table regenerated from its values.csv that matched the one from run A. Run C is `signoff run signoff/pga.toml` inside `bash .ci/run` on a clean clone of commit fd4b25c with an empty HOME on 2026-12-23, which added the rows on THD at 550 kHz and on settling after code changes. It gave SIGNOFF OPEN with 31 of 32 items and 5 of 5 faults, open only on thd_550k, which signoff/pending lists, and every other figure in it equals run A's. doc/datasheet_table.rst is generated from run C. Run A gave SIGNOFF PASS with 30 of 30 items and 5 of 5 faults, and run B SIGNOFF PASS. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
+The gain-stage core (pga_core: the op-amp, its rppd ladder, the four tap switches and the switched compensation units) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 1a26f07 with an empty HOME on 2026-12-24. That CI run took 2502 s on 8 cores while `make crossings` and `make plots` ran beside it, and passed 264 tests. Run A met 36 of 36 items, and run B gave SIGNOFF PASS. Run A's faults caught 5 of 6: inverter_feedback_unit_missing gave no value, because at ss_cold the model bench's overload run with VMID's current limit freed to 1 A found no operating point. The freed limit is now 100 mA, and that run solves with the fault applied (`signoff sim signoff/pga.toml model --corner ss_cold` on a copy with the fault's patch). doc/datasheet_table.rst is generated from run A. In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
 | Row | Limit | Worst | Where | Core | Run |
 |---|---|---|---|---|---|
 | Gain error at 138 kHz, every step | at most 0.5 dB | 0.121 dB | ff_hot, 20 dB | extracted | A |
-| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.074 dB | ss_cold, 20 dB | extracted | A |
-| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.578 dB | ss_cold | extracted | A |
-| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 73.2 deg | ff_hot | extracted | A |
-| Phase margin, drawn core alone (signoff/pga_core.toml) | at least 55 deg | 73.2 deg | ff_hot | extracted | B |
-| Phase margin, unity inverter | at least 55 deg | 76.0 deg | ff_hot | extracted, inverter schematic | A |
-| Phase margin, VMID buffer, 10 pF on the pin | at least 55 deg | 89.4 deg | ff_hot | extracted, buffer schematic | A |
-| Phase margin, VMID buffer, 100 pF on the pin (own row) | at least 55 deg | 86.5 deg | ff_hot | extracted, buffer schematic | A |
-| Phase margin, VMID buffer, 1 nF on the pin (own row) | at least 55 deg | 64.4 deg | ff_hot | extracted, buffer schematic | A |
-| Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 2.55 mV | tt | extracted | A |
-| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.7 nV/rtHz | ff_hot | extracted | A |
-| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -92.8 dBc | ss_cold | extracted | A |
-| THD, 2.4 Vpp differential, 200 kHz, 0 dB (own row) | at most -60 dBc | -91.3 dBc | ss_cold | extracted | A |
+| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.017 dB | ss_cold, 20 dB | extracted | A |
+| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.035 dB | ss_cold | extracted | A |
+| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 74.2 deg | ff_hot | extracted | A |
+| Phase margin, drawn core alone (signoff/pga_core.toml) | at least 55 deg | 74.2 deg | ff_hot | extracted | B |
+| Phase margin, gain stage at 10, 20 and 30 dB (own row) | at least 55 deg | 72.3 deg | ff_hot, 10 dB | extracted | A |
+| Lead or lag of a compensation unit against its tap, 12 code changes (own row) | at least 1 ns | 2.49 ns | ss_cold | extracted, decoder schematic | A |
+| Phase margin, unity inverter | at least 55 deg | 77.3 deg | ff_hot | extracted, inverter schematic | A |
+| Phase margin, VMID buffer, 10 pF on the pin | at least 55 deg | 99.4 deg | ff_hot | extracted, buffer schematic | A |
+| Phase margin, VMID buffer, 100 pF on the pin (own row) | at least 55 deg | 88.9 deg | ff_hot | extracted, buffer schematic | A |
+| Phase margin, VMID buffer, 1 nF on the pin (own row) | at least 55 deg | 83.4 deg | ff_hot | extracted, buffer schematic | A |
+| Phase margin, VMID buffer, least over 10 pF to 100 nF in 1-2-5 steps (own row) | at least 55 deg | 80.5 deg | ff_hot, 500 pF | extracted, buffer schematic | A |
+| Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 2.83 mV | tt | extracted | A |
+| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.5 nV/rtHz | ff_hot | extracted | A |
+| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -99.6 dBc | ss_cold | extracted | A |
+| THD, 2.4 Vpp differential, 200 kHz, 0 dB (own row) | at most -60 dBc | -90.7 dBc | ss_cold | extracted | A |
+| THD, 1 Vpp differential, 550 kHz, every step (own row) | at most -70 dBc | -78.8 dBc | ss_cold, 30 dB | extracted | A |
 | Idle supply power | at most 17 mW | 9.36 mW | tt only | extracted | A |
 | Bias settling after VDD crosses 3.0 V | at most 20 us | 0.57 us | ff_hot | extracted, bias schematic | A |
 | Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot | extracted | A |
 | Codes that close exactly their own switch | 4 of 4 | 4 | every corner | extracted, decoder schematic | A |
-| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 6.89 mV | ss_cold | extracted, buffer schematic | A |
-| VMID excursion at 150 uA over that at 50 uA (own row) | at most 3.3 | 3.04 | ff_hot | extracted, buffer schematic | A |
-| VMID block idle current (own row) | at most 500 uA | 360 uA | ff_hot | buffer schematic | A |
-| VDD ripple rejection at 138 kHz, input-referred, every step (own row) | at least 60 dB | 69.8 dB | ff_hot, 0 dB | extracted | A |
-| VDD ripple rejection at 1.104 MHz, input-referred, every step (own row) | at least 50 dB | 51.6 dB | ss_cold, 0 dB | extracted | A |
-| Current into VSS with EN low, G1 and G2 at vlogic, after EN falls during a full-scale tone (own row) | at most 5 uA | 0.103 uA | ff_hot | extracted | A |
-| Wake-up from EN's rise: bias 1%, VMID 1%, gain 0.1 dB, 10 pF on VMID (own row) | at most 20 us | 7.47 us | ss_cold | extracted | A |
+| Settling within 2 mV after each of the 12 code changes, source quiet (own row) | at most 2 us | 0.192 us | ff_hot | extracted | A |
+| Largest excursion of OUTP minus OUTN after a code change, source quiet (own row) | at most 240 mV | 166 mV | ff_hot, 11 to 00 | extracted | A |
+| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 6.77 mV | ss_cold | extracted, buffer schematic | A |
+| VMID excursion at 150 uA over that at 50 uA (own row) | at most 3.3 | 3.00 | ff_hot | extracted, buffer schematic | A |
+| VMID block idle current (own row) | at most 500 uA | 362 uA | ff_hot | buffer schematic | A |
+| VDD ripple rejection at 138 kHz, input-referred, every step (own row) | at least 60 dB | 68.5 dB | ss_cold, 0 dB | extracted | A |
+| VDD ripple rejection at 1.104 MHz, input-referred, every step (own row) | at least 50 dB | 54.1 dB | ss_cold, 0 dB | extracted | A |
+| Current into VSS with EN low, G1 and G2 at vlogic, after EN falls during a full-scale tone (own row) | at most 5 uA | 0.107 uA | ff_hot | extracted | A |
+| Wake-up from EN's rise: bias 1%, VMID 1%, gain 0.1 dB, 10 pF on VMID (own row) | at most 20 us | 7.49 us | ss_cold | extracted | A |
 | Gain error from 0 dB with G1 and G2 undriven (own row) | at most 0.5 dB | 0.033 dB | ff_hot | extracted | A |
 | Undriven G1 and G2, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
-| Current into VSS with EN undriven (own row) | at most 5 uA | 0.201 uA | ff_hot | extracted | A |
+| Current into VSS with EN undriven (own row) | at most 5 uA | 0.203 uA | ff_hot | extracted | A |
 | Undriven EN, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
-| THD, 1 Vpp differential, 550 kHz, 0, 10 and 20 dB steps (own row) | at most -70 dBc | -74.4 dBc | ss_cold, 20 dB | extracted | C |
-| THD, 1 Vpp differential, 550 kHz, 30 dB step (own row, not met, on signoff/pending) | at most -70 dBc | -64.3 dBc | ss_cold | extracted | C |
-| Settling to 2 mV after each of the 12 code changes, source quiet (own row) | at most 2 us | 0.172 us | ff_hot, 0 to 3 | extracted | C |
-| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.0022 dB | ss_cold | model, fitted on the extracted core | A |
-| Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.120 dB | ff_hot | model | A |
-| Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.004 | ff_hot | model and extracted | A |
+| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.0011 dB | ss_cold | model, fitted on the extracted core | A |
+| Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.121 dB | ff_hot | model | A |
+| Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.005 | ff_hot | model and extracted | A |
 
-The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (50 devices and 12 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 882 fF. The planted faults were caught: startup_injector_shorted by row startup, decoder_s2_polarity by row decoder_onehot, inverter_feedback_unit_missing by row model_gain_error, en_pulldown_missing by row en_open and bias_clamp_polarity by row wake in run A, and layout_sum_via_missing by LVS in run B.
+The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (53 devices and 18 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 948 fF. In run A the planted faults startup_injector_shorted, decoder_s2_polarity, en_pulldown_missing, bias_clamp_polarity and comp_order_reversed were caught by rows startup, decoder_onehot, en_open, wake and comp_order, and in run B layout_sum_via_missing by LVS.
 
 The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
 
