@@ -362,7 +362,9 @@ Model bench with a planted fault at ss_cold
    point), so the bench gave no value at all. The freed limit is now
    100 mA, twenty times the fitted one. With the fault applied to a copy,
    ``signoff sim signoff/pga.toml model --corner ss_cold`` then ran and
-   read model_gain_error 1.23 dB against 0.5 dB allowed.
+   read model_gain_error 1.23 dB against 0.5 dB allowed, and the whole
+   sign-off run of commit 26dc4c8 caught the fault (1.23 to 1.28 dB over
+   the corners).
 
 Supply plot without the EN pin
    benches/plot_supply_sweep.sp places rx_pga with its own VSS node and so

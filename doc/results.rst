@@ -150,6 +150,137 @@ unchanged. The 30 dB step droops most with wcs passives at 125 C
 (0.676 dB). GBW follows 1/(R Cc) of the bias resistor and the Miller
 capacitor, and both are largest there.
 
+Crossings after the band-linearity and VMID work
+------------------------------------------------
+
+``make crossings`` was run again on 2026-12-24 on the circuits of commit
+1a26f07 (the compensation units on COMP held on REP when idle, and the
+VMID buffer with its isolation resistor), with the extracted core. It now
+also runs pm_vmid_any and thd_550k, and pm_core's run carries the rows
+pm_core_steps on the 10, 20 and 30 dB steps. Every figure met its row. The
+log is build/crossings.log, which is not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - ss, 125 C, 3.0 V, wcs passives
+     - ff, 125 C, 3.0 V, bcs passives
+     - ff, -40 C, 3.0 V, bcs passives
+     - ss, -40 C, 3.0 V, bcs passives
+     - ff, 125 C, 3.6 V, wcs passives
+   * - gain_138k (dB)
+     - 0.091
+     - 0.122
+     - 0.124
+     - 0.124
+     - 0.091
+   * - flatness, 0 to 20 dB (dB)
+     - 0.021
+     - 0.008
+     - 0.006
+     - 0.007
+     - 0.019
+   * - flatness_30db, stretch (dB)
+     - 0.045
+     - 0.017
+     - 0.014
+     - 0.014
+     - 0.040
+   * - pm_gain_stage and core_pm_0db (deg)
+     - 82.0
+     - 74.0
+     - 74.0
+     - 75.0
+     - 81.7
+   * - pm_core_steps, worst of 10, 20 and 30 dB (deg)
+     - 78.7
+     - 72.2
+     - 71.7
+     - 72.7
+     - 78.2
+   * - comp_order (ns)
+     - 4.12
+     - 3.57
+     - 2.10
+     - 2.47
+     - 3.06
+   * - decoder_onehot
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - thd_550k, worst step (dBc)
+     - -81.4
+     - -89.0
+     - -87.4
+     - -87.1
+     - -82.7
+   * - pm_inverter (deg)
+     - 84.2
+     - 77.3
+     - 77.0
+     - 78.4
+     - 83.4
+   * - pm_vmid_buffer, 10 pF (deg)
+     - 100.7
+     - 99.3
+     - 99.8
+     - 99.7
+     - 100.8
+   * - pm_vmid_100p (deg)
+     - 93.2
+     - 88.3
+     - 88.0
+     - 88.1
+     - 93.4
+   * - pm_vmid_1n (deg)
+     - 84.0
+     - 82.6
+     - 84.0
+     - 83.8
+     - 84.9
+   * - pm_vmid_any, 10 pF to 100 nF (deg)
+     - 82.6
+     - 79.6
+     - 80.7
+     - 80.6
+     - 83.3
+   * - vmid_current (uA)
+     - 248
+     - 330
+     - 212
+     - 207
+     - 277
+   * - vmid_drive_50ua (mV)
+     - 6.82
+     - 5.76
+     - 5.73
+     - 5.73
+     - 6.82
+   * - vmid_drive_150ua
+     - 3.00
+     - 3.00
+     - 3.00
+     - 3.00
+     - 3.00
+   * - startup (us)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.55
+
+The gain stage's least margin on the switched steps falls on the 10 dB
+step with ff transistors at -40 C and 3.0 V (71.7 degrees), and the
+compensation order's least lead there too (2.10 ns). THD at 550 kHz is
+worst on the 30 dB step with ss transistors and wcs passives at 125 C
+(-81.4 dBc), better than at ss_cold (-78.8 dBc in CI). The VMID buffer's
+least margin over 10 pF to 100 nF stays at or above 79.6 degrees.
+
+
 Offset with 300 samples
 -----------------------
 
