@@ -340,7 +340,9 @@ A 1.6 V glitch on every code change
    whole sign-off run of commit 1a26f07). What is
    left on the changes that add units is the charge that a closing unit
    switch draws from COMP. The new row code_glitch holds the largest
-   excursion to 240 mV, a tenth of the 2.4 Vpp full scale.
+   excursion to 240 mV, a tenth of the 2.4 Vpp full scale, and the planted
+   fault code_glitch_ties_on_out wires the ties back to OUT in the layout
+   and must fail it (1631 mV at ff_hot on a patched copy).
 
 Slower unit lines made the glitch worse
    To spread the closing switch's charge, the lines' pull-up was weakened

@@ -22,7 +22,7 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder, the four tap switches and the switched compensation units) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 26dc4c8 with an empty HOME on 2026-12-24. That CI run exited 0 after 2364 s on 8 cores, with `make crossings` and one `make plots` sweep running beside it for about its first half, and passed 264 tests. Run A gave SIGNOFF PASS with 36 of 36 items and 6 of 6 faults, and run B SIGNOFF PASS. The CI run of the commit before it, 1a26f07, wrote the same values.csv line for line, and doc/datasheet_table.rst was generated from that one. In it, 5 of 6 faults were caught: inverter_feedback_unit_missing gave no value, because at ss_cold the model bench's overload run with VMID's current limit freed to 1 A found no operating point. The freed limit is now 100 mA (doc/failures.rst). In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
+The gain-stage core (pga_core: the op-amp, its rppd ladder, the four tap switches and the switched compensation units) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 26dc4c8 with an empty HOME on 2026-12-24. That CI run exited 0 after 2364 s on 8 cores, with `make crossings` and one `make plots` sweep running beside it for about its first half, and passed 264 tests. Run A gave SIGNOFF PASS with 36 of 36 items and 6 of 6 faults, and run B SIGNOFF PASS. `bash .ci/run` on a clean clone of b081c83, whose changes after 26dc4c8 are documents only, exited 0 after 1762 s with nothing else running, gave the same verdicts and wrote the same values.csv. The CI run of the commit before it, 1a26f07, wrote the same values.csv line for line, and doc/datasheet_table.rst was generated from that one. In it, 5 of 6 faults were caught: inverter_feedback_unit_missing gave no value, because at ss_cold the model bench's overload run with VMID's current limit freed to 1 A found no operating point. The freed limit is now 100 mA (doc/failures.rst). In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
 
@@ -66,7 +66,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typica
 | Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.121 dB | ff_hot | model | A |
 | Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.005 | ff_hot | model and extracted | A |
 
-The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (53 devices and 18 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 948 fF. In run A the planted faults startup_injector_shorted, decoder_s2_polarity, inverter_feedback_unit_missing, en_pulldown_missing, bias_clamp_polarity and comp_order_reversed were caught by rows startup, decoder_onehot, model_gain_error, en_open, wake and comp_order, and in run B layout_sum_via_missing by LVS.
+The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (53 devices and 18 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 948 fF. In run A the planted faults startup_injector_shorted, decoder_s2_polarity, inverter_feedback_unit_missing, en_pulldown_missing, bias_clamp_polarity and comp_order_reversed were caught by rows startup, decoder_onehot, model_gain_error, en_open, wake and comp_order, and in run B layout_sum_via_missing by LVS. The planted fault code_glitch_ties_on_out, added after run A, wires the idle units' ties to OUT in the layout; on a copy with its patch, `signoff sim signoff/pga.toml code_settle --corner ff_hot,tt` read code_glitch 1631 mV at ff_hot and 1272 mV at tt against 240 mV allowed.
 
 The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
 
