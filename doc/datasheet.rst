@@ -270,15 +270,16 @@ Gain switching
    compensation units. A unit is added before its tap moves down the gain
    and removed only after its tap has moved up: the compensation order
    line of the table gives the least lead or lag over the 12 code changes,
-   at least 2.5 ns. An idle unit's free plate is held on REP, a replica of
+   2.49 ns or more. An idle unit's free plate is held on REP, a replica of
    the second stage's gate voltage, so it carries the charge of the units
    in use and a code change moves almost no charge between them.
 
    With the source quiet, OUTP minus OUTN is back within 2 mV of its new
-   rest level 0.15 to 0.19 us after any of the 12 code changes, and leaves
+   rest level at most 0.19 us after any of the 12 code changes, and leaves
    that level by at most 166 mV (at ff_hot on the change from 11 to 00;
-   113 mV at tt and 77 mV at ss_cold, both from 11 to 01) for about
-   20 ns. The changes that add units move it most, because each closing
+   113 mV at tt and 77 mV at ss_cold, both from 11 to 01). At ff_hot each
+   change's peak comes 6 to 16 ns after it. The changes that add units
+   move it most, because each closing
    unit switch draws charge from the compensation node. The changes that
    raise the gain move it by 26 to 73 mV, the charge of the tap switches
    on the summing node. These are the settling

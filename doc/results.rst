@@ -275,7 +275,7 @@ log is build/crossings.log, which is not committed.
 
 The gain stage's least margin on the switched steps falls on the 10 dB
 step with ff transistors at -40 C and 3.0 V (71.7 degrees), and the
-compensation order's least lead there too (2.10 ns). THD at 550 kHz is
+compensation order's least lead there too (2.10 ns). Of the crossings, THD at 550 kHz is
 worst on the 30 dB step with ss transistors and wcs passives at 125 C
 (-81.4 dBc), better than at ss_cold (-78.8 dBc in CI). The VMID buffer's
 least margin over 10 pF to 100 nF stays at or above 79.6 degrees.
