@@ -107,7 +107,7 @@ end
 * order of the compensation units against the taps, on every code change
 * A unit switch conducts once its gate is a threshold above COMP, where its channel sits, and a
 * tap switch once its gate is a threshold above VMID, as for the overlap. Moving down the gain,
-* the lead is from each added unit's gate crossing up to the new tap's gate crossing up. Moving
+* the advance is from each added unit's gate crossing up to the new tap's gate crossing up. Moving
 * up, the lag is from the old tap's gate crossing down to each removed unit's gate crossing down.
 * Line CCk is on for the codes up to 4 - k.
 if codes_ok lt 4
@@ -149,7 +149,7 @@ else
       if (before gt limit) and (after le limit)
         meas tran unit_edge when v(xdut.cc$unit)=$&unit_level rise=1 td=$&change
         let margin = tap_edge - unit_edge
-        echo "code $&before to $&after: CC$unit leads the tap by $&margin s"
+        echo "code $&before to $&after: CC$unit is ahead of the tap by $&margin s"
         if margin lt comp_order
           let comp_order = margin
         end

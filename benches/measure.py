@@ -101,18 +101,19 @@ def capacitance(word):
         raise MeasureError(f"{word!r} is not a capacitance")
 
 
-def sweep_margins(folder, prefix):
-    # worst margin of each file prefix_CAP.txt, in order of capacitance
+def sweep_margins(folder, prefix, words):
+    # worst margin of each file prefix_CAP.txt, one for every capacitance the bench sweeps, in
+    # order of capacitance; a sweep cut short fails rather than judging the part that ran
+    if not words:
+        raise MeasureError("no capacitances named for the sweep")
     results = []
-    for path in folder.glob(f"{prefix}_*.txt"):
-        word = path.stem[len(prefix) + 1:]
-        if not word[:1].isdigit():
-            continue
+    for word in words:
+        path = folder / f"{prefix}_{word}.txt"
+        if not path.exists():
+            raise MeasureError(f"{path} is missing: the sweep did not reach {word}")
         data = read_columns(path, 3)
         margin, crossover = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
         results.append((capacitance(word), word, margin, crossover))
-    if not results:
-        raise MeasureError(f"{folder}: no files {prefix}_CAP.txt")
     return sorted(results)
 
 
@@ -291,6 +292,8 @@ def main(argv=None):
     parser.add_argument("--steps", default="0,10,20,30")
     parser.add_argument("--threshold", type=float)
     parser.add_argument("--codes", default="0,1,2,3,0,2,1,3,2,0,3,1,0")
+    parser.add_argument("--capacitances", default="",
+                        help="for loop_sweep, every capacitance the bench sweeps, as its files name them")
     parser.add_argument("--second", action="append", default=[],
                         help="another break of the same loop, read from loop_NAME.txt")
     args = parser.parse_args(argv)
@@ -308,7 +311,7 @@ def main(argv=None):
                 print(f"pm_{name}_deg = {margin:.6g}")
         elif args.what == "loop_sweep":
             for prefix, name in [("loop", "")] + [(f"loop_{second}", f"{second}_") for second in args.second]:
-                results = sweep_margins(folder, prefix)
+                results = sweep_margins(folder, prefix, [w for w in args.capacitances.split(",") if w])
                 for _, word, margin, _ in results:
                     print(f"pm_{name}cpin_{word}_deg = {margin:.6g}")
                 value, word, margin, crossover = min(results, key=lambda entry: entry[2])

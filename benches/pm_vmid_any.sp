@@ -36,6 +36,9 @@ xcw_s4 s4 0 cparasitic c=10f
 xcw_cc2 cc2 0 cparasitic c=10f
 xcw_cc3 cc3 0 cparasitic c=10f
 xcw_cc4 cc4 0 cparasitic c=10f
+xcw_cb2 cb2 0 cparasitic c=10f
+xcw_cb3 cb3 0 cparasitic c=10f
+xcw_cb4 cb4 0 cparasitic c=10f
 
 * source held quiet, it returns to VMID through 100 ohm
 vsrc src vmid dc 0 ac 0

@@ -129,8 +129,8 @@ xmn_c2_drive CC2 CB2 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_dri
 * late copies of the lines for the taps
 * A tap reads its lines through a slow rising edge, so that each unit switch has conducted for
 * about 3 ns before the tap that needs it closes. The delay lies outside the taps' own series
-* stacks, so the make-before-break overlap loses only what the lead gains on a step down.
-xmn_c2_delay cc2_delay CC2 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ weak fall, the 3 ns that the unit leads its tap
+* stacks, so the make-before-break overlap loses only what the advance gains on a step down.
+xmn_c2_delay cc2_delay CC2 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ weak fall, the 3 ns by which the unit precedes its tap
 xmp_c2_delay cc2_delay CC2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ fast rise, the late copy falls with its line
 xmn_c2_late cc2_late cc2_delay VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ restores the edge
 xmp_c2_late cc2_late cc2_delay VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ restores the edge

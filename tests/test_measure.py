@@ -166,13 +166,23 @@ def test_loop_sweep_reports_the_worst_capacitance(tmp_path, capsys):
         np.savetxt(tmp_path / f"loop_{word}.txt", np.column_stack([frequency, loop.real, loop.imag]))
         second = two_pole_loop(1e4, 1e3, 60e6, frequency)
         np.savetxt(tmp_path / f"loop_fb_{word}.txt", np.column_stack([frequency, second.real, second.imag]))
-    assert measure.main(["loop_sweep", "--dir", str(tmp_path), "--second", "fb"]) == 0
+    assert measure.main(["loop_sweep", "--dir", str(tmp_path), "--second", "fb", "--capacitances", "10p,2n,100n"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     worst = min(notched_crossings(WORST_FIRST)[0][1], notched_crossings(WORST_LAST)[2][1])
     assert float(printed["pm_deg"]) == pytest.approx(worst, abs=1e-4)
     assert float(printed["worst_cpin_pf"]) == pytest.approx(2000)
     assert float(printed["pm_fb_deg"]) == pytest.approx(reference_margin(1e4, 1e3, 60e6), abs=0.3)
     assert "pm_cpin_100n_deg" in printed
+
+
+def test_loop_sweep_cut_short_or_unnamed_fails(tmp_path):
+    frequency = np.logspace(0, 9.5, 191)
+    for word in ("10p", "20p"):
+        loop = notched_loop(WORST_FIRST, frequency)
+        np.savetxt(tmp_path / f"loop_{word}.txt", np.column_stack([frequency, loop.real, loop.imag]))
+    assert measure.main(["loop_sweep", "--dir", str(tmp_path), "--capacitances", "10p,20p"]) == 0
+    assert measure.main(["loop_sweep", "--dir", str(tmp_path), "--capacitances", "10p,20p,50p"]) == 1
+    assert measure.main(["loop_sweep", "--dir", str(tmp_path)]) == 1
 
 
 # start-up settling
