@@ -1,5 +1,8 @@
 # recast-pga
-PYTHON ?= python3
+# Every target and bench post runs the virtual environment's Python, since the system's own
+# may be marked externally managed and refuse pip.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -10,17 +13,23 @@ BENCHES := gain pm_core pm_inverter pm_vmid pm_vmid_any offset noise thd thd_550
 
 all: gmid
 
-deps:
+deps: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # gm/ID tables from ngspice sweeps of the kit's hv devices
 gmid: build/gmid/sg13_hv_nmos_tt.csv
 build/gmid/sg13_hv_nmos_tt.csv: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
-# drawn gain-stage core, redrawn every time so a patched script never leaves an old GDS
-layout: deps
-	$(PYTHON) layout/pga_core.py --out build/gds/pga_core.gds
+# drawn blocks, one GDS target a block, each redrawn every time so a patched script never
+# leaves an old GDS
+BLOCKS := $(filter-out pga_opamp,$(patsubst layout/%.py,%,$(wildcard layout/pga_*.py)))
+layout: $(addprefix layout-,$(BLOCKS))
+layout-%: deps
+	$(PYTHON) layout/$*.py --out build/gds/$*.gds
 
 # Verilog-A model of rx_pga, loaded by every simulation of signoff/pga.toml
 model: build/rx_pga.osdi
