@@ -6,8 +6,9 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain pm_core pm_inverter pm_vmid pm_vmid_any offset noise thd thd_550k power startup function \
-  decoder code_settle vmid_drive psrr wake off_current open_pins model
+# the whole PGA's benches, longest first so that make typical ends sooner
+BENCHES := pm_vmid_any model decoder thd_550k thd code_settle function offset psrr wake pm_vmid gain pm_core \
+  pm_inverter noise power startup vmid_drive off_current open_pins
 
 .PHONY: all deps gmid layout model typical check test signoff offset-300 crossings plots spectra datasheet clean
 
@@ -37,13 +38,19 @@ build/rx_pga.osdi: model/rx_pga.va
 	@mkdir -p build
 	openvaf model/rx_pga.va -o $@
 
-# whole PGA at the typical corner, every bench
+# whole PGA at the typical corner, every bench side by side with one core and one folder each;
+# make prints a bench's figures as it ends and fails if any bench fails
+NPROC := $(shell nproc)
+BLOCK_CONFIGS := $(filter-out pga,$(patsubst signoff/%.toml,%,$(CONFIGS)))
+bench_names = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' $(1))
+TYPICAL := $(addprefix pga.,$(BENCHES)) \
+  $(foreach config,$(BLOCK_CONFIGS),$(addprefix $(config).,$(call bench_names,signoff/$(config).toml)))
 typical: deps gmid layout model
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  $(SIGNOFF) sim signoff/pga.toml $$bench --corner tt || exit 1; \
-	done
-	$(SIGNOFF) sim signoff/pga_core.toml core_loop --corner tt
+	@$(MAKE) --no-print-directory -k -j$(NPROC) --output-sync=target $(addprefix typical-,$(TYPICAL))
+
+typical-%:
+	@echo "== $(subst ., ,$*) at tt"
+	@$(SIGNOFF) sim -j 1 --out build/typical/$* signoff/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) --corner tt
 
 # measurement tests, then the whole sign-off on every configuration
 check: test layout signoff
@@ -51,14 +58,24 @@ check: test layout signoff
 test: deps
 	$(PYTHON) -m pytest -v tests
 
+# Every configuration runs side by side with its own share of the cores: each drawn block's
+# takes BLOCK_JOBS and the whole PGA's the rest, at least one. make prints each run when it ends.
+BLOCK_JOBS ?= 1
+PGA_JOBS ?= $(shell n=$$(( $(NPROC) - $(BLOCK_JOBS) * $(words $(BLOCK_CONFIGS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 signoff: gmid layout model
 	@status=0; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; \
+	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target \
+	  signoff-pga $(addprefix signoff-,$(BLOCK_CONFIGS)) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+signoff-pga:
+	@echo "== signoff run -j $(PGA_JOBS) signoff/pga.toml"
+	@$(SIGNOFF) run -j $(PGA_JOBS) signoff/pga.toml
+
+signoff-%:
+	@echo "== signoff run -j $(BLOCK_JOBS) signoff/$*.toml"
+	@$(SIGNOFF) run -j $(BLOCK_JOBS) signoff/$*.toml
 
 # longer runs, recorded in doc/results.rst
 offset-300: model

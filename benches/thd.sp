@@ -11,15 +11,15 @@ vdd vdd 0 dc {vdd}
 vsrc src vmid dc 0 sin(0 {output_vpp/2/pwr(10, code/2)} 200k)
 
 .options maxord=2
-.tran 2n 60u 10u 2n
+.tran 2n 30u 10u 2n
 
 .control
 save v(outp) v(outn) xdut.ibias_core vdd
 run
 let vsg_core = v(vdd)-v(xdut.ibias_core)
-meas tran vsg_end find vsg_core at=60u
+meas tran vsg_end find vsg_core at=30u
 
-* ten whole periods after two of settling, on an even time grid
+* four whole periods after two of settling, on an even time grid
 if vsg_end > 0.5
   linearize v(outp) v(outn)
   let vdiff = v(outp)-v(outn)

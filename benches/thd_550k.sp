@@ -13,15 +13,15 @@ cvmid_more vmid 0 {max(cpin-10p, 1f)}
 * source peak for the level on the step
 vsrc src vmid dc 0 sin(0 {output_vpp/2/pwr(10, code/2)} 550k)
 
-* ten whole periods after 5 us of settling, second harmonic at the band edge
+* five whole periods after 5 us of settling, second harmonic at the band edge
 .options maxord=2
-.tran 2n 23.1818u 5u 2n
+.tran 2n 14.0909u 5u 2n
 
 .control
 save v(outp) v(outn) xdut.ibias_core vdd
 run
 let vsg_core = v(vdd)-v(xdut.ibias_core)
-meas tran vsg_end find vsg_core at=23u
+meas tran vsg_end find vsg_core at=14u
 
 * write the window on an even time grid
 if vsg_end > 0.5
