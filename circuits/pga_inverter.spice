@@ -32,9 +32,4 @@ xrf1 SUM rf1 VSS rppd w=2u l=19.1u $ same unit as Ri, so gain is set by count
 xrf2 rf1 rf2 VSS rppd w=2u l=19.1u $ same unit
 xrf3 rf2 rf3 VSS rppd w=2u l=19.1u $ same unit
 xrf4 rf3 FB VSS rppd w=2u l=19.1u $ same unit
-
-* estimated wire loads
-xcw_sum SUM VSS cparasitic c=20f
-xcw_out OUT VSS cparasitic c=20f
-xcw_fb FB VSS cparasitic c=20f
 .ends pga_inverter
