@@ -29,7 +29,7 @@ build/gmid/sg13_hv_nmos_tt.csv: sizing/gmid.py
 # leaves an old GDS
 BLOCKS := $(filter-out pga_opamp,$(patsubst layout/%.py,%,$(wildcard layout/pga_*.py)))
 layout: $(addprefix layout-,$(BLOCKS))
-layout-%: deps
+layout-%: | $(VENV)/.installed
 	$(PYTHON) layout/$*.py --out build/gds/$*.gds
 
 # Verilog-A model of rx_pga, loaded by every simulation of signoff/pga.toml
@@ -86,7 +86,8 @@ offset-300: model
 
 # each block's shortest bench at the crossings of the specified ranges, as config:bench
 CROSSING_BENCHES := pga:gain pga:pm_core pga:pm_inverter pga:pm_vmid pga:pm_vmid_any pga:vmid_drive \
-  pga:startup pga:decoder pga:thd_550k pga_core:core_loop
+  pga:startup pga:decoder pga:thd_550k pga_core:core_loop \
+  pga_inverter:inverter_loop
 CROSSINGS := "ss_cold --at temp=125" "ff_hot --at vdd=3.0" "ff_hot --at vdd=3.0 --at temp=-40"
 crossings: layout model
 	@mkdir -p build
@@ -105,7 +106,9 @@ crossings: layout model
 # datasheet plots from named signoff runs
 plots: deps layout model
 	$(PYTHON) doc/plots.py
-	$(PYTHON) doc/layout_png.py --gds build/gds/pga_core.gds --out doc/pga_core_layout.png
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) doc/layout_png.py --gds build/gds/$$block.gds --out doc/$${block}_layout.png || exit 1; \
+	done
 
 # multitone, THD and level sweeps on the Verilog-A model, fitted at every corner
 spectra: deps layout model

@@ -42,6 +42,10 @@ xinverter outp fb outn vmid ibias_inverter pd vdd 0 pga_inverter
 vprobe fb outn dc 0 ac {vinj}
 iprobe 0 outn dc 0 ac {iinj}
 
+* routing to the inverter's output and feedback ends, estimated as in rx_pga
+xcw_out outn 0 cparasitic c=20f
+xcw_fb fb 0 cparasitic c=20f
+
 * output loads
 vmidb midb 0 {vdd/2}
 clp outp 0 2p

@@ -31,6 +31,9 @@ xcw_cb2 cb2 VSS cparasitic c=10f
 xcw_cb3 cb3 VSS cparasitic c=10f
 xcw_cb4 cb4 VSS cparasitic c=10f
 
+* estimated wire loads, routing between blocks until the macro is drawn
+xcw_outn OUTN VSS cparasitic c=40f $ the inverter's output and feedback ends
+
 * estimated wire loads, power-down lines across the IP
 xcw_pd pd VSS cparasitic c=40f
 xcw_pdb pdb VSS cparasitic c=40f
