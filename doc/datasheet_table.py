@@ -54,6 +54,8 @@ LINES = [
     *(Line("pm_core_steps", STEPS[code] + ", own loop", "Phase margin, gain stage", code=code) for code in range(1, 4)),
     Line("comp_order", "least over the 12 code changes, at the switch gates' thresholds",
          "Lead or lag of a compensation unit against its tap", block="pga_decoder"),
+    Line("tap_overlap", "least over the code changes 00-01-10-11-00, at the switch gates' thresholds",
+         "Make-before-break overlap of the tap switches", block="pga_decoder"),
     Line("pm_inverter", "own loop", "Phase margin, unity inverter", block="pga_inverter"),
     Line("pm_vmid_buffer", "own loop, 10 pF on VMID", "Phase margin, VMID buffer", block="pga_vmid"),
     Line("offset_30db", "30 dB step, untrimmed", "Input-referred offset"),
