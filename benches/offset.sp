@@ -11,11 +11,11 @@ vsrc src vmid dc 0
 
 .control
 save v(outp) v(outn) xdut.ibias_core vdd
-tran 20n 60u
+tran 20n 30u
 let vdiff = v(outp)-v(outn)
-meas tran vout avg vdiff from=50u to=60u
+meas tran vout avg vdiff from=25u to=30u
 let vsg = v(vdd)-v(xdut.ibias_core)
-meas tran vsg_core avg vsg from=50u to=60u
+meas tran vsg_core avg vsg from=25u to=30u
 
 * nominal 30 dB differential gain refers the output to the source
 let vos_mv = vout/31.6228*1e3
