@@ -9,7 +9,16 @@ xmn_foot1 g1_foot PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ cuts the input pa
 xmp_in1a g1_stack G1 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ 16 nA at 125 C with the pin 0.6 V under VDD
 xmp_in1b g1_sense G1 g1_stack VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ second of the stack
 xmp_hold1 g1_sense PDB VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 $ reads code 00 in power-down, whatever the pin does
-xmn_pull1 G1 PDB VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 $ pull-down, 0.43 uA at 0.5 V and 1.24 uA at 3.3 V at worst, released in power-down
+* The kit's nmosHV PCell is specified up to 10 um long, so each 80 um pull-down is eight
+* equal 10 um devices in series on one gate, the same total length.
+xmn_pull1_1 G1 PDB g1_pull1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ pull-down, 0.43 uA at 0.5 V and 1.24 uA at 3.3 V at worst, released in power-down
+xmn_pull1_2 g1_pull1 PDB g1_pull2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull1_3 g1_pull2 PDB g1_pull3 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull1_4 g1_pull3 PDB g1_pull4 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull1_5 g1_pull4 PDB g1_pull5 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull1_6 g1_pull5 PDB g1_pull6 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull1_7 g1_pull6 PDB g1_pull7 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull1_8 g1_pull7 PDB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
 
 * restore G1 to both polarities
 xmn_t1 g1_true g1_sense VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ literal buffer, drives two NAND inputs
@@ -23,7 +32,14 @@ xmn_foot2 g2_foot PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ cuts the input pa
 xmp_in2a g2_stack G2 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ 16 nA at 125 C with the pin 0.6 V under VDD
 xmp_in2b g2_sense G2 g2_stack VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ second of the stack
 xmp_hold2 g2_sense PDB VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 $ reads code 00 in power-down
-xmn_pull2 G2 PDB VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 $ same as xmn_pull1
+xmn_pull2_1 G2 PDB g2_pull1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ same as xmn_pull1_1
+xmn_pull2_2 g2_pull1 PDB g2_pull2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull2_3 g2_pull2 PDB g2_pull3 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull2_4 g2_pull3 PDB g2_pull4 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull2_5 g2_pull4 PDB g2_pull5 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull2_6 g2_pull5 PDB g2_pull6 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull2_7 g2_pull6 PDB g2_pull7 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull2_8 g2_pull7 PDB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
 
 * restore G2 to both polarities
 xmn_t2 g2_true g2_sense VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ literal buffer, drives two NAND inputs
@@ -36,7 +52,14 @@ xmp_b2 g2_bar g2_true VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the NMOS wi
 xmn_in_en en_sense EN VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 $ same as xmn_in1
 xmp_in_ena en_stack EN VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ same as xmp_in1a
 xmp_in_enb en_sense EN en_stack VDD sg13_hv_pmos w=0.3u l=4u ng=1 $ second of the stack
-xmn_pull_en EN VDD VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 $ same as xmn_pull1, gate on VDD
+xmn_pull_en_1 EN VDD en_pull1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ same as xmn_pull1_1, gate on VDD
+xmn_pull_en_2 en_pull1 VDD en_pull2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull_en_3 en_pull2 VDD en_pull3 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull_en_4 en_pull3 VDD en_pull4 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull_en_5 en_pull4 VDD en_pull5 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull_en_6 en_pull5 VDD en_pull6 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull_en_7 en_pull6 VDD en_pull7 VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
+xmn_pull_en_8 en_pull7 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ next of the eight
 
 * power-down lines, PDB high to run
 * Each line drives about 0.2 pF of gates and wiring across the IP in a few ns.
@@ -44,12 +67,6 @@ xmn_pdb PDB en_sense VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ pulls PDB down wit
 xmp_pdb PDB en_sense VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ twice the NMOS width for balanced edges
 xmn_pd PD PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ same as xmn_pdb
 xmp_pd PD PDB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ same as xmp_pdb
-
-* literal wiring across the four gates
-xcw_g1t g1_true VSS cparasitic c=10f
-xcw_g1b g1_bar VSS cparasitic c=10f
-xcw_g2t g2_true VSS cparasitic c=10f
-xcw_g2b g2_bar VSS cparasitic c=10f
 
 * decode S1 (code 00)
 * Each output is a NAND and an inverter, both fast to close a switch and slow to open one.
@@ -111,20 +128,24 @@ xmn_c4a c4_mid g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast
 xmn_c4b CB4 g2_bar c4_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, fast fall adds the unit
 xmp_c4a CB4 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
 xmp_c4b CB4 g2_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ weak rise, as in the taps' NANDs
+* The 20 um pull-downs are two 10 um devices in series, for the same reason as the pins' ones.
 xmp_c4_drive CC4 CB4 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ drives 60 fF up in a few ns
-xmn_c4_drive CC4 CB4 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ 2.5 times weaker than a tap's pull-down
+xmn_c4_drive_1 CC4 CB4 cc4_foot VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ 2.5 times weaker than a tap's pull-down
+xmn_c4_drive_2 cc4_foot CB4 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ second half of the 20 um
 
 xmn_c3a CB3 g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
 xmp_c3a CB3 g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
 xmp_c3_drive CC3 CB3 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
-xmn_c3_drive CC3 CB3 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
+xmn_c3_drive_1 CC3 CB3 cc3_foot VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ same as xmn_c4_drive_1
+xmn_c3_drive_2 cc3_foot CB3 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ second half of the 20 um
 
 xmn_c2a CB2 g1_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
 xmn_c2b CB2 g2_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast fall adds the unit
 xmp_c2a c2_up g1_bar VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
 xmp_c2b CB2 g2_bar c2_up VDD sg13_hv_pmos w=0.3u l=8u ng=1 $ same as xmp_c4a
 xmp_c2_drive CC2 CB2 VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 $ same as xmp_c4_drive
-xmn_c2_drive CC2 CB2 VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 $ same as xmn_c4_drive
+xmn_c2_drive_1 CC2 CB2 cc2_foot VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ same as xmn_c4_drive_1
+xmn_c2_drive_2 cc2_foot CB2 VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 $ second half of the 20 um
 
 * late copies of the lines for the taps
 * A tap reads its lines through a slow rising edge, so that each unit switch has conducted for
