@@ -69,19 +69,19 @@ for pin, bit in (("G1", "g1"), ("G2", "g2")):
     GROUPS.append(([nmos(f"in_{bit}", 0.3, 6, 1, [f"{bit}_sense", f"{bit}_foot"], pin),
                     nmos(f"foot_{bit}", 1, 0.45, 1, [f"{bit}_foot", "VSS"], "PDB")],
                    [pmos(f"in_{bit}", 0.3, 4, 2, ["VDD", None, f"{bit}_sense"], pin),
-                    pmos(f"hold_{bit}", 0.3, 0.45, 1, [f"{bit}_sense", "VDD"], "PDB")]))
+                    pmos(f"hold_{bit}", 0.3, 0.45, 1, [f"{bit}_sense", "VDD"], "PDB")], None))
 
 # EN's stage and the power-down lines (xmn_in_en, xmp_in_ena/b, xmn_pdb, xmn_pd, xmp_pdb, xmp_pd)
 GROUPS.append(([nmos("in_en", 0.3, 6, 1, ["en_sense", "VSS"], "EN"),
                 nmos("pd", 1, 0.45, 2, ["PDB", "VSS", "PD"], ["en_sense", "PDB"])],
                [pmos("in_en", 0.3, 4, 2, ["VDD", None, "en_sense"], "EN"),
-                pmos("pd", 2, 0.45, 2, ["PDB", "VDD", "PD"], ["en_sense", "PDB"])]))
+                pmos("pd", 2, 0.45, 2, ["PDB", "VDD", "PD"], ["en_sense", "PDB"])], None))
 
 # literal buffers (xmn_t*, xmn_b*, xmp_t*, xmp_b*)
 GROUPS.append(([nmos("literal_g1", 0.5, 0.45, 2, ["g1_true", "VSS", "g1_bar"], ["g1_sense", "g1_true"]),
                 nmos("literal_g2", 0.5, 0.45, 2, ["g2_true", "VSS", "g2_bar"], ["g2_sense", "g2_true"])],
                [pmos("literal_g1", 1, 0.45, 2, ["g1_true", "VDD", "g1_bar"], ["g1_sense", "g1_true"]),
-                pmos("literal_g2", 1, 0.45, 2, ["g2_true", "VDD", "g2_bar"], ["g2_sense", "g2_true"])]))
+                pmos("literal_g2", 1, 0.45, 2, ["g2_true", "VDD", "g2_bar"], ["g2_sense", "g2_true"])], None))
 
 # Taps S4 to S1 (xmn_s*, xmp_s*). A NAND's NMOS is one series stack from VSS to its output, with
 # the gates in the order of the schematic's chain, and its weak pull-ups share their VDD stripes.
@@ -96,7 +96,7 @@ for tap, (series, parallel) in TAPS.items():
     GROUPS.append(([nmos(f"{nand}", 1, 0.45, count, ["VSS"] + [None] * (count - 1) + [nand], series),
                     nmos(f"{tap}_down", 0.3, 8, 1, [tap, "VSS"], nand)],
                    [pmos(f"{nand}", 0.3, 8, count, [("VDD", nand)[k % 2] for k in range(count + 1)], parallel),
-                    pmos(f"{tap}_up", 2, 0.45, 2, ["VDD", tap, "VDD"], nand)]))
+                    pmos(f"{tap}_up", 2, 0.45, 2, ["VDD", tap, "VDD"], nand)], None))
 
 # Compensation lines CC4 to CC2 (xmn_c*, xmp_c*): the gate on CB, the line's driver with its
 # 20 um pull-down as two 10 um fingers in series, and the late copy for the taps.
@@ -113,8 +113,8 @@ for k, (gate_n, gate_p) in LINE_GATES.items():
                nmos(f"c{k}_late", 1, 0.45, 1, ["VSS", f"cc{k}_late"], f"cc{k}_delay"),
                pmos(f"c{k}_delay", 1, 0.45, 1, ["VDD", f"cc{k}_delay"], f"CC{k}"),
                pmos(f"c{k}_late", 1, 0.45, 1, ["VDD", f"cc{k}_late"], f"cc{k}_delay"))
-    GROUPS.append(([gate_n, nmos(f"c{k}_drive", 0.3, 10, 2, [f"CC{k}", None, "VSS"], f"CB{k}"), *LATE[k][:2]],
-                   [gate_p, pmos(f"c{k}_drive", 2, 0.45, 2, ["VDD", f"CC{k}", "VDD"], f"CB{k}"), *LATE[k][2:]]))
+    GROUPS.append(([gate_n, nmos(f"c{k}_drive", 0.3, 10, 2, [f"CC{k}", None, "VSS"], f"CB{k}")],
+                   [gate_p, pmos(f"c{k}_drive", 2, 0.45, 2, ["VDD", f"CC{k}", "VDD"], f"CB{k}")], LATE[k]))
 
 # place row L, then rows N and P group by group
 x = XD
@@ -123,22 +123,22 @@ for device in STACKS:
     x += device.width + 1.4
 right = x
 x = XD
-for nmos_part, pmos_part in GROUPS:
+for nmos_part, pmos_part, late in GROUPS:
     xn = xp = x
     for device in nmos_part:
         device.x, xn = xn, xn + device.width + GAP
     for device in pmos_part:
-        if device.name.endswith("_delay"):
-            # the PMOS delay's drain stripe over the NMOS delay's, the restoring pair one above the other
-            delay_n = next(one for one in nmos_part if one.name == device.name)
-            xp = max(xp, delay_n.stripe(1) - device.pitch - 0.15)
-        if device.name.endswith("_late"):
-            xp = max(xp, next(one for one in nmos_part if one.name == device.name).x)
         device.x, xp = xp, xp + device.width + GAP
+    if late:
+        # the PMOS delay's drain stripe over the NMOS delay's, the restoring pair one above the other
+        delay_n, late_n, delay_p, late_p = late
+        delay_n.x = max(xn, xp - delay_n.l + delay_p.l)
+        delay_p.x = delay_n.x + delay_n.l - delay_p.l
+        late_n.x = late_p.x = delay_n.x + delay_n.width + GAP
+        nmos_part += [delay_n, late_n]
+        pmos_part += [delay_p, late_p]
+        xn = xp = late_n.x + late_n.width + GAP
     x = max(xn, xp)
-for delay_n, late_n, delay_p, late_p in LATE.values():
-    if delay_p.stripe(1) != delay_n.stripe(1) or late_p.x != late_n.x:
-        raise SystemExit(f"pga_decoder: the late copy {late_n.name} is not stacked over its NMOS")
 right = max(right, x) + 1.9
 row_n = [device for group in GROUPS for device in group[0]]
 row_p = [device for group in GROUPS for device in group[1]]
