@@ -21,7 +21,6 @@ XD = X0 + 2.6  # left end of every row
 YL = Y0 + 1.6  # lower end of row L's fingers
 YT = YL + 1.2  # tap strip between rows L and N
 YN = YT + 1.6  # lower end of row N's fingers
-CHANNEL = YN + 2.2  # lowest track
 
 
 # A device is one kit PCell: its finger width, length and fingers, the nets of its stripes from the
@@ -142,6 +141,7 @@ for nmos_part, pmos_part, late in GROUPS:
 right = max(right, x) + 1.9
 row_n = [device for group in GROUPS for device in group[0]]
 row_p = [device for group in GROUPS for device in group[1]]
+CHANNEL = YN + max(device.w for device in row_n) + 1.2  # lowest track, over row N's gate bars
 print(f"pga_decoder: {len(STACKS) + len(row_n) + len(row_p)} devices in rows "
       f"{right - XD:.1f} um long")
 
