@@ -374,3 +374,36 @@ Supply plot without the EN pin
    added, so ``make plots`` stopped at the supply plot with too few
    parameters for rx_pga. The deck now drives EN through 1 kohm as the
    harness does.
+
+Drawn decoder
+-------------
+
+Devices longer than the kit's PCell
+   The pins' pull-downs were 0.3/80 um and the compensation lines'
+   pull-downs 0.3/20 um, while the kit's nmosHV PCell is specified up to
+   10 um long. Each became a series stack of equal 10 um devices on one
+   gate, eight and two, in the schematic and the layout alike. On the
+   schematic the compensation order at ss_cold went from 2.49 to 2.50 ns
+   and the least overlap from 5.50 to 5.58 ns. The open-pin, off-current
+   and settling rows at tt stayed well inside their limits.
+
+Literal tracks side by side
+   With the channel's tracks 0.5 um apart, g1_bar and g2_bar ran next to
+   each other over the whole block, and the extraction put 31 fF between
+   them and 75 fF on g1_bar in all, where the schematic had estimated
+   10 fF. The tracks are now 1 um apart, which leaves 42 fF on g1_bar.
+
+Decoder bench bound to the print step
+   The decoder bench gave tran only a print step of 0.2 ns, which ngspice
+   also takes as the largest time step, so the quiet microseconds between
+   code changes cost as many points as the edges. A bound of 5 ns cut the
+   bench's CPU at tt from 162 to 35 s and moved no figure by more than
+   0.02 ns.
+
+Planted fault without a value on the drawn decoder
+   The first redrawn comp_order_reversed fault made each line's weak
+   pull-up two 0.3/10 um PMOS in series. On the extraction, ngspice
+   stopped with a time step too small 14 ns after the code change from
+   11 to 01, with the step bounded at 1, 2 or 5 ns, so the row would have
+   had no value. One 0.3/10 um PMOS rises weakly enough, and the run then
+   reads a compensation order of -35 ns at tt.
