@@ -145,7 +145,7 @@ CHANNEL = YN + max(device.w for device in row_n) + 1.2  # lowest track, over row
 print(f"pga_decoder: {len(STACKS) + len(row_n) + len(row_p)} devices in rows "
       f"{right - XD:.1f} um long")
 
-# pins that the channel joins: (x, side), side n, p or l for rows N, P and L
+# collect the pins that the channel joins: x, row (n, p or l), stripe or gate, and device
 LOCAL = {"VDD", "VSS", None, "cc2_delay", "cc3_delay", "cc4_delay"}
 pins = {}
 for side, row in (("n", row_n), ("p", row_p)):
@@ -185,7 +185,7 @@ for device in STACKS:
         pins[device.gates[0]].append((gate_column, "l", "gate", device))
     pins[device.stripes[0]].append((pin_column, "l", "stripe", device))
 
-# Channel tracks, packed by left end: two nets share a track only where they do not overlap.
+# Pack the nets onto tracks by left end, so two nets share a track only where they do not overlap.
 spans = []
 for net, where in pins.items():
     xs = [x for x, *_ in where]
@@ -242,14 +242,14 @@ def stripe_via(x, y):
     cut(1, x, y)
 
 
-# row L: the stacks' VSS ends down to the ring, pins and gates up to the channel
+# draw row L, its stacks' VSS ends down to the ring and their pins and gates up to the channel
 for device in STACKS:
-    mos = body(device, YL)
+    body(device, YL)
     sx = device.stripe(device.ng)
     rect(METAL[1], sx - 0.08, Y0 + 0.5, sx + 0.08, YL + 0.01)
 for device, net, column, what in risers:
     if what == "stripe":
-        # a Metal2 jog from the pin's stripe out to its column
+        # jog in Metal2 from the pin's stripe out to its column
         sx, y = device.stripe(0), YL + device.w / 2
         stripe_via(sx, y)
         rect(METAL[2], column - 0.145, y - 0.1, sx + 0.145, y + 0.1)
@@ -270,33 +270,40 @@ for device, net, column, what in risers:
         line(4, column, y, track_y[net])
         cut(3, column, track_y[net])
 
-# rows N and P
-mos_of = {}
+# draw rows N and P with their stripes down to VSS and up to VDD
 for device in row_n:
-    mos_of[("n", device.name)] = body(device, YN)
+    body(device, YN)
     for k, net in enumerate(device.stripes):
         if net == "VSS":
             sx = device.stripe(k)
             rect(METAL[1], sx - 0.08, YT + 0.5, sx + 0.08, YN + 0.01)
 for device in row_p:
-    mos_of[("p", device.name)] = body(device, YP, flip=True)
+    body(device, YP, flip=True)
     for k, net in enumerate(device.stripes):
         if net == "VDD":
             sx = device.stripe(k)
             rect(METAL[1], sx - 0.08, YP + device.w - 0.01, sx + 0.08, YV + 0.5)
 
-# drops from the rows to the tracks
+# drop every pin to its track
 for net, where in pins.items():
     ty = track_y[net]
     for x, side, what, device in where:
         if side == "n":
-            y = YN + device.w / 2 if what == "stripe" else YN + device.w + 0.44
-            stripe_via(x, y) if what == "stripe" else cut(1, x, y)
+            if what == "stripe":
+                y = YN + device.w / 2
+                stripe_via(x, y)
+            else:
+                y = YN + device.w + 0.44
+                cut(1, x, y)
             line(2, x, y, ty)
             cut(2, x, ty)
         elif side == "p":
-            y = YP + device.w / 2 if what == "stripe" else YP - 0.44
-            stripe_via(x, y) if what == "stripe" else cut(1, x, y)
+            if what == "stripe":
+                y = YP + device.w / 2
+                stripe_via(x, y)
+            else:
+                y = YP - 0.44
+                cut(1, x, y)
             for n in (2, 3):
                 pad(n, x, y)
                 cut(n, x, y)
@@ -320,7 +327,7 @@ for k, (delay_n, late_n, delay_p, late_p) in LATE.items():
     cut(1, gx, YP - 0.44)
     line(2, gx, YN + late_n.w + 0.44, YP - 0.44)
 
-# taps and wells
+# draw the taps and wells
 tap_ring(X0, Y0, X1, Y1)
 tap_strip("ptap1", X0 + 1.3, YT, X1 - X0 - 2.6, horizontal=True)
 rect(METAL[1], X0 + 0.08, YT + 0.23, X1 - 0.08, YT + 0.77)
@@ -331,7 +338,7 @@ rect(NWELL, *WELL)
 rect(PSD, XD - 0.18, YP - 0.4, max(device.x + device.width for device in row_p) + 0.18, YP + 2.4)
 rect(TGO, X0 - 0.3, Y0 - 0.3, X1 + 0.3, Y1 + 0.3)
 
-# ports: the pins' and the outputs' tracks, VDD on the n-well tap, VSS on the ring
+# label the ports on their tracks, VDD on the n-well tap and VSS on the ring
 for net in ("G1", "G2", "EN", "S1", "S2", "S3", "S4", "CC2", "CC3", "CC4", "CB2", "CB3", "CB4", "PD", "PDB"):
     label(3, net, extent[net][0] + 0.1, track_y[net])
 label(1, "VDD", WELL[0] + 1.0, YV + 0.5)
