@@ -397,8 +397,8 @@ Decoder bench bound to the print step
    The decoder bench gave tran only a print step of 0.2 ns, which ngspice
    also takes as the largest time step, so the quiet microseconds between
    code changes cost as many points as the edges. A bound of 5 ns cut the
-   bench's CPU at tt from 162 to 35 s and moved no figure by more than
-   0.02 ns.
+   bench's CPU from 162 to 39 s at tt and to 38 s at ss_cold, and moved no
+   figure by more than 0.02 ns.
 
 Planted fault without a value on the drawn decoder
    The first redrawn comp_order_reversed fault made each line's weak
