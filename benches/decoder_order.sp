@@ -1,7 +1,11 @@
 * Drawn gain decoder through every code change
-* pga_decoder is the configuration's only cell, so signoff simulates its extraction in place of
-* the schematic that rx_pga.spice includes, and the other blocks stay schematics.
-.include ../circuits/rx_pga.spice
+* pga_decoder is the configuration's only cell, so signoff supplies its extraction. The other
+* blocks are their schematics.
+.include ../circuits/pga_core.spice
+.include ../circuits/pga_inverter.spice
+.include ../circuits/pga_vmid.spice
+.include ../circuits/pga_bias.spice
+.include ../circuits/rx_pga_top.spice
 .include harness.spice
 .include decoder_steps.spice
 .end
