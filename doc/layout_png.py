@@ -13,7 +13,7 @@ import klayout.lay as lay
 parser = argparse.ArgumentParser(description="Render a GDS to a PNG")
 parser.add_argument("--gds", default="build/gds/pga_core.gds")
 parser.add_argument("--out", default="doc/pga_core_layout.png")
-parser.add_argument("--size", type=int, default=900, help="width and height in pixels")
+parser.add_argument("--size", type=int, default=900, help="the longer side in pixels")
 parser.add_argument("--window", help="x0,y0,x1,y1 in um: draw only this part")
 args = parser.parse_args()
 
@@ -37,10 +37,14 @@ if args.window:
     view.zoom_box(db.DBox(*map(float, args.window.split(","))))
 else:
     view.zoom_fit()
-out = Path(args.out)
-out.parent.mkdir(parents=True, exist_ok=True)
-view.save_image(str(out), args.size, args.size)
+# keep the drawing's aspect, so that a long thin block stays readable
 top = view.active_cellview().cell
 bbox = top.dbbox()
+box = db.DBox(*map(float, args.window.split(","))) if args.window else bbox
+aspect = box.height() / box.width()
+width, height = (args.size, max(120, round(args.size * aspect))) if aspect <= 1 else (max(120, round(args.size / aspect)), args.size)
+out = Path(args.out)
+out.parent.mkdir(parents=True, exist_ok=True)
+view.save_image(str(out), width, height)
 print(f"layout_png: read {gds} (cell {top.name}, {bbox.width():.1f} x {bbox.height():.1f} um), "
       f"wrote {out} ({out.stat().st_size // 1024} kB)")
