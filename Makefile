@@ -58,14 +58,12 @@ check: test layout signoff
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-# Every configuration runs side by side with its own share of the cores: each drawn block's
-# takes BLOCK_JOBS and the whole PGA's the rest, at least one. make prints each run when it ends.
-BLOCK_JOBS ?= 1
-PGA_JOBS ?= $(shell n=$$(( $(NPROC) - $(BLOCK_JOBS) * $(words $(BLOCK_CONFIGS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+# The whole PGA's configuration runs beside the drawn blocks' with all cores but one, and the
+# drawn blocks' run one after another on the last core. make prints each lane when it ends.
+PGA_JOBS ?= $(shell [ $(NPROC) -gt 1 ] && echo $$(( $(NPROC) - 1 )) || echo 1)
 signoff: gmid layout model
 	@status=0; \
-	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target \
-	  signoff-pga $(addprefix signoff-,$(BLOCK_CONFIGS)) || status=1; \
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target signoff-pga signoff-blocks || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -73,9 +71,13 @@ signoff-pga:
 	@echo "== signoff run -j $(PGA_JOBS) signoff/pga.toml"
 	@$(SIGNOFF) run -j $(PGA_JOBS) signoff/pga.toml
 
-signoff-%:
-	@echo "== signoff run -j $(BLOCK_JOBS) signoff/$*.toml"
-	@$(SIGNOFF) run -j $(BLOCK_JOBS) signoff/$*.toml
+signoff-blocks:
+	@status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  echo "== signoff run -j 1 signoff/$$config.toml"; \
+	  $(SIGNOFF) run -j 1 signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
 
 # longer runs, recorded in doc/results.rst
 offset-300: model
