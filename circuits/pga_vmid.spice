@@ -83,7 +83,9 @@ xmp_float gate_n bias_p gate_p gate_p sg13_hv_pmos w=4u l=1u ng=1 $ 2 uA
 * Both devices are driven, so DRIVE sources and sinks several times the 180 uA quiescent.
 * With the bias off both gates float, so the power-down clamps below hold them.
 xmn_out DRIVE gate_n VSS VSS sg13_hv_nmos w=144u l=0.5u ng=16 $ gm/ID 15 at 180 uA, 2.7 mS
-xmp_out DRIVE gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=18 $ gm/ID 12 at 180 uA, 2.1 mS
+* The kit's MOS PCell takes fingers up to 10 um wide, so xmp_out has 34 fingers of 9 um,
+* the finger of xmn_out, where 18 would be 17 um wide.
+xmp_out DRIVE gate_p VDD VDD sg13_hv_pmos w=306u l=0.5u ng=34 $ gm/ID 12 at 180 uA, 2.1 mS
 
 xmp_clamp gate_p PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ holds xmp_out off in power-down
 xmn_clamp gate_n PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds xmn_out off in power-down
@@ -104,7 +106,12 @@ xc_comp cascode DRIVE cap_cmim w=40u l=40u $ 2.4 pF, GBW 3.9 MHz with 61 uS
 * a loop bench can open it there. The pin is sensed through the slow string from FB, and DRIVE
 * through Cf above 4.4 kHz, so the fast loop never sees the pin's capacitance.
 xr_iso SPLIT VMID VSS rppd w=4u l=1.6u $ 121 ohm, 6 mV at 50 uA
-xc_fast SPLIT sense cap_cmim w=115u l=115u $ 20 pF, with 1.8 Mohm 36 us, 2.5 times 143 ohm on 100 nF
+* Cf is four equal units of 57.5 um, the 13,225 um2 of one plate, because the kit allows
+* 5,625 um2 a MIM device (MIM.g) and its PCell 8 pF.
+xc_fast1 SPLIT sense cap_cmim w=57.5u l=57.5u $ 5 pF, 20 pF in all, with 1.8 Mohm 36 us, 2.5 times 143 ohm on 100 nF
+xc_fast2 SPLIT sense cap_cmim w=57.5u l=57.5u $ 5 pF
+xc_fast3 SPLIT sense cap_cmim w=57.5u l=57.5u $ 5 pF
+xc_fast4 SPLIT sense cap_cmim w=57.5u l=57.5u $ 5 pF
 xr_slow1 FB slow1 VSS rppd w=0.5u l=288u $ 150 kohm unit, the divider's
 xr_slow2 slow1 slow2 VSS rppd w=0.5u l=288u $ 150 kohm unit
 xr_slow3 slow2 slow3 VSS rppd w=0.5u l=288u $ 150 kohm unit
