@@ -131,11 +131,4 @@ xr_slow12 slow11 sense VSS rppd w=0.5u l=288u $ 150 kohm unit, 1.8 Mohm in all
 xmn_equalise SPLIT precharge_on sense VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ 20 pF in well under 0.4 us
 xmp_equalise SPLIT precharge_b sense VDD sg13_hv_pmos w=4u l=0.45u ng=1 $ twice the NMOS width
 
-* estimated wire loads
-xcw_vmid VMID VSS cparasitic c=20f
-xcw_drive DRIVE VSS cparasitic c=20f
-xcw_gate_n gate_n VSS cparasitic c=10f
-xcw_gate_p gate_p VSS cparasitic c=10f
-xcw_tap tap VSS cparasitic c=10f
-xcw_sense sense VSS cparasitic c=10f
 .ends pga_vmid
