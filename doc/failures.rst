@@ -374,3 +374,24 @@ Supply plot without the EN pin
    added, so ``make plots`` stopped at the supply plot with too few
    parameters for rx_pga. The deck now drives EN through 1 kohm as the
    harness does.
+
+Cf too large for one MIM device
+   The VMID buffer's Cf was one cmim of 115 by 115 um, 13,225 um2 and
+   20 pF, where the kit's rule MIM.g allows 5,625 um2 a device and its
+   PCell 8 pF. It is now four parallel units of 57.5 um, the same plate
+   area, in a 2 by 2 array. On the schematic pm_vmid_any moved from 82.25
+   to 82.32 deg at tt (83.20 to 83.24 at ss_cold, 80.47 to 80.55 at
+   ff_hot), and pm_vmid, vmid_drive, psrr and wake kept their figures at
+   tt within 0.06 deg, 0.001 mV, 0.001 dB and 0.001 us.
+
+Output PMOS fingers wider than the PCell's
+   xmp_out had 18 fingers of 17 um, over the 10 um that the kit's MOS
+   PCell takes. It has 34 fingers of 9 um now, as xmn_out has, drawn in
+   two halves about its replica xmp_ab_top. The block's idle current rose
+   from 235.0 to 236.0 uA at tt with the drain areas.
+
+Output PMOS well too far from its ties
+   With xmp_out drawn as one device of 30 um and well taps only at the
+   row's ends, KLayout's deck reported LU.a (P+ active more than 20 um
+   from an n-well tie) in its middle. A tap between the halves, beside
+   the replica, clears it.

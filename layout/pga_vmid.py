@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from draw import METAL, NWELL, TGO, Mos, hwire, label, pcell, place, rect, stack, start, tap_strip, via, vwire, write
+from draw import METAL, NWELL, TGO, Mos, hwire, label, pcell, place, rect, start, tap_strip, via, vwire, write
 
 parser = argparse.ArgumentParser(description="Draw the pga_vmid layout")
 parser.add_argument("--out", required=True, help="GDS file to write")
@@ -17,7 +17,6 @@ start("pga_vmid")
 PORTS = ["VMID", "FB", "DRIVE", "SPLIT", "IBIAS", "PD", "PDB", "VDD", "VSS"]
 TRACK_PITCH = 0.8
 channels = {}  # name: track y of each net, and the pins landed on them
-cap_lines = []  # (net, y, right end) of each capacitor's Metal5 line
 
 
 def channel(name, nets, first_y, direction):
@@ -149,8 +148,6 @@ def entry_width(entry):
         return 2 * 1.38 + 0.3
     if entry[0] == "tap":
         return 1.0
-    if entry[0] == "res":
-        return entry[1]
     return entry[1]
 
 
@@ -174,8 +171,8 @@ def channel_nets(entries):
 
 
 def draw_row(name, kind, entries, y0):
-    # Draws one row from y0 up, its channels included; returns the row's line, the boxes of
-    # its well groups and the top of its upper channel.
+    # Draws one row from y0 up, its channels included; returns the boxes of its well groups
+    # and the top of its upper channel.
     below, above = channel_nets(entries)
     y = y0 + (len(below) - 1) * TRACK_PITCH + 1.6
     channel(f"{name}_below", below, y - 1.6, -1)
@@ -228,7 +225,7 @@ def draw_row(name, kind, entries, y0):
         if kind == "pmosHV":
             rect(NWELL, x0 - 0.62, y0_ - 0.62, x1 + 0.62, y1 + 0.62)
     print(f"pga_vmid: row {name} at y = {y:.2f} um, {len(below)} tracks below and {len(above)} above")
-    return y, groups, top + 1.9 + (len(above) - 1) * TRACK_PITCH
+    return groups, top + 1.9 + (len(above) - 1) * TRACK_PITCH
 
 
 def mos(kind, x, y, w, l, ng, gate, nets, row, diode=None):
@@ -247,7 +244,7 @@ def mos(kind, x, y, w, l, ng, gate, nets, row, diode=None):
             rect(METAL[1], sx - 0.08, y - 0.75, sx + 0.08, y)
             via(1, sx, y - 0.6)
             pin(f"{row}_below", net, sx, y - 0.6)
-        return device
+        return
     even, odd = nets
     last = ng - ng % 2
     for k in range(0, last + 1, 2):
@@ -257,7 +254,6 @@ def mos(kind, x, y, w, l, ng, gate, nets, row, diode=None):
     pin(f"{row}_below", even, device.stripe(0), y - 0.6)
     device.strap(range(1, ng + 1, 2), 0.3, w / ng - 0.3)
     pin(f"{row}_below", odd, device.stripe(1), y + 0.5)
-    return device
 
 
 def pair(x, y, gates, nets, row):
@@ -371,7 +367,7 @@ ROWS = [
 y = YR + 2.0
 pair_wells = []
 for name, kind, entries in ROWS:
-    line, groups, y = draw_row(name, kind, entries, y)
+    groups, y = draw_row(name, kind, entries, y)
     if name.startswith("pair"):
         pair_wells.append(groups[0])
     y += 3.0
