@@ -388,7 +388,7 @@ Output PMOS fingers wider than the PCell's
    xmp_out had 18 fingers of 17 um, over the 10 um that the kit's MOS
    PCell takes. It has 34 fingers of 9 um now, as xmn_out has, drawn in
    two halves about its replica xmp_ab_top. The block's idle current rose
-   from 235.0 to 236.0 uA at tt with the drain areas.
+   from 235.0 to 236.0 uA at tt with the new finger count.
 
 Output PMOS well too far from its ties
    With xmp_out drawn as one device of 30 um and well taps only at the
