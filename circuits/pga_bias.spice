@@ -6,12 +6,19 @@ xmp_ref pbias pbias VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ 10 uA, gm/gds 1400 ke
 xmp_copy nbias pbias VDD VDD sg13_hv_pmos w=10u l=2u ng=1 $ same as xmp_ref
 xmn_ref nbias nbias VSS VSS sg13_hv_nmos w=32u l=4u ng=4 $ gm/ID 10 at 10 uA, L 4 for gm/gds 330
 xmn_wide pbias nbias degen VSS sg13_hv_nmos w=128u l=4u ng=16 $ four xmn_ref
-xr_degen degen VSS VSS rppd w=2u l=68u $ 8.8 kohm for 10 uA out, under the square-law 10 kohm in moderate inversion
+* Four equal units in series, drawn side by side. Each is 16.8 um, not 17, since the six extra
+* heads add about 105 ohm; the string then reads 8.824 kohm at tt against 8.822 for one 68 um body.
+xr_degen1 degen degen1 VSS rppd w=2u l=16.8u $ 8.8 kohm in all for 10 uA out, under the square-law 10 kohm in moderate inversion
+xr_degen2 degen1 degen2 VSS rppd w=2u l=16.8u
+xr_degen3 degen2 degen3 VSS rppd w=2u l=16.8u
+xr_degen4 degen3 VSS VSS rppd w=2u l=16.8u
 
 * start-up
 * The pull-up is one very long PMOS so that it draws about 70 nA once running.
 * Its gate goes to VSS rather than nbias, because with nbias there the operating point failed to converge at ss_cold.
 * Keep it one device: split into a series stack, its inner nodes ran to -10 V in transients and stalled the time step.
+* The kit gives 10 um as pmosHV's longest channel, but its PCell draws this one straight, clean in
+* DRC, and LVS reads it back at 450 um, so it stays one device along the block's lower edge.
 * It charges its own gate capacitance slowly, so xc_kick lifts kick with PDB, which follows the
 * supply ramp with EN high and steps up when EN rises with the supply already up.
 * It stays on in power-down, where xmn_clear holds kick low against its 70 nA. A gate on PD
