@@ -42,8 +42,4 @@ xmp_off_vmid IBIAS_VMID PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ turns the V
 xmn_core IBIAS_CORE nbias VSS VSS sg13_hv_nmos w=32u l=4u ng=4 $ copy of xmn_ref
 xmn_inverter IBIAS_INVERTER nbias VSS VSS sg13_hv_nmos w=32u l=4u ng=4 $ copy of xmn_ref
 xmn_vmid IBIAS_VMID nbias VSS VSS sg13_hv_nmos w=32u l=4u ng=4 $ copy of xmn_ref
-
-* estimated wire loads
-xcw_nbias nbias VSS cparasitic c=20f
-xcw_pbias pbias VSS cparasitic c=10f
 .ends pga_bias
