@@ -374,3 +374,12 @@ Supply plot without the EN pin
    added, so ``make plots`` stopped at the supply plot with too few
    parameters for rx_pga. The deck now drives EN through 1 kohm as the
    harness does.
+
+Drawn bias
+----------
+
+Metal3 notches beside a short column
+   On the PMOS pair, pbias climbs from the gate bar to its Metal4 track
+   only 0.54 um below. The 0.3 um Metal3 column between the two 0.4 um
+   via pads left notches of 0.05 um on both sides, and DRC flagged them
+   (M3.b). Every Metal3 column is now as wide as the via pads it joins.
