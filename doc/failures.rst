@@ -407,6 +407,7 @@ Planted fault without a value on the drawn decoder
    11 to 01, with the step bounded at 1, 2 or 5 ns, so the row would have
    had no value. One 0.3/10 um PMOS rises weakly enough, and the run then
    reads a compensation order of -35 ns at tt.
+
 Cf too large for one MIM device
    The VMID buffer's Cf was one cmim of 115 by 115 um, 13,225 um2 and
    20 pF, where the kit's rule MIM.g allows 5,625 um2 a device and its
@@ -427,3 +428,12 @@ Output PMOS well too far from its ties
    row's ends, KLayout's deck reported LU.a (P+ active more than 20 um
    from an n-well tie) in its middle. A tap between the halves, beside
    the replica, clears it.
+
+Drawn bias
+----------
+
+Metal3 notches beside a short column
+   On the PMOS pair, pbias climbs from the gate bar to its Metal4 track
+   only 0.54 um below. The 0.3 um Metal3 column between the two 0.4 um
+   via pads left notches of 0.05 um on both sides, and DRC flagged them
+   (M3.b). Every Metal3 column is now as wide as the via pads it joins.
