@@ -89,7 +89,7 @@ offset-300: model
 # each block's shortest bench at the crossings of the specified ranges, as config:bench
 CROSSING_BENCHES := pga:gain pga:pm_core pga:pm_inverter pga:pm_vmid pga:pm_vmid_any pga:vmid_drive \
   pga:startup pga:decoder pga:thd_550k pga_core:core_loop \
-  pga_inverter:inverter_loop pga_decoder:decoder_order
+  pga_inverter:inverter_loop pga_decoder:decoder_order pga_vmid:vmid_loop pga_bias:bias_startup
 CROSSINGS := "ss_cold --at temp=125" "ff_hot --at vdd=3.0" "ff_hot --at vdd=3.0 --at temp=-40"
 crossings: layout model
 	@mkdir -p build

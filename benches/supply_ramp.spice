@@ -7,6 +7,11 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 * blocks of rx_pga, an ammeter in the core's bias line
 xbias ibias_sink ibias_inverter ibias_vmid pd pdb vdd 0 pga_bias
 vmeas ibias_core ibias_sink dc 0
+
+* bias lines between the blocks, estimated as in rx_pga
+xcw_ibias_core ibias_core 0 cparasitic c=20f
+xcw_ibias_inverter ibias_inverter 0 cparasitic c=20f
+xcw_ibias_vmid ibias_vmid 0 cparasitic c=20f
 xcore in outp outp vmid s1 s2 s3 s4 cc2 cc3 cc4 cb2 cb3 cb4 ibias_core pd vdd 0 pga_core
 xinverter outp outn outn vmid ibias_inverter pd vdd 0 pga_inverter
 xvmid vmid vmid drive drive ibias_vmid pd pdb vdd 0 pga_vmid

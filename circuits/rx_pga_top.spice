@@ -28,6 +28,11 @@ xcw_cb4 cb4 VSS cparasitic c=10f
 
 * estimated wire loads, routing between blocks until the macro is drawn
 xcw_outn OUTN VSS cparasitic c=40f $ the inverter's output and feedback ends
+xcw_vmid VMID VSS cparasitic c=20f $ the VMID buffer's pin and sense ends
+xcw_drive drive VSS cparasitic c=20f $ the buffer's output and its split
+xcw_ibias_core ibias_core VSS cparasitic c=20f $ bias line to the core
+xcw_ibias_inverter ibias_inverter VSS cparasitic c=20f $ bias line to the inverter
+xcw_ibias_vmid ibias_vmid VSS cparasitic c=20f $ bias line to the VMID buffer
 
 * estimated wire loads, power-down lines across the IP
 xcw_pd pd VSS cparasitic c=40f
