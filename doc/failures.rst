@@ -408,6 +408,9 @@ Planted fault without a value on the drawn decoder
    had no value. One 0.3/10 um PMOS rises weakly enough, and the run then
    reads a compensation order of -35 ns at tt.
 
+Drawn VMID block
+----------------
+
 Cf too large for one MIM device
    The VMID buffer's Cf was one cmim of 115 by 115 um, 13,225 um2 and
    20 pF, where the kit's rule MIM.g allows 5,625 um2 a device and its
