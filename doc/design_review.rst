@@ -13,7 +13,9 @@ the VMID pin and the power-down added findings 24 to 28. A review of the VMID
 pin as built, with the core extracted and every case run at ss_cold with
 1 Vpp differential output and 10 pF on VMID, added findings 29 to 31, and a
 review of the plan for band linearity and the VMID pin added findings 32 to
-35.
+35. A review of the design at 00db9f0 added findings 36 and 37, and a review
+of the plan to draw the inverter, the VMID block, the bias and the decoder
+added findings 38 to 42.
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +420,75 @@ review of the plan for band linearity and the VMID pin added findings 32 to
        the units, and the fault comp_order_reversed swaps it.
      - Row comp_order and the fault comp_order_reversed. Row code_settle
        prints each change's peak excursion.
+   * - 36
+     - ``.ci/run`` took 32 to 37 minutes on 8 cores with nothing else
+       running, over the specification's aim of 30, and its children used
+       about 280 CPU-minutes, so four more drawn blocks had no room.
+     - serious
+     - Each bench's cost was found at tt before it was cut (doc/results.rst).
+       The decoder bench is bounded at a 5 ns step (163 to 39 CPU-s), the
+       VMID loops sweep the DRIVE break alone and use alter in place of
+       reset (191 to 90 CPU-s), the THD windows hold four periods at
+       200 kHz and five at 550 kHz, and the offset bench averages 15 us
+       after the supply ramp. No row, corner, capacitance or crossing was
+       dropped, and the figures tried before and after agree within
+       0.001 dB, 0.001 deg, 0.02 ns and 0.4 uV.
+     - The CI time in the README, from a named run.
+   * - 37
+     - ``make check`` and ``make typical`` installed requirements.txt into
+       whichever python3 came first on PATH. Debian's own Python 3.13 is
+       marked externally managed, so pip stopped with
+       "externally-managed-environment".
+     - serious
+     - A virtual environment under build/venv serves every target and
+       every bench post, and ``.ci/run`` installs python3-venv.
+     - ``make deps`` and ``make test`` run in a clean clone with only the
+       system's directories on PATH (doc/results.rst).
+   * - 38
+     - Six planted faults patched only the schematics of blocks that are
+       now drawn. Once a block's extraction is simulated they cannot move
+       a figure, and pga.toml runs no LVS.
+     - serious
+     - Each of the six patches puts the same slip into the block's
+       schematic and its layout script, so LVS still matches, and redraws
+       its block's GDS (``build = "make layout-BLOCK"``).
+     - Every fault caught in the CI run with all five blocks drawn.
+   * - 39
+     - The configurations ran one after another, so four more of them, each
+       with its DRC, LVS, extraction and a row at three corners, came on
+       top of the whole PGA's run.
+     - serious
+     - ``make signoff`` runs the whole PGA's configuration on all cores but
+       one and the five drawn blocks' configurations one after another on
+       the last core, and every block has a GDS target of its own.
+     - The CI time of finding 36.
+   * - 40
+     - The VMID buffer's Cf was one cmim of 13,225 um2 and 20 pF, where
+       rule MIM.g allows 5,625 um2 a device and the PCell 8 pF.
+     - serious
+     - Cf is four parallel units of 57.5 um in the schematic and the
+       layout. The other long or wide devices were checked too: the
+       decoder's 80 um and 20 um devices became series stacks of 10 um,
+       the VMID buffer's output PMOS 34 fingers of 9 um, the bias's
+       450 um pull-up stays one device, which the PCell draws and LVS
+       reads back at its length.
+     - DRC and LVS of every block's configuration.
+   * - 41
+     - The decoder's locked row read static gate levels, which a
+       capacitance-only extraction cannot move, while the make-before-break
+       overlap was printed and gated by nothing.
+     - serious
+     - The drawn decoder's row is the compensation order on its own
+       extraction, and row tap_overlap holds the overlap to at least 2 ns.
+     - Row decoder_order in signoff/pga_decoder.toml with the fault
+       comp_order_reversed planted there too; row tap_overlap.
+   * - 42
+     - With fixed seeds the decks are deterministic, so "within run-to-run
+       noise" could not judge the move of the op-amp into a cell of its
+       own.
+     - moderate
+     - The op-amp cell keeps the core's geometry: the flattened core is
+       the same on every layer and its extraction is the same byte for
+       byte. code_glitch, pm_core_steps and psrr_1m were recorded before
+       and after the inverter was drawn (doc/results.rst).
+     - The records in doc/results.rst.
