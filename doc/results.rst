@@ -4,8 +4,8 @@ Results of runs outside CI
 These runs take longer than CI allows or are run once before the corners are
 closed. Each section names the command that made its figures and says
 whether pga_core was simulated from its schematic or from the extraction of
-its layout. The inverter, the VMID buffer, the bias and the decoder are
-always schematic.
+its layout. Up to the section on the drawn blocks, the inverter, the VMID
+buffer, the bias and the decoder are schematic.
 
 Crossings
 ---------
@@ -832,3 +832,201 @@ microsecond, and the model took 7.7 ms a microsecond on the same window and
 10.7 ms on the whole 492.8 us record, 85 and 62 times faster. Over 5 to
 20 us the transistors' output against the model's has a slope of 1.00 and
 a remainder 51.5 dB down.
+
+Drawn blocks
+------------
+
+Every block is drawn by its own script under layout/, and each has a
+configuration of kind analog of its own name. The figures below come from
+``signoff run -j 2`` of each block's configuration and from ``signoff sim``
+of single benches at the corners named, run on 2026-12-24 on the branches
+where each block was drawn, before they were merged. The schematic column is
+the same bench with ``--schematic`` or the whole PGA's bench before the block
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 58
+
+   * - Block
+     - Area (um2)
+     - Wiring (fF)
+     - Own row, schematic against extracted (tt / ss_cold / ff_hot)
+   * - pga_core
+     - 14,289
+     - 948
+     - core_pm_0db 79.01 / 82.29 / 74.22 deg before the op-amp became a cell
+       of its own, 79.03 / 82.31 / 74.24 after. The flattened core is the
+       same on every layer and its extraction the same byte for byte; the
+       0.02 deg come from the inverter's wire loads in the neighbour
+       schematic.
+   * - pga_inverter
+     - 14,942
+     - 800
+     - inverter_pm 82.48 / 85.34 / 78.33 deg on the schematic without wire
+       loads, 84.58 / 87.20 / 80.75 extracted.
+   * - pga_vmid
+     - 76,086
+     - 2,010
+     - vmid_pm 82.63 / 83.60 / 80.82 deg on the schematic, 82.93 / 83.84 /
+       81.10 extracted, the least at 500 pF at every corner.
+   * - pga_bias
+     - 12,510
+     - 473
+     - bias_startup 0 / 0.0003 / 0.609 us on the schematic, 0.919 / 0.026 /
+       0.365 us extracted. At tt the extracted bias ends the ramp 0.4 % high
+       (10.07 against 10.03 uA), so it enters its 1 % band when the ramp
+       stops.
+   * - pga_decoder
+     - 6,781
+     - 388
+     - decoder_order 2.65 / 2.50 / 3.05 ns on the schematic, 3.36 / 3.26 /
+       3.80 ns extracted; the tap overlap 7.33 / 5.58 / 10.71 ns against
+       8.99 / 6.87 / 13.17 ns.
+
+The whole PGA's rows that each block moves, at tt unless named, with the
+block's layout key added to signoff/pga.toml:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Before
+     - Drawn
+     - Block
+   * - pm_inverter
+     - 81.42 deg
+     - 84.58 deg
+     - pga_inverter
+   * - psrr_1m, 0 dB step, tt / ss_cold / ff_hot
+     - 54.19 / 54.12 / 54.38 dB
+     - 53.24 / 53.16 / 53.39 dB
+     - pga_inverter; the extraction puts about 6 fF between the unit
+       switches' VDD gate lines and COMP or the plates
+   * - code_glitch, ff_hot / tt
+     - 166.3 / 113.2 mV
+     - 167.6 / 114.5 mV
+     - pga_inverter
+   * - pm_core_steps
+     - 75.95 deg
+     - 75.93 deg
+     - pga_inverter
+   * - pm_vmid_any
+     - 82.25 deg
+     - 82.93 deg
+     - pga_vmid
+   * - pm_vmid at 10 pF / 100 pF / 1 nF
+     - 100.44 / 91.35 / 84.55 deg
+     - 100.37 / 92.01 / 85.00 deg
+     - pga_vmid
+   * - comp_order, tt / ss_cold / ff_hot
+     - 2.65 / 2.50 / 3.05 ns
+     - 3.36 / 3.26 / 3.80 ns
+     - pga_decoder
+   * - tap overlap, tt / ss_cold / ff_hot
+     - 7.33 / 5.58 / 10.71 ns
+     - 8.93 / 6.83 / 13.13 ns
+     - pga_decoder
+   * - startup, wake, power
+     - 0 us, 7.382 us, 9.3621 mW
+     - 0.919 us, 7.387 us, 9.3619 mW
+     - pga_bias
+
+The bias's extraction is not in the whole PGA's configuration
+(signoff/pending). ``make typical`` on 2026-12-24 with all five extractions
+ran every bench at tt, and every operating point of the whole PGA failed
+Newton, gmin and source stepping and fell back to ngspice's transient
+operating point. That point leaves VMID's 36 us sense loop unsettled (VMID
+1.6367 V against 1.6461 V), so vmid_drive read 21.4 mV against 10, the
+model bench's fit of VMID's current limit gave 6 uA and its wake-up check
+failed, and the benches took 8,039 CPU-s at tt against about 2,400 before.
+Taking either the bias's or the VMID block's extraction out let the
+operating point converge (vmid_drive 6.245 mV with the VMID block drawn
+and the bias schematic). Options tried on one operating point at tt
+(noopiter, gmin, gminsteps, srcsteps, abstol with vntol, node sets on the
+bias and buffer nodes) did not make it converge.
+
+``make crossings`` was not rerun with the blocks drawn.
+
+Cost of the benches
+-------------------
+
+Each bench of signoff/pga.toml was run alone at tt by
+``signoff sim -j 2 signoff/pga.toml BENCH --corner tt`` on 2026-12-24, with
+the core drawn and the other blocks schematic, while other runs shared the
+machine, so read the CPU seconds as ratios. The model bench runs four
+workers of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Bench
+     - CPU (s)
+     - Cut, and the figures before and after
+   * - offset (30 samples)
+     - 598
+     - Average read 15 us after the ramp in place of 40 us: four samples
+       moved by at most 0.4 uV.
+   * - model
+     - 417
+     - none
+   * - thd (two runs)
+     - 280
+     - Four periods in place of ten: -99.624 and -90.693 dBc at ss_cold
+       before and after.
+   * - thd_550k (four runs)
+     - 272
+     - Five periods in place of ten: -91.689, -91.776, -83.991 and
+       -78.834 dBc at ss_cold against -91.689, -91.775, -83.990 and
+       -78.833.
+   * - pm_vmid_any
+     - 191
+     - The DRIVE break alone, alter in place of reset: 90 CPU-s, margins
+       the same within 0.001 deg at tt and ff_hot. The DC-sense break is
+       printed by pm_vmid at 10 pF, 100 pF and 1 nF only.
+   * - function
+     - 189
+     - none
+   * - decoder
+     - 163
+     - Largest time step bounded at 5 ns, where ngspice took the 0.2 ns
+       print step: 39 CPU-s, figures within 0.02 ns.
+   * - open_pins (two runs)
+     - 149
+     - none
+   * - wake
+     - 119
+     - none
+   * - code_settle
+     - 112
+     - none
+   * - psrr (four runs)
+     - 83
+     - none
+   * - pm_vmid
+     - 66
+     - none
+   * - vmid_drive
+     - 64
+     - none
+   * - off_current
+     - 62
+     - none
+   * - pm_core (four runs)
+     - 59
+     - none
+   * - gain (four runs)
+     - 37
+     - none
+   * - startup, power, noise, pm_inverter
+     - 23, 19, 9, 18
+     - none
+
+``make deps`` and ``make test`` were run in a clean clone with PATH holding
+only /usr/local/sbin, /usr/local/bin, /usr/sbin, /usr/bin, /sbin and /bin, so
+that python3 was Debian's 3.13: the virtual environment was made and 265
+tests ran, one of which failed on a datasheet table line that was then
+added.
+
