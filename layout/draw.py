@@ -1,5 +1,7 @@
 # Drawing primitives for the PGA block layouts
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 from math import pi
@@ -12,6 +14,12 @@ if not PDK_ROOT:
     sys.exit("draw: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
 KIT_PYTHON = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary folder
+# and deletes them again, so two scripts that start together race on them. Each script gets a
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
