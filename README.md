@@ -22,9 +22,9 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 
 ## Results
 
-The gain-stage core (pga_core: the op-amp, its rppd ladder, the four tap switches and the switched compensation units) is drawn, and every bench of the whole PGA simulates Magic's extraction of its layout. The unity inverter, the VMID buffer, the bias and the decoder are simulated from their schematics with estimated wire loads. Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). The Run column names the run of each figure. Run A is `signoff run signoff/pga.toml` and run B is `signoff run signoff/pga_core.toml`, both inside `bash .ci/run` on a clean clone of commit 26dc4c8 with an empty HOME on 2026-12-24. That CI run exited 0 after 2364 s on 8 cores, with `make crossings` and one `make plots` sweep running beside it for about its first half, and passed 264 tests. Run A gave SIGNOFF PASS with 36 of 36 items and 6 of 6 faults, and run B SIGNOFF PASS. `bash .ci/run` on a clean clone of b081c83, whose changes after 26dc4c8 are documents only, exited 0 after 1762 s with nothing else running, gave the same verdicts and wrote the same values.csv. The CI run of the commit before it, 1a26f07, wrote the same values.csv line for line, and doc/datasheet_table.rst was generated from that one. In it, 5 of 6 faults were caught: inverter_feedback_unit_missing gave no value, because at ss_cold the model bench's overload run with VMID's current limit freed to 1 A found no operating point. The freed limit is now 100 mA (doc/failures.rst). In those runs every cell file of the whole PGA's benches begins with "pga_core, extracted by Magic", and signoff's notes list the other four blocks as simulated from their SPICE netlists. signoff's notes on every row read "met on the schematic", although their figures are the extracted core's and the model's.
+All five blocks are drawn, each by its own script under layout/, and each passes the kit's DRC, matches its schematic in LVS and meets its own row at tt, ss_cold and ff_hot in a configuration of its own (signoff/pga_core.toml, pga_inverter.toml, pga_vmid.toml, pga_bias.toml, pga_decoder.toml). Every bench of the whole PGA (signoff/pga.toml) simulates the extractions of the core, the inverter, the VMID block and the decoder. The bias's extraction is left out there and stays on signoff/pending: beside the extracted VMID block the whole PGA's operating point does not converge, and ngspice's fallback leaves VMID unsettled (doc/results.rst, Drawn blocks).
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the minimum, typical and maximum of every row from the same run, the pins and codes, the plots, and what changed from the original design.
+`bash .ci/run` on a clean clone of commit 18295dd, with an empty HOME and PATH holding only the system's directories (so python3 was Debian's 3.13), took 3130 s (52 minutes) on 8 cores, over the specification's aim of 30, with 19,213 CPU-s in its children. 265 tests passed, every block's configuration gave SIGNOFF PASS, and in signoff/pga.toml every row was met while two of its planted faults failed to build, because the kit's PCell library raced on fixed file names in the temporary folder when two faults redrew their blocks at once. The commit after it gives each layout script a temporary folder of its own; the whole CI was not rerun on it. The table below is still the earlier run's, with only the core extracted, and is to be regenerated from a whole run with the blocks drawn.
 
 | Row | Limit | Worst | Where | Core | Run |
 |---|---|---|---|---|---|
