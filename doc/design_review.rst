@@ -452,7 +452,10 @@ added findings 38 to 42.
      - Each of the six patches puts the same slip into the block's
        schematic and its layout script, so LVS still matches, and redraws
        its block's GDS (``build = "make layout-BLOCK"``).
-     - Every fault caught in the CI run with all five blocks drawn.
+     - The faults of the CI run. In the run of 18295dd two of them
+       (code_glitch_ties_on_out and bias_clamp_polarity) failed to build,
+       because two redraws raced on the kit's fixed file names in the
+       temporary folder; each layout script now has a folder of its own.
    * - 39
      - The configurations ran one after another, so four more of them, each
        with its DRC, LVS, extraction and a row at three corners, came on

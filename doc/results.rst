@@ -935,17 +935,22 @@ block's layout key added to signoff/pga.toml:
 
 The bias's extraction is not in the whole PGA's configuration
 (signoff/pending). ``make typical`` on 2026-12-24 with all five extractions
-ran every bench at tt, and every operating point of the whole PGA failed
-Newton, gmin and source stepping and fell back to ngspice's transient
-operating point. That point leaves VMID's 36 us sense loop unsettled (VMID
+ran every bench at tt. In every bench of the whole PGA that solves an
+operating point (all but offset, power, startup and wake, which start from
+a supply ramp or EN) it failed Newton, gmin and source stepping and fell
+back to ngspice's transient operating point. That point leaves VMID's 36 us sense loop unsettled (VMID
 1.6367 V against 1.6461 V), so vmid_drive read 21.4 mV against 10, the
 model bench's fit of VMID's current limit gave 6 uA and its wake-up check
-failed, and the benches took 8,039 CPU-s at tt against about 2,400 before.
+failed, and ``make typical`` took 8,039 CPU-s against about 2,900 for the
+same benches one at a time with the core alone drawn (the sum of the cost
+table below).
 Taking either the bias's or the VMID block's extraction out let the
 operating point converge (vmid_drive 6.245 mV with the VMID block drawn
-and the bias schematic). Options tried on one operating point at tt
-(noopiter, gmin, gminsteps, srcsteps, abstol with vntol, node sets on the
-bias and buffer nodes) did not make it converge.
+and the bias schematic). Options tried on the operating points of the
+noise and vmid_drive benches at tt (noopiter, gmin, gminsteps, srcsteps,
+abstol with vntol, node sets on the bias and buffer nodes) did not make it
+converge in vmid_drive; noopiter alone let the noise bench's converge,
+but not those of vmid_drive, psrr and pm_vmid_any at tt and ss_cold.
 
 ``make crossings`` was not rerun with the blocks drawn.
 

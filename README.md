@@ -7,68 +7,84 @@ One two-stage Miller op-amp is used twice. The first instance is an inverting ga
 ```
              source, 100 ohm, referenced to VMID
    IN  o-----+
-             |        pga_core
-             +--[ladder: IN - T4 - T3 - T2 - T1 - FB]--+
-                   |    |    |    |                     |
-                  S4   S3   S2   S1   one closed        |
-                   +----+----+----+-- SUM --(-)\        |
-                                              amp >--OUT+---------o OUTP
-   VMID o--+--------------------------------(+)/        |
-           |                                            |
-       pga_vmid                            pga_inverter: Ri = Rf, (+) = VMID
-   (rppd divider, buffer)                         amp >--------------o OUTN
-   G1, G2 o--> pga_decoder --> S1..S4        pga_bias --> 10 uA to each amplifier
+             |                      pga_core
+             +--[ladder: IN - T4 - T3 - T2 - T1 - FB]------------+
+                   |    |    |    |                               |
+                  S4   S3   S2   S1   one closed                  |
+                   +----+----+----+-- SUM --(-)\                  |
+                                              amp >--+-- OUT -----+--------o OUTP
+                                   VMID ----(+)/     |
+                                         COMP --+-- Cc unit --+ (4 equal units on OUT:
+                                                +-- k2,k3,k4 -+  one fixed, three switched
+                                                  by CC2..CC4, idle ones held on REP by CB2..CB4)
+
+              pga_inverter: Ri = Rf = 10 kohm, (+) = VMID, all four Cc units
+   OUTP ---[Ri]--(-)\
+                   amp >------------------------------------------------o OUTN
+   VMID --------(+)/
+
+              pga_vmid                                   10 pF to 100 nF on the pin
+   rppd divider, VDD/2 --(+)\   DRIVE
+   sense, slow string ---(-)  class-AB >--+--[Riso 121 ohm]--+-----------o VMID
+                       Cf (4 units) from DRIVE to the sense  |
+                                       slow string back from the pin
+
+   G1, G2, EN o--> pga_decoder --> S1..S4, CC2..CC4, CB2..CB4, PD, PDB
+                   pga_bias    --> 10 uA to each amplifier, all off with EN low
 ```
 
 ## Results
 
-All five blocks are drawn, each by its own script under layout/, and each passes the kit's DRC, matches its schematic in LVS and meets its own row at tt, ss_cold and ff_hot in a configuration of its own (signoff/pga_core.toml, pga_inverter.toml, pga_vmid.toml, pga_bias.toml, pga_decoder.toml). Every bench of the whole PGA (signoff/pga.toml) simulates the extractions of the core, the inverter, the VMID block and the decoder. The bias's extraction is left out there and stays on signoff/pending: beside the extracted VMID block the whole PGA's operating point does not converge, and ngspice's fallback leaves VMID unsettled (doc/results.rst, Drawn blocks).
+Every block is drawn by its own script under layout/, and each has a configuration of kind analog of its own name in which it passes the kit's KLayout DRC, matches its schematic in LVS and meets its own row at tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -40 C) and ff_hot (ff, bcs passives, 3.6 V, 125 C). Every bench of the whole PGA (signoff/pga.toml) simulates the extractions of the core, the inverter, the VMID block and the decoder and the bias's schematic. The bias's extraction stays out of the whole PGA and on signoff/pending, because beside the extracted VMID block the whole PGA's operating point does not converge (doc/results.rst, Drawn blocks). Each figure below is the worst over the three corners.
 
-`bash .ci/run` on a clean clone of commit 18295dd, with an empty HOME and PATH holding only the system's directories (so python3 was Debian's 3.13), took 3130 s (52 minutes) on 8 cores, over the specification's aim of 30, with 19,213 CPU-s in its children. 265 tests passed, every block's configuration gave SIGNOFF PASS, and in signoff/pga.toml every row was met while two of its planted faults failed to build, because the kit's PCell library raced on fixed file names in the temporary folder when two faults redrew their blocks at once. The commit after it gives each layout script a temporary folder of its own; the whole CI was not rerun on it. The table below is still the earlier run's, with only the core extracted, and is to be regenerated from a whole run with the blocks drawn.
-
-| Row | Limit | Worst | Where | Core | Run |
+| Row | Limit | Worst | Where | Netlists | Run |
 |---|---|---|---|---|---|
-| Gain error at 138 kHz, every step | at most 0.5 dB | 0.121 dB | ff_hot, 20 dB | extracted | A |
-| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.017 dB | ss_cold, 20 dB | extracted | A |
-| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.035 dB | ss_cold | extracted | A |
-| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 74.2 deg | ff_hot | extracted | A |
-| Phase margin, drawn core alone (signoff/pga_core.toml) | at least 55 deg | 74.2 deg | ff_hot | extracted | B |
-| Phase margin, gain stage at 10, 20 and 30 dB (own row) | at least 55 deg | 72.3 deg | ff_hot, 10 dB | extracted | A |
-| Lead or lag of a compensation unit against its tap, 12 code changes (own row) | at least 1 ns | 2.49 ns | ss_cold | extracted, decoder schematic | A |
-| Phase margin, unity inverter | at least 55 deg | 77.3 deg | ff_hot | extracted, inverter schematic | A |
-| Phase margin, VMID buffer, 10 pF on the pin | at least 55 deg | 99.4 deg | ff_hot | extracted, buffer schematic | A |
-| Phase margin, VMID buffer, 100 pF on the pin (own row) | at least 55 deg | 88.9 deg | ff_hot | extracted, buffer schematic | A |
-| Phase margin, VMID buffer, 1 nF on the pin (own row) | at least 55 deg | 83.4 deg | ff_hot | extracted, buffer schematic | A |
-| Phase margin, VMID buffer, least over 10 pF to 100 nF in 1-2-5 steps (own row) | at least 55 deg | 80.5 deg | ff_hot, 500 pF | extracted, buffer schematic | A |
-| Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 2.83 mV | tt | extracted | A |
-| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.5 nV/rtHz | ff_hot | extracted | A |
-| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -99.6 dBc | ss_cold | extracted | A |
-| THD, 2.4 Vpp differential, 200 kHz, 0 dB (own row) | at most -60 dBc | -90.7 dBc | ss_cold | extracted | A |
-| THD, 1 Vpp differential, 550 kHz, every step (own row) | at most -70 dBc | -78.8 dBc | ss_cold, 30 dB | extracted | A |
-| Idle supply power | at most 17 mW | 9.36 mW | tt only | extracted | A |
-| Bias settling after VDD crosses 3.0 V | at most 20 us | 0.57 us | ff_hot | extracted, bias schematic | A |
-| Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot | extracted | A |
-| Codes that close exactly their own switch | 4 of 4 | 4 | every corner | extracted, decoder schematic | A |
-| Settling within 2 mV after each of the 12 code changes, source quiet (own row) | at most 2 us | 0.192 us | ff_hot | extracted | A |
-| Largest excursion of OUTP minus OUTN after a code change, source quiet (own row) | at most 240 mV | 166 mV | ff_hot, 11 to 00 | extracted | A |
-| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 6.77 mV | ss_cold | extracted, buffer schematic | A |
-| VMID excursion at 150 uA over that at 50 uA (own row) | at most 3.3 | 3.00 | ff_hot | extracted, buffer schematic | A |
-| VMID block idle current (own row) | at most 500 uA | 362 uA | ff_hot | buffer schematic | A |
-| VDD ripple rejection at 138 kHz, input-referred, every step (own row) | at least 60 dB | 68.5 dB | ss_cold, 0 dB | extracted | A |
-| VDD ripple rejection at 1.104 MHz, input-referred, every step (own row) | at least 50 dB | 54.1 dB | ss_cold, 0 dB | extracted | A |
-| Current into VSS with EN low, G1 and G2 at vlogic, after EN falls during a full-scale tone (own row) | at most 5 uA | 0.107 uA | ff_hot | extracted | A |
-| Wake-up from EN's rise: bias 1%, VMID 1%, gain 0.1 dB, 10 pF on VMID (own row) | at most 20 us | 7.49 us | ss_cold | extracted | A |
-| Gain error from 0 dB with G1 and G2 undriven (own row) | at most 0.5 dB | 0.033 dB | ff_hot | extracted | A |
-| Undriven G1 and G2, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
-| Current into VSS with EN undriven (own row) | at most 5 uA | 0.203 uA | ff_hot | extracted | A |
-| Undriven EN, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.109 V | ff_hot | extracted, decoder schematic | A |
-| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.0011 dB | ss_cold | model, fitted on the extracted core | A |
+| Gain error at 138 kHz, every step | at most 0.5 dB | 0.121 dB | ff_hot, 20 dB | four blocks extracted, bias schematic | A |
+| Flatness at 1.104 MHz, 0, 10 and 20 dB steps | at most 1 dB | 0.018 dB | ss_cold, 20 dB | same | A |
+| Flatness at 1.104 MHz, 30 dB step (stretch) | at most 1 dB | 0.036 dB | ss_cold | same | A |
+| Phase margin, gain stage at 0 dB, whole-PGA loop bench | at least 55 deg | 74.3 deg | ff_hot | same | A |
+| Phase margin, gain stage at 10, 20 and 30 dB (own row) | at least 55 deg | 72.2 deg | ff_hot, 10 dB | same | A |
+| Lead or lag of a compensation unit against its tap, 12 code changes (own row) | at least 1 ns | 3.25 ns | ss_cold | same | A |
+| Make-before-break overlap of the tap switches (own row) | at least 2 ns | 6.83 ns | ss_cold | same | A |
+| Phase margin, unity inverter | at least 55 deg | 80.6 deg | ff_hot | same | A |
+| Phase margin, VMID buffer, 10 pF on the pin | at least 55 deg | 99.3 deg | ff_hot | same | A |
+| Phase margin, VMID buffer, 100 pF on the pin (own row) | at least 55 deg | 89.6 deg | ff_hot | same | A |
+| Phase margin, VMID buffer, 1 nF on the pin (own row) | at least 55 deg | 83.8 deg | ff_hot | same | A |
+| Phase margin, VMID buffer, least over 10 pF to 100 nF in 1-2-5 steps (own row) | at least 55 deg | 81.1 deg | ff_hot | same | A |
+| Input-referred offset at 30 dB, 3 sigma of 30 samples | within 9 mV | 2.78 mV | tt | same | A |
+| Input-referred noise at 30 dB, 500 kHz | at most 30 nV/rtHz | 10.5 nV/rtHz | ff_hot | same | A |
+| THD, 1 Vpp differential, 200 kHz, 20 dB | at most -60 dBc (stretch -66) | -100.4 dBc | ss_cold | same | A |
+| THD, 2.4 Vpp differential, 200 kHz, 0 dB (own row) | at most -60 dBc | -91.3 dBc | ss_cold | same | A |
+| THD, 1 Vpp differential, 550 kHz, every step (own row) | at most -70 dBc | -77.2 dBc | ss_cold, 30 dB | same | A |
+| Idle supply power | at most 17 mW | 9.37 mW | tt only | same | A |
+| Bias settling after VDD crosses 3.0 V | at most 20 us | 0.61 us | ff_hot | same | A |
+| Transient gain error over the four codes | at most 1 dB | 0.121 dB | ff_hot | same | A |
+| Codes that close exactly their own switch | 4 of 4 | 4 | every corner | same | A |
+| Settling within 2 mV after each of the 12 code changes (own row) | at most 2 us | 0.216 us | ff_hot | same | A |
+| Largest excursion of OUTP minus OUTN after a code change (own row) | at most 240 mV | 172 mV | ff_hot | same | A |
+| VMID deviation while sourcing and sinking 50 uA (own row) | at most 10 mV | 6.77 mV | ss_cold | same | A |
+| VMID excursion at 150 uA over that at 50 uA (own row) | at most 3.3 | 3.00 | ff_hot | same | A |
+| VMID block idle current (own row) | at most 500 uA | 364 uA | ff_hot | same | A |
+| VDD ripple rejection at 138 kHz, input-referred, every step (own row) | at least 60 dB | 68.4 dB | ss_cold, 0 dB | same | A |
+| VDD ripple rejection at 1.104 MHz, input-referred, every step (own row) | at least 50 dB | 53.1 dB | ss_cold, 0 dB | same | A |
+| Current into VSS with EN low after EN falls during a full-scale tone (own row) | at most 5 uA | 0.107 uA | ff_hot | same | A |
+| Wake-up from EN's rise, 10 pF on VMID (own row) | at most 20 us | 7.45 us | ss_cold | same | A |
+| Gain error from 0 dB with G1 and G2 undriven (own row) | at most 0.5 dB | 0.033 dB | ff_hot | same | A |
+| Undriven G1 and G2, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.108 V | ff_hot | same | A |
+| Current into VSS with EN undriven (own row) | at most 5 uA | 0.202 uA | ff_hot | same | A |
+| Undriven EN, charged to vlogic and fed 100 nA (own row) | at most 0.5 V | 0.108 V | ff_hot | same | A |
+| Model gain at 138 kHz against the whole PGA, worst step | at most 0.2 dB | 0.001 dB | ss_cold | model, fitted on the same netlists | A |
 | Model gain error from nominal at 138 kHz (own row) | at most 0.5 dB | 0.121 dB | ff_hot | model | A |
-| Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.005 | ff_hot | model and extracted | A |
+| Model over transistors, 0 dB step's -40 dBc overload level (own row) | 0.9 to 1.1 | 1.005 | ff_hot | model and transistors | A |
+| Phase margin, drawn core alone, 0 dB | at least 55 deg | 74.2 deg | ff_hot | core extracted | B |
+| Phase margin, drawn inverter alone | at least 55 deg | 80.7 deg | ff_hot | inverter extracted | C |
+| Phase margin, drawn VMID buffer alone, least over 10 pF to 100 nF | at least 55 deg | 81.1 deg | ff_hot, 500 pF | VMID block extracted | D |
+| Bias settling after VDD crosses 3.0 V, drawn bias alone | at most 20 us | 0.92 us | tt | bias extracted | E |
+| Compensation order, drawn decoder alone | at least 1 ns | 3.26 ns | ss_cold | decoder extracted | F |
 
-The drawn core passes the kit's KLayout DRC with no violation and matches its schematic in LVS (53 devices and 18 ports). Its figures from run B are pga_core.area_um2 = 14289 um2 and pga_core.wiring_fF = 948 fF. In run A the planted faults startup_injector_shorted, decoder_s2_polarity, inverter_feedback_unit_missing, en_pulldown_missing, bias_clamp_polarity and comp_order_reversed were caught by rows startup, decoder_onehot, model_gain_error, en_open, wake and comp_order, and in run B layout_sum_via_missing by LVS. The planted fault code_glitch_ties_on_out, added after run A, wires the idle units' ties to OUT in the layout; on a copy with its patch, `signoff sim signoff/pga.toml code_settle --corner ff_hot,tt` read code_glitch 1631 mV at ff_hot and 1272 mV at tt against 240 mV allowed.
+Runs A to F are `signoff run` of signoff/pga.toml, pga_core.toml, pga_inverter.toml, pga_vmid.toml, pga_bias.toml and pga_decoder.toml, all inside one `bash .ci/run` on a clean clone of commit 18295dd on 2026-12-24, with an empty HOME and PATH holding only the system's directories (so python3 was Debian's 3.13). That run took 3130 s on 8 cores, over the specification's aim of 30 minutes (signoff/pending), and passed 265 tests. Runs B to F gave SIGNOFF PASS. Run A met all 37 items of its specification but gave SIGNOFF FAIL, because two of its planted faults, code_glitch_ties_on_out and bias_clamp_polarity, failed to build: the kit's PCell library writes its modules under fixed names in the temporary folder, and two faults redrew their blocks at once. Later commits give each layout script a temporary folder of its own and change no circuit, bench or limit. In a block's own run (B to F) the other blocks are schematics, and in run A the bias is.
 
-The offset row is the specification's schematic mismatch figure. In CI its 30 samples run with the extracted core, because every bench of signoff/pga.toml simulates it. The 300-sample record at every corner in doc/results.rst is on the schematic.
+Drawn areas from runs B to F: pga_core 14,289 um2, pga_inverter 14,942 um2, pga_vmid 76,086 um2, pga_bias 12,510 um2, pga_decoder 6,781 um2. In run A the faults startup_injector_shorted, decoder_s2_polarity, inverter_feedback_unit_missing, en_pulldown_missing and comp_order_reversed were caught. In runs B, D and F layout_sum_via_missing, vmid_cf_on_pin and comp_order_reversed were caught. Each fault that patches a drawn block's schematic patches its layout script the same way and redraws its block.
 
 ![Layout of pga_core](doc/pga_core_layout.png)
 
