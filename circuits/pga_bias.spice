@@ -9,9 +9,9 @@ xmn_wide pbias nbias degen VSS sg13_hv_nmos w=128u l=4u ng=16 $ four xmn_ref
 * Four equal units in series, drawn side by side. Each is 16.8 um, not 17, since the six extra
 * heads add about 105 ohm; the string then reads 8.824 kohm at tt against 8.822 for one 68 um body.
 xr_degen1 degen degen1 VSS rppd w=2u l=16.8u $ 8.8 kohm in all for 10 uA out, under the square-law 10 kohm in moderate inversion
-xr_degen2 degen1 degen2 VSS rppd w=2u l=16.8u
-xr_degen3 degen2 degen3 VSS rppd w=2u l=16.8u
-xr_degen4 degen3 VSS VSS rppd w=2u l=16.8u
+xr_degen2 degen1 degen2 VSS rppd w=2u l=16.8u $ same unit
+xr_degen3 degen2 degen3 VSS rppd w=2u l=16.8u $ same unit
+xr_degen4 degen3 VSS VSS rppd w=2u l=16.8u $ same unit
 
 * start-up
 * The pull-up is one very long PMOS so that it draws about 70 nA once running.
